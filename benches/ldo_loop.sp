@@ -1,0 +1,90 @@
+fogtiq_ldo loop gain at the array's least and greatest draw
+* ----------------------------------------------------------------
+* ldo_loop.sp
+* LDO return ratio by Tian's two-injection method
+* ----------------------------------------------------------------
+
+.include ../build/spice/fogtiq_ldo.spice
+.include ../build/spice/fogtiq_tiq.spice
+
+* ---------------------------------------------------------------- supplies
+vvin    vin      0      {vdd}
+vvss    vss      0      0
+vvref   refsrc   0      0.600
+rref    refsrc   vref   1k
+
+* ---------------------------------------------------------------- regulator
+* The leaves are placed here so that the probe can sit between the divider
+* tap and the amplifier's feedback input. The gate capacitance there is not
+* small against the 30 kohm tap above a few MHz, so the return ratio is taken
+* by Tian's method from one voltage and one current injection.
+xbias   vin  vbp  vcn   su     rdy    vss                 fogtiq_ldo_bias
+xsoft   vin  vbp  su    vramp  vss                        fogtiq_ldo_soft
+xamp    vin  vbp  vcn   vref   vramp  fbamp  gate  vss    fogtiq_ldo_amp
+xpower  vin  rdy  gate  vreg   fbtap  vss                 fogtiq_ldo_power
+vinj    fbamp    fbtap  dc 0 ac 1
+iinj    0        fbamp  dc 0 ac 0
+
+* ---------------------------------------------------------------- array load
+vdraw   vreg     vtiq   0
+vhold   holdsrc  0      0.30
+rhold   holdsrc  hold   50
+xtiq    hold vtiq vss q01 q02 q03 q04 q05 q06 q07 q08 q09 q10 q11 q12 q13 q14 q15
++       g01 g02 g03 g04 g05 g06 g07 g08 g09 g10 g11 g12 g13 g14 g15 fogtiq_tiq
+
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------- greatest draw
+dc vhold 0.30 0.90 0.01
+meas dc hold_max_v max_at i(vdraw)
+meas dc draw_max max i(vdraw)
+let draw_max_ua = draw_max*1e6
+echo "hold_max_v = $&hold_max_v"
+echo "draw_max_ua = $&draw_max_ua"
+
+* ---------------------------------------------------------------- loop gain
+* Tian's return ratio from a voltage run and a current run. The margin is
+* the angle from -1 at the crossing, since the array's negative slope near
+* a transition can flip the sign of the return ratio at low frequency.
+define tian(vx1, ix1, vx2, ix2) -1/(1 - 1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
+set hold_max = "$&hold_max_v"
+
+* least draw, runs ac1 and ac2
+alter vhold dc = 0.30
+alter vinj acmag = 1
+alter iinj acmag = 0
+ac dec 40 10k 1g
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 40 10k 1g
+let loop = tian(ac1.v(fbamp), ac1.i(vinj), ac2.v(fbamp), ac2.i(vinj))
+let loop_db = db(loop)
+let loop_deg = 180/pi*ph(loop)
+meas ac ugf when loop_db=0 fall=1
+meas ac phase_ugf find loop_deg at=ugf
+let pm = 180 - abs(phase_ugf)
+let ugf_mhz = ugf/1e6
+echo "pm_deg = $&pm"
+echo "ugf_mhz = $&ugf_mhz"
+
+* greatest draw, runs ac3 and ac4
+alter vhold dc = $hold_max
+alter vinj acmag = 1
+alter iinj acmag = 0
+ac dec 40 10k 1g
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 40 10k 1g
+let loop = tian(ac3.v(fbamp), ac3.i(vinj), ac4.v(fbamp), ac4.i(vinj))
+let loop_db = db(loop)
+let loop_deg = 180/pi*ph(loop)
+meas ac ugf when loop_db=0 fall=1
+meas ac phase_ugf find loop_deg at=ugf
+let pm = 180 - abs(phase_ugf)
+let ugf_mhz = ugf/1e6
+echo "pm_deg = $&pm"
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+
+.end

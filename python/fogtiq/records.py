@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------
+# records.py
+# Reading clocked ngspice records
+# ----------------------------------------------------------------
+
+import numpy as np
+
+from fogtiq.transitions import MeasurementError
+
+
+def read_wrdata(path, columns):
+    """Time and value columns of an ngspice wrdata file of vectors on one scale."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if table.shape[1] != 2 * columns or table.shape[0] < 2:
+        raise MeasurementError(f"{path}: expected {2 * columns} columns, found {table.shape}")
+    return table[:, 0], table[:, 1::2]
+
+
+def read_sampled_bits(path, first, period, samples, high):
+    """Output bits of each sample, read half a period after the register edge.
+
+    Sample n is taken at first + n * period and registered one period later,
+    so it is read at first + (n + 1.5) * period.
+    """
+    time, values = read_wrdata(path, 4)
+    instants = first + (np.arange(samples) + 1.5) * period
+    if instants[-1] > time[-1]:
+        raise MeasurementError(f"{path}: the record ends at {time[-1]:.3e} s, before the last sample")
+    levels = np.column_stack([np.interp(instants, time, values[:, k]) for k in range(values.shape[1])])
+    return levels > high / 2

@@ -1,0 +1,165 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {fogtiq_clk: sae on dvdd, trk and trk_b on vin} 0 -500 0 0 0.4 0.4 {}
+T {input buffer, light load on the clk pin} 0 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 -300 0 0 {name=l101 lab=clk}
+C {lab_pin.sym} 120 -330 0 0 {name=l102 lab=dvdd}
+C {lab_pin.sym} 120 -300 0 0 {name=l103 lab=dvdd}
+C {lab_pin.sym} 120 -270 0 0 {name=l104 lab=clk_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 -100 0 0 {name=l105 lab=clk}
+C {lab_pin.sym} 120 -130 0 0 {name=l106 lab=clk_b}
+C {lab_pin.sym} 120 -100 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 120 -70 0 0 {name=l108 lab=vss}
+T {taper x3 toward the sae load} 400 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -300 0 0 {name=l109 lab=clk_b}
+C {lab_pin.sym} 420 -330 0 0 {name=l110 lab=dvdd}
+C {lab_pin.sym} 420 -300 0 0 {name=l111 lab=dvdd}
+C {lab_pin.sym} 420 -270 0 0 {name=l112 lab=clk_1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=M4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -100 0 0 {name=l113 lab=clk_b}
+C {lab_pin.sym} 420 -130 0 0 {name=l114 lab=clk_1}
+C {lab_pin.sym} 420 -100 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 420 -70 0 0 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=M5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -300 0 0 {name=l117 lab=clk_1}
+C {lab_pin.sym} 720 -330 0 0 {name=l118 lab=dvdd}
+C {lab_pin.sym} 720 -300 0 0 {name=l119 lab=dvdd}
+C {lab_pin.sym} 720 -270 0 0 {name=l120 lab=clk_2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 -100 0 0 {name=l121 lab=clk_1}
+C {lab_pin.sym} 720 -130 0 0 {name=l122 lab=clk_2}
+C {lab_pin.sym} 720 -100 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 720 -70 0 0 {name=l124 lab=vss}
+T {sae driver: 15 StrongARM clock inputs and the bank's line} 1000 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M7 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -300 0 0 {name=l125 lab=clk_2}
+C {lab_pin.sym} 1020 -330 0 0 {name=l126 lab=dvdd}
+C {lab_pin.sym} 1020 -300 0 0 {name=l127 lab=dvdd}
+C {lab_pin.sym} 1020 -270 0 0 {name=l128 lab=sae}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M8 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -100 0 0 {name=l129 lab=clk_2}
+C {lab_pin.sym} 1020 -130 0 0 {name=l130 lab=sae}
+C {lab_pin.sym} 1020 -100 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 1020 -70 0 0 {name=l132 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 -200 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1200 -230 0 0 {name=l133 lab=sae}
+C {lab_pin.sym} 1200 -170 0 0 {name=l134 lab=vss}
+T {sae line along the bank} 1220 -200 0 0 0.2 0.2 {}
+T {sae-to-trk delay: rhigh and MIM track each other better than a gate chain over corners} 0 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 100 200 0 0 {name=R1 w=0.5e-6 l=8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 170 0 0 {name=l201 lab=clk_b}
+C {lab_pin.sym} 100 230 0 0 {name=l202 lab=delay_rc}
+T {about 22 kohm} 120 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 250 300 0 0 {name=C1 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 250 270 0 0 {name=l203 lab=delay_rc}
+C {lab_pin.sym} 250 330 0 0 {name=l204 lab=vss}
+T {about 75 fF, 1.6 ns to the inverter threshold at tt} 270 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 200 0 0 {name=l205 lab=delay_rc}
+C {lab_pin.sym} 420 170 0 0 {name=l206 lab=dvdd}
+C {lab_pin.sym} 420 200 0 0 {name=l207 lab=dvdd}
+C {lab_pin.sym} 420 230 0 0 {name=l208 lab=clk_late}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 400 0 0 {name=l209 lab=delay_rc}
+C {lab_pin.sym} 420 370 0 0 {name=l210 lab=clk_late}
+C {lab_pin.sym} 420 400 0 0 {name=l211 lab=vss}
+C {lab_pin.sym} 420 430 0 0 {name=l212 lab=vss}
+T {hold request: high when clk or clk_late is low, so the sample edge skips the delay} 600 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 200 0 0 {name=l213 lab=clk_1}
+C {lab_pin.sym} 720 170 0 0 {name=l214 lab=dvdd}
+C {lab_pin.sym} 720 200 0 0 {name=l215 lab=dvdd}
+C {lab_pin.sym} 720 230 0 0 {name=l216 lab=hold_req}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 200 0 0 {name=l217 lab=clk_late}
+C {lab_pin.sym} 920 170 0 0 {name=l218 lab=dvdd}
+C {lab_pin.sym} 920 200 0 0 {name=l219 lab=dvdd}
+C {lab_pin.sym} 920 230 0 0 {name=l220 lab=hold_req}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 400 0 0 {name=l221 lab=clk_1}
+C {lab_pin.sym} 720 370 0 0 {name=l222 lab=hold_req}
+C {lab_pin.sym} 720 400 0 0 {name=l223 lab=vss}
+C {lab_pin.sym} 720 430 0 0 {name=l224 lab=nand_mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 550 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 550 0 0 {name=l225 lab=clk_late}
+C {lab_pin.sym} 720 520 0 0 {name=l226 lab=nand_mid}
+C {lab_pin.sym} 720 550 0 0 {name=l227 lab=vss}
+C {lab_pin.sym} 720 580 0 0 {name=l228 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 200 0 0 {name=l229 lab=hold_req}
+C {lab_pin.sym} 1120 170 0 0 {name=l230 lab=dvdd}
+C {lab_pin.sym} 1120 200 0 0 {name=l231 lab=dvdd}
+C {lab_pin.sym} 1120 230 0 0 {name=l232 lab=track_req}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 400 0 0 {name=l233 lab=hold_req}
+C {lab_pin.sym} 1120 370 0 0 {name=l234 lab=track_req}
+C {lab_pin.sym} 1120 400 0 0 {name=l235 lab=vss}
+C {lab_pin.sym} 1120 430 0 0 {name=l236 lab=vss}
+T {level shifter: wide thick-oxide pull-downs, since dvdd is only 1.08 V at ss_cold} 0 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 900 0 0 {name=M17 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 900 0 0 {name=l301 lab=hold_req}
+C {lab_pin.sym} 120 870 0 0 {name=l302 lab=shift_b}
+C {lab_pin.sym} 120 900 0 0 {name=l303 lab=vss}
+C {lab_pin.sym} 120 930 0 0 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=M18 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 900 0 0 {name=l305 lab=track_req}
+C {lab_pin.sym} 420 870 0 0 {name=l306 lab=shift}
+C {lab_pin.sym} 420 900 0 0 {name=l307 lab=vss}
+C {lab_pin.sym} 420 930 0 0 {name=l308 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 750 0 0 {name=M19 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 750 0 0 {name=l309 lab=shift}
+C {lab_pin.sym} 120 720 0 0 {name=l310 lab=vin}
+C {lab_pin.sym} 120 750 0 0 {name=l311 lab=vin}
+C {lab_pin.sym} 120 780 0 0 {name=l312 lab=shift_b}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 750 0 0 {name=M20 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 750 0 0 {name=l313 lab=shift_b}
+C {lab_pin.sym} 420 720 0 0 {name=l314 lab=vin}
+C {lab_pin.sym} 420 750 0 0 {name=l315 lab=vin}
+C {lab_pin.sym} 420 780 0 0 {name=l316 lab=shift}
+T {weak long pull-ups so the pull-downs win at ss_cold} 0 980 0 0 0.2 0.2 {}
+T {trk drivers on vin, fed from shift_b so the sample edge rides the fast pull-down} 600 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 750 0 0 {name=M21 l=0.4u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 750 0 0 {name=l317 lab=shift_b}
+C {lab_pin.sym} 720 720 0 0 {name=l318 lab=vin}
+C {lab_pin.sym} 720 750 0 0 {name=l319 lab=vin}
+C {lab_pin.sym} 720 780 0 0 {name=l320 lab=trk_1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 900 0 0 {name=M22 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 900 0 0 {name=l321 lab=shift_b}
+C {lab_pin.sym} 720 870 0 0 {name=l322 lab=trk_1}
+C {lab_pin.sym} 720 900 0 0 {name=l323 lab=vss}
+C {lab_pin.sym} 720 930 0 0 {name=l324 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 750 0 0 {name=M23 l=0.4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 750 0 0 {name=l325 lab=trk_1}
+C {lab_pin.sym} 1020 720 0 0 {name=l326 lab=vin}
+C {lab_pin.sym} 1020 750 0 0 {name=l327 lab=vin}
+C {lab_pin.sym} 1020 780 0 0 {name=l328 lab=trk}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=M24 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 900 0 0 {name=l329 lab=trk_1}
+C {lab_pin.sym} 1020 870 0 0 {name=l330 lab=trk}
+C {lab_pin.sym} 1020 900 0 0 {name=l331 lab=vss}
+C {lab_pin.sym} 1020 930 0 0 {name=l332 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 750 0 0 {name=M25 l=0.4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 750 0 0 {name=l333 lab=trk}
+C {lab_pin.sym} 1320 720 0 0 {name=l334 lab=vin}
+C {lab_pin.sym} 1320 750 0 0 {name=l335 lab=vin}
+C {lab_pin.sym} 1320 780 0 0 {name=l336 lab=trk_b}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 900 0 0 {name=M26 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 900 0 0 {name=l337 lab=trk}
+C {lab_pin.sym} 1320 870 0 0 {name=l338 lab=trk_b}
+C {lab_pin.sym} 1320 900 0 0 {name=l339 lab=vss}
+C {lab_pin.sym} 1320 930 0 0 {name=l340 lab=vss}
+T {trk_b and trk each drive one side of the gate and its dummy} 1000 980 0 0 0.2 0.2 {}
+C {ipin.sym} -200 -300 0 0 {name=p1 lab=clk}
+C {opin.sym} 1500 -300 0 0 {name=p2 lab=sae}
+C {opin.sym} 1500 700 0 0 {name=p3 lab=trk}
+C {opin.sym} 1500 800 0 0 {name=p4 lab=trk_b}
+C {iopin.sym} -200 -500 0 0 {name=p5 lab=dvdd}
+C {iopin.sym} -200 600 0 0 {name=p6 lab=vin}
+C {iopin.sym} -200 1000 0 0 {name=p7 lab=vss}
