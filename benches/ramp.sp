@@ -6,6 +6,9 @@
 
 .include spice/fogtiq.spice
 
+* A long clocked run: KLU and a looser reltol keep it within its CPU budget.
+.option reltol=1e-3 klu
+
 .param period = 10n
 .param start  = 10n
 .param finish = {start + 319 * period}
@@ -36,7 +39,7 @@ cout3  dout3 0 5f
 
 .control
 set num_threads=1
-save dout0 dout1 dout2 dout3 i(vvin) i(vdvdd)
+save dout0 dout1 dout2 dout3 vin dvdd i(vvin) i(vdvdd)
 tran 50p 3220n
 wrdata ramp_bits.txt v(dout0) v(dout1) v(dout2) v(dout3)
 meas tran vin_average avg i(vvin) from=10n to=3200n

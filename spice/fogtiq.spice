@@ -3,16 +3,36 @@
 * Top of the fogtiq flash ADC macro
 * ----------------------------------------------------------------
 
-.subckt fogtiq ain clk rst_n dout0 dout1 dout2 dout3 vref vin dvdd vss
-
 * ---------------------------------------------------------------- analog front end
+.subckt fogtiq_front ain clk t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 vref vin dvdd vss
 xldo   vin vref vreg vss fogtiq_ldo
 xclk   clk sae trk trk_b dvdd vin vss fogtiq_clk
 xth    ain hold trk trk_b vin vss fogtiq_th
 xarray hold vreg vss q01 q02 q03 q04 q05 q06 q07 q08 q09 q10 q11 q12 q13 q14 q15 g01 g02 g03 g04 g05 g06 g07 g08 g09 g10 g11 g12 g13 g14 g15 fogtiq_tiq
 xsaff  sae q01 q02 q03 q04 q05 q06 q07 q08 q09 q10 q11 q12 q13 q14 q15 g01 g02 g03 g04 g05 g06 g07 g08 g09 g10 g11 g12 g13 g14 g15 t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 dvdd vss fogtiq_saff
+.ends fogtiq_front
 
-* ---------------------------------------------------------------- encoder
+* ---------------------------------------------------------------- macro
+.subckt fogtiq ain clk rst_n dout0 dout1 dout2 dout3 vref vin dvdd vss
+xfront ain clk t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 vref vin dvdd vss fogtiq_front
+
+* encoder input and wire load
+xwt01  t01 vss cparasitic C=5f
+xwt02  t02 vss cparasitic C=5f
+xwt03  t03 vss cparasitic C=5f
+xwt04  t04 vss cparasitic C=5f
+xwt05  t05 vss cparasitic C=5f
+xwt06  t06 vss cparasitic C=5f
+xwt07  t07 vss cparasitic C=5f
+xwt08  t08 vss cparasitic C=5f
+xwt09  t09 vss cparasitic C=5f
+xwt10  t10 vss cparasitic C=5f
+xwt11  t11 vss cparasitic C=5f
+xwt12  t12 vss cparasitic C=5f
+xwt13  t13 vss cparasitic C=5f
+xwt14  t14 vss cparasitic C=5f
+xwt15  t15 vss cparasitic C=5f
+
 * The thresholds sit at mid-rail of the lowest dvdd so that a slow t edge
 * is never read as unknown, and the bridge delays are set explicitly because
 * their 1 ns defaults would eat the register's setup time. The co-simulation
@@ -23,5 +43,4 @@ adrive [dd0 dd1 dd2 dd3] [dout0 dout1 dout2 dout3] fogtiq_drive
 .model fogtiq_read   adc_bridge in_low=0.54 in_high=0.54 rise_delay=10p fall_delay=10p
 .model fogtiq_encode d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fogtiq_encoder.vvp"] delay=10p
 .model fogtiq_drive  dac_bridge out_low=0 out_high=1.2 t_rise=50p t_fall=50p
-
 .ends fogtiq

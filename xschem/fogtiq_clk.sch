@@ -48,10 +48,6 @@ C {lab_pin.sym} 980 -100 0 0 {name=l129 lab=clk_2}
 C {lab_pin.sym} 1020 -130 0 0 {name=l130 lab=sae}
 C {lab_pin.sym} 1020 -100 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 1020 -70 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 -200 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 -230 0 0 {name=l133 lab=sae}
-C {lab_pin.sym} 1200 -170 0 0 {name=l134 lab=vss}
-T {sae line along the bank} 1220 -200 0 0 0.2 0.2 {}
 T {sae-to-trk delay: rhigh and MIM track each other better than a gate chain over corners} 0 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 100 200 0 0 {name=R1 w=0.5e-6 l=8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 170 0 0 {name=l201 lab=clk_b}

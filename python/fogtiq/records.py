@@ -31,3 +31,20 @@ def read_sampled_bits(path, first, period, samples, high):
         raise MeasurementError(f"{path}: the record ends at {time[-1]:.3e} s, before the last sample")
     levels = np.column_stack([np.interp(instants, time, values[:, k]) for k in range(values.shape[1])])
     return levels > high / 2
+
+
+def at_rising_edges(path, threshold):
+    """Second column of a two-vector record at each rising crossing of the first.
+
+    The first vector is a strobe (sae), the second the quantity that the
+    strobe decides on (g_k - q_k).
+    """
+    time, values = read_wrdata(path, 2)
+    strobe, quantity = values[:, 0], values[:, 1]
+    above = strobe >= threshold
+    edges = np.flatnonzero(~above[:-1] & above[1:]) + 1
+    if edges.size == 0:
+        raise MeasurementError(f"{path}: the strobe never rises through {threshold} V")
+    fraction = (threshold - strobe[edges - 1]) / (strobe[edges] - strobe[edges - 1])
+    instants = time[edges - 1] + fraction * (time[edges] - time[edges - 1])
+    return instants, np.interp(instants, time, quantity)

@@ -1,0 +1,106 @@
+..
+   ----------------------------------------------------------------
+   design_review.rst
+   Findings of the plan review and their coverage
+   ----------------------------------------------------------------
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was reviewed before design work by reviewers who had no part in it, and again later from
+the requirements and the plan alone. The table below lists each failing case that was shown, how
+serious it is, the change made to the plan, and the test or run that covers it. The status column
+says what the first transistor cut has shown so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 16 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - A thin-oxide switch driven from 1.2 V has no overdrive at mid-scale at ss_cold, and a
+       switch wide enough to fix that moves the pedestal by tens of mV.
+     - serious
+     - Thick-oxide transmission gate driven between vss and VIN through a level shifter, with a
+       charge-cancelling dummy.
+     - T/H bench ``th`` and ``th_vin`` at ss_cold, row ``midscale_vin``
+     - tracking time constant 0.37 ns at ss_cold, pedestal span 0.85 mV
+   * - R2
+     - With 40 pF on the rail and little draw, the LDO's output pole falls below the loop's
+       unity-gain frequency and the phase margin is near 10 degrees.
+     - serious
+     - Miller capacitor and nulling resistor from vreg to the pass gate, current-source-loaded
+       second stage, low-gain first stage, 300 uA bleeder.
+     - ``ldo_pm`` at least and greatest draw, every corner
+     - met, worst 59.7 degrees
+   * - R3
+     - Without soft start the rail overshoots to about 2.2 V and the pass device sees 3.45 V.
+     - serious
+     - Soft start of the amplifier's reference, pass gate clamp.
+     - ``ldo_startup_peak``, ``ldo_startup_settle``, pass Vsg printed by ``ldo_startup``
+     - met, peak 1.210 V, Vsg at most 0.92 V
+   * - R4
+     - Model agreement against DC sweeps of the same array on the same LDO cannot fail.
+     - serious
+     - Reference is the clocked transistor front end on the ramp.
+     - ``model_agreement``
+     - model not built yet
+   * - R5
+     - The StrongARM at ss_cold decides too slowly for the time trk allowed.
+     - serious
+     - Input pair L of 0.45 um, 1 ns decision budget, trk rises at least 1.2 ns after sae.
+     - SAFF bench ``saff`` at ss_cold, clock bench ``clk``, ``ramp`` at ss_cold
+     - decision 0.63 ns for 100 mV at ss_cold
+   * - R6
+     - Registering dout on the clk rise races the next decision at ff_hot.
+     - moderate
+     - dout is registered on the clk fall.
+     - ``flow_hold_fast``, ``flow_setup_slow``, encoder bench
+     - flow not built yet
+   * - R7
+     - The array draw is near zero at both ramp ends, so an average-draw budget cannot hold.
+     - moderate
+     - Peak-draw budget, least-draw loop case at ain = 0.30 V.
+     - ``ldo_pm`` at least draw, array bench ``tiq_dc``
+     - peak draw 57.5 uA at tt, over the plan's 25 uA (see the failure notes)
+   * - R8
+     - A fixed sine amplitude clips at ss_cold and under-drives at ff_hot.
+     - moderate
+     - Sine 0.5 dB below each corner's full scale, centred on it.
+     - ``model_enob``, ``model_sndr``
+     - model not built yet
+   * - R9
+     - ramp200 and a width fault on the typical ramp put the critical path near 45 minutes.
+     - moderate
+     - ramp200 budgeted as a full ramp, width fault caught by the sizing test.
+     - wall time of the CI run in the README
+     - recorded in the README
+   * - R10
+     - Two planted faults could escape (bubble-corrected swap, label-carrying swap, width error
+       too small, encoder bench predicting through the RTL).
+     - moderate
+     - Swap under fixed slot labels, digit slip in a width, independent expected code.
+     - faults check
+     - faults not built yet
+   * - S1
+     - A T/H that meets a 1.5 ns tracking time constant leaves 8% of a 0.36 V step after the
+       3.8 ns track window, and the slow ramp cannot show it.
+     - serious
+     - Tracking time constant at most 0.8 ns at ss_cold, and a step check.
+     - T/H bench ``th`` (``step_error_mv``), own row ``th_step``
+     - open: 9.6 mV at tt and 12.7 mV at ss_cold, from quantizer kickback into the hold node
+   * - S2
+     - The encoder bench never sees a bubble, so missing bubble correction passes.
+     - moderate
+     - The encoder bench also runs the model with adjacent transitions swapped and single bubbles
+       at every position, both ends included, against the count of ones.
+     - encoder bench
+     - encoder bench not built yet
