@@ -48,15 +48,15 @@ C {lab_pin.sym} 980 -100 0 0 {name=l129 lab=clk_2}
 C {lab_pin.sym} 1020 -130 0 0 {name=l130 lab=sae}
 C {lab_pin.sym} 1020 -100 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 1020 -70 0 0 {name=l132 lab=vss}
-T {sae-to-trk delay: rhigh and MIM track each other better than a gate chain over corners} 0 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 100 200 0 0 {name=R1 w=0.5e-6 l=8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {sae-to-trk delay: rppd and MIM spread far less over corners than rhigh or a gate chain} 0 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R1 w=0.5e-6 l=33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 170 0 0 {name=l201 lab=clk_b}
 C {lab_pin.sym} 100 230 0 0 {name=l202 lab=delay_rc}
-T {about 22 kohm} 120 200 0 0 0.2 0.2 {}
+T {rppd, about 17 kohm} 120 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 300 0 0 {name=C1 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 270 0 0 {name=l203 lab=delay_rc}
 C {lab_pin.sym} 250 330 0 0 {name=l204 lab=vss}
-T {about 75 fF, 1.6 ns to the inverter threshold at tt} 270 300 0 0 0.2 0.2 {}
+T {about 75 fF} 270 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 200 0 0 {name=l205 lab=delay_rc}
 C {lab_pin.sym} 420 170 0 0 {name=l206 lab=dvdd}
