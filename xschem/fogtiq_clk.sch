@@ -121,37 +121,37 @@ C {lab_pin.sym} 420 750 0 0 {name=l315 lab=vin}
 C {lab_pin.sym} 420 780 0 0 {name=l316 lab=shift}
 T {weak long pull-ups so the pull-downs win at ss_cold} 0 980 0 0 0.2 0.2 {}
 T {trk drivers on vin, fed from shift_b so the sample edge rides the fast pull-down} 600 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 750 0 0 {name=M21 l=0.4u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 750 0 0 {name=M21 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 750 0 0 {name=l317 lab=shift_b}
 C {lab_pin.sym} 720 720 0 0 {name=l318 lab=vin}
 C {lab_pin.sym} 720 750 0 0 {name=l319 lab=vin}
 C {lab_pin.sym} 720 780 0 0 {name=l320 lab=trk_1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 900 0 0 {name=M22 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 900 0 0 {name=M22 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 900 0 0 {name=l321 lab=shift_b}
 C {lab_pin.sym} 720 870 0 0 {name=l322 lab=trk_1}
 C {lab_pin.sym} 720 900 0 0 {name=l323 lab=vss}
 C {lab_pin.sym} 720 930 0 0 {name=l324 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 750 0 0 {name=M23 l=0.4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 750 0 0 {name=M23 l=0.4u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 750 0 0 {name=l325 lab=trk_1}
 C {lab_pin.sym} 1020 720 0 0 {name=l326 lab=vin}
 C {lab_pin.sym} 1020 750 0 0 {name=l327 lab=vin}
 C {lab_pin.sym} 1020 780 0 0 {name=l328 lab=trk}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=M24 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 900 0 0 {name=M24 l=0.45u w=12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 900 0 0 {name=l329 lab=trk_1}
 C {lab_pin.sym} 1020 870 0 0 {name=l330 lab=trk}
 C {lab_pin.sym} 1020 900 0 0 {name=l331 lab=vss}
 C {lab_pin.sym} 1020 930 0 0 {name=l332 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 750 0 0 {name=M25 l=0.4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 750 0 0 {name=M25 l=0.4u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 750 0 0 {name=l333 lab=trk}
 C {lab_pin.sym} 1320 720 0 0 {name=l334 lab=vin}
 C {lab_pin.sym} 1320 750 0 0 {name=l335 lab=vin}
 C {lab_pin.sym} 1320 780 0 0 {name=l336 lab=trk_b}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 900 0 0 {name=M26 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 900 0 0 {name=M26 l=0.45u w=12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 900 0 0 {name=l337 lab=trk}
 C {lab_pin.sym} 1320 870 0 0 {name=l338 lab=trk_b}
 C {lab_pin.sym} 1320 900 0 0 {name=l339 lab=vss}
 C {lab_pin.sym} 1320 930 0 0 {name=l340 lab=vss}
-T {trk_b and trk each drive one side of the gate and its dummy} 1000 980 0 0 0.2 0.2 {}
+T {trk_b and trk each drive one side of the 4 pF gate and its dummy, about 100 fF} 1000 980 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=clk}
 C {opin.sym} 1500 -300 0 0 {name=p2 lab=sae}
 C {opin.sym} 1500 700 0 0 {name=p3 lab=trk}
