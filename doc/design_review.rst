@@ -32,7 +32,7 @@ says what the first transistor cut has shown so far.
      - Thick-oxide transmission gate driven between vss and VIN through a level shifter, with a
        charge-cancelling dummy.
      - T/H bench ``th`` and ``th_vin`` at ss_cold, row ``midscale_vin``
-     - tracking time constant 0.37 ns at ss_cold, pedestal span 0.85 mV
+     - tracking time constant 0.51 ns at ss_cold, pedestal span 2.0 mV
    * - R2
      - With 40 pF on the rail and little draw, the LDO's output pole falls below the loop's
        unity-gain frequency and the phase margin is near 10 degrees.
@@ -95,8 +95,8 @@ says what the first transistor cut has shown so far.
        3.8 ns track window, and the slow ramp cannot show it.
      - serious
      - Tracking time constant at most 0.8 ns at ss_cold, and a step check.
-     - T/H bench ``th`` (``step_error_mv``), own row ``th_step``
-     - open: 9.6 mV at tt and 12.7 mV at ss_cold, from quantizer kickback into the hold node
+     - T/H bench ``th``, own rows ``th_step`` and ``th_tau``
+     - met after a 4 pF hold capacitor and a 48 um switch, at most 4.9 mV (ss_cold), from 12.7 mV
    * - S2
      - The encoder bench never sees a bubble, so missing bubble correction passes.
      - moderate

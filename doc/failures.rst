@@ -29,13 +29,43 @@ are schematic runs at the corner given.
 2. Track-and-hold
 -----------------
 
-2.1 Step error from quantizer kickback (open)
-   After a 0.42 to 0.78 V step the held value is 9.6 mV low at tt and 12.7 mV at ss_cold
-   (``th``), against 6 mV. The quantizers nearest the new input are still slewing during hold and
-   couple charge back through their gate-drain capacitance. A 1 pF load in place of the array gives
-   0.06 mV. A 3 pF hold capacitor gave 5.4 mV at tt and 7.1 mV at ss_cold in a run outside
-   sign-off, with the tracking time constant near its budget. The fix belongs to the array's
-   settling or the sampling scheme and is listed as open.
+2.1 Step error from quantizer kickback
+   After a 0.42 to 0.78 V step the first held value was 9.6 mV low at tt and 12.7 mV at ss_cold
+   (``th``), against the 6 mV of the step row. The quantizers nearest the new input are still
+   slewing when the switch opens, and their gate-drain capacitance kicks charge back into the
+   hold node. A 1 pF capacitor in place of the array gives 0.04 mV, which places the error in
+   the array. Three sizes were tried at ss_cold, the first in a run outside sign-off and the
+   others with ``signoff sim`` on the ``th`` bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Hold capacitor
+        - Switch width
+        - Step error
+        - Pedestal span
+        - Result
+      * - 3 pF
+        - 16 um, as before
+        - 7.1 mV
+        - not recorded
+        - tracking time constant near its budget
+      * - 3 pF
+        - 32 um
+        - 6.2 mV
+        - 1.3 mV
+        - missed by 0.2 mV
+      * - 4 pF
+        - 48 um
+        - 4.9 mV
+        - 2.0 mV
+        - met, kept
+
+   A wider switch alone lowers the error too (5.2 mV with 3 pF and 64 um, outside sign-off), but
+   it raises the pedestal span to 3.7 mV. With 4 pF and 48 um the step error is 3.9 mV at tt, 4.9 mV at ss_cold and
+   2.9 mV at ff_hot, the tracking time constant 0.43 to 0.51 ns and the pedestal span at most
+   2.5 mV. The trk drivers were doubled for the larger gate. The hold capacitor is four times the
+   plan's 1 pF, and the ain pin now carries about 4 pF.
 
 2.2 Half-size dummies
    With dummies of half the switch width the pedestal changed by 1.6 mV over VIN at ain = 0.60 V,
@@ -44,26 +74,33 @@ are schematic runs at the corner given.
 
 2.3 Clock order
    If trk_b rises 100 ps before trk falls, the pedestal span reaches 3.4 mV. The clock generator
-   therefore drives trk_b from trk, so trk_b always rises after trk falls (44 ps at tt, ``clk``).
+   therefore drives trk_b from trk, so trk_b always rises after trk falls (50 ps at tt, ``clk``).
 
 3. Clock generator
 ------------------
 
 3.1 Sample delay
    The first cut took trk from the level shifter's slow pull-up side and sampled 1.18 ns after the
-   clk fall at tt. The trk chain now starts from the level shifter's pull-down side, which gives
-   0.61 ns at tt and 0.94 ns at ss_cold. This is still over the plan's 200 ps at ss_cold, because a
-   thick-oxide pull-down gated from 1.08 V is slow. The delay is the same for every sample, so it
-   moves the sampling instant and not the code.
+   clk fall at tt. The trk chain now starts from the level shifter's pull-down side. With the
+   4 pF track-and-hold on trk the delay is 0.71 ns at tt, 1.12 ns at ss_cold and 0.56 ns at
+   ff_hot (``clk``), over the plan's 200 ps, because a thick-oxide pull-down gated from 1.08 V is
+   slow. The delay is the same for every sample, so it moves the sampling instant and not the
+   code. It shortens the track window at ss_cold to 3.1 ns.
 
 3.2 Hold request polarity
    The first netlist gated the hold request with an inverted copy of clk, so the switch would have
    tracked during the wrong half cycle. The NAND now takes the clk-polarity node.
 
-3.3 Floating hold node at the operating point
+3.3 Operating point at -40 C
    A bench that starts in hold leaves the hold node tied only to gates and capacitors, and the
-   operating point failed at ss_cold. Every clocked bench starts with clk high, so the switch
-   tracks at the operating point.
+   operating point failed at ss_cold. Every clocked bench now starts with clk high, so the switch
+   tracks at the operating point. The SAFF latches and the sense nodes still stopped the operating
+   point at -40 C, so every simulation places 1 Tohm from each node to ground (``rshunt``), which
+   leaks 1 pA at 1 V.
+
+3.4 Delay resistor
+   The sae-to-trk delay of the first cut used an rhigh resistor. It now uses rppd (0.5 by 33 um,
+   about 17 kohm), whose sheet resistance spreads less over the kit's resistor corners.
 
 4. Regulator
 ------------

@@ -1,0 +1,240 @@
+..
+   ----------------------------------------------------------------
+   block_figures.rst
+   Block bench figures at tt and ss_cold
+   ----------------------------------------------------------------
+
+Block figures
+=============
+
+Every figure below comes from the schematic, with estimated wire loads and no extraction. The
+tt and ss_cold columns are from ``make blocks`` at commit d57c28d, which runs each bench with
+``signoff sim signoff/fogtiq.toml BENCH --corner CORNER``. The ff_hot figures of the track-and-hold
+and the clock generator are from the same command on the same commit. The phase margins and
+unity-gain frequencies of each load were read from the run logs of ``ldo_loop``.
+
+1. Budgets
+----------
+
+The table below sets the budgets that a first cut can show against what the benches measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 22 22
+
+   * - Quantity
+     - Budget
+     - tt
+     - ss_cold
+   * - LDO phase margin, least draw
+     - at least 45 degrees
+     - 67.0 degrees
+     - 69.0 degrees
+   * - LDO phase margin, greatest draw
+     - at least 45 degrees
+     - 59.7 degrees
+     - 97.0 degrees
+   * - LDO unity-gain frequency, least draw
+     - at least 3 MHz
+     - 6.22 MHz
+     - 5.81 MHz
+   * - LDO start-up peak of vreg
+     - at most 1.32 V
+     - 1.210 V
+     - 1.207 V
+   * - T/H tracking time constant
+     - at most 0.8 ns at ss_cold
+     - 0.43 ns
+     - 0.51 ns
+   * - T/H pedestal change over full scale
+     - at most 3 mV
+     - 2.5 mV
+     - 2.0 mV
+   * - T/H pedestal change over VIN
+     - at most 3 mV
+     - 2.9 mV
+     - 2.9 mV
+   * - Hold capacitor
+     - about 1 pF
+     - 4 pF
+     - 4 pF
+   * - SAFF decision, 100 mV
+     - at most 1 ns at ss_cold
+     - 0.41 ns
+     - 0.63 ns
+   * - Array peak draw
+     - at most 25 uA
+     - 57.6 uA
+     - 37.6 uA
+   * - Sample delay after the clk fall
+     - at most 200 ps at ss_cold
+     - 709 ps
+     - 1120 ps
+
+Three budgets are missed. The array draws more than the plan allowed, the hold capacitor is four
+times the plan's, and the sample instant comes later than planned. The failure notes give the
+cause of each. The VIN power of the whole circuit is measured by ``ramp`` (``vin_mw``) and is
+reported with the specification's rows in the README. The pass device's gm at least draw was not
+measured.
+
+2. Regulator
+------------
+
+The regulator figures are below. ``ldo_dc`` sweeps VIN over 2.5 to 3.45 V with the array held at
+its greatest draw, and ``ldo_startup`` ramps VIN from 0 V in 10 us with the array as load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - vreg over VIN (V)
+     - 1.2005 to 1.2016
+     - 1.2002 to 1.2011
+   * - Line regulation over VIN (mV)
+     - 1.07
+     - 0.94
+   * - Quiescent current from VIN (uA)
+     - 373
+     - 259
+   * - Array draw at ain = 0.6 V (uA)
+     - 57.5
+     - 29.1
+   * - Start-up settling (us)
+     - 5.51
+     - 7.34
+   * - Largest Vsg of the pass device (V)
+     - 0.85
+     - 0.91
+
+3. Track-and-hold
+-----------------
+
+``th`` drives the gate through 200 ohm with 100 ps edges and the schematic array on the hold node.
+The pedestal is the held value minus ain at 0.30, 0.60 and 0.90 V. The step error is the
+difference between the first and the third held value after a 0.36 V step, in either direction.
+``th_vin`` repeats the pedestal at VIN 2.5 and 3.45 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Tracking time constant (ns)
+     - 0.43
+     - 0.51
+     - 0.45
+   * - Pedestal at 0.30, 0.60, 0.90 V (mV)
+     - -3.4, -2.0, -0.9
+     - -1.3, -0.2, 0.8
+     - -3.1, -1.7, -0.6
+   * - Step error (mV)
+     - 3.9
+     - 4.9
+     - 2.9
+   * - Pedestal change over VIN, largest of the three inputs (mV)
+     - 2.85
+     - 2.94
+     - not run
+   * - Gate capacitance on trk, trk_b (fF)
+     - 101, 73
+     - 89, 66
+     - 108, 78
+
+4. Clock generator
+------------------
+
+``clk`` drives the clock generator with the track-and-hold, the array and the SAFF bank as its
+loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Sample delay, clk fall to trk fall (ps)
+     - 709
+     - 1120
+     - 555
+   * - trk fall to trk_b rise (ps)
+     - 50
+     - 61
+     - 54
+   * - clk rise to sae rise (ps)
+     - 235
+     - 381
+     - 178
+   * - sae rise to trk rise (ns)
+     - 1.80
+     - 2.60
+     - 1.50
+   * - Track window (ns)
+     - 3.68
+     - 3.14
+     - 3.87
+   * - Current from VIN (uA)
+     - 165
+     - 106
+     - 185
+   * - Current from dvdd (uA)
+     - 105
+     - 92
+     - 126
+
+5. Sense amplifiers
+-------------------
+
+``saff`` drives each latch input through 50 kohm and 10 fF, like a quantizer or gain inverter
+output. The timed inputs are 100 mV and 10 mV about 0.6 V, and sae rises through 100 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - Decision time, 100 mV (ns)
+     - 0.41
+     - 0.63
+   * - Decision time, 10 mV (ns)
+     - 0.55
+     - 0.96
+   * - Kickback on a 10 mV input (mV)
+     - 4.2
+     - 4.7
+   * - Charge per latch decision (fC)
+     - 42
+     - 36
+   * - Wrong decisions
+     - 0
+     - 0
+
+6. Quantizer array
+------------------
+
+``tiq_dc`` sweeps the hold node of the schematic array on an ideal 1.2 V rail. A transition is
+the input at which q_k equals g_k.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - First and last transition (mV)
+     - 432.8, 769.7
+     - 461.2, 715.4
+   * - Mid-scale transition t08 (mV)
+     - 599.3
+     - 591.1
+   * - DC DNL (LSB)
+     - 0.05
+     - 0.15
+   * - Peak draw (uA)
+     - 57.6
+     - 37.6
