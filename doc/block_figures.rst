@@ -71,8 +71,8 @@ The table below sets the budgets that a first cut can show against what the benc
      - 709 ps
      - 1120 ps
 
-Three budgets are missed. The array draws more than the plan allowed, the hold capacitor is four
-times the plan's, and the sample instant comes later than planned. The failure notes give the
+Three budgets are missed. The array draws more than its budget, the hold capacitor is four times
+the budgeted 1 pF, and the sample instant comes later than its budget allows. The failure notes give the
 cause of each. The VIN power of the whole circuit is measured by ``ramp`` (``vin_mw``) and is
 reported with the specification's rows in the README. The pass device's gm at least draw was not
 measured.

@@ -70,7 +70,7 @@ says what the first transistor cut has shown so far.
      - moderate
      - Peak-draw budget, least-draw loop case at ain = 0.30 V.
      - ``ldo_pm`` at least draw, array bench ``tiq_dc``
-     - peak draw 57.5 uA at tt, over the plan's 25 uA (see the failure notes)
+     - peak draw 57.6 uA at tt, over the budget of 25 uA (see the failure notes)
    * - R8
      - A fixed sine amplitude clips at ss_cold and under-drives at ff_hot.
      - moderate

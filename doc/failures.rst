@@ -19,9 +19,9 @@ are schematic runs at the corner given.
    the range the model was fitted over. Every quantizer device is now split into fingers of at
    most 4 um (parameters ``ngn`` and ``ngp``), which made Vm rise monotonically with Wp again.
 
-1.2 Array draw above the plan's budget
-   The array draws 57.5 uA at its peak at tt (``tiq_dc``), 32.6 uA at ss_cold and 81.4 uA at
-   ff_hot, against 25 uA in the plan. Every quantizer conducts at mid-scale, and the devices that
+1.2 Array draw above its budget
+   The array draws 57.6 uA at its peak at tt (``tiq_dc``), 37.6 uA at ss_cold and 80.7 uA at
+   ff_hot, against a budget of 25 uA. Every quantizer conducts at mid-scale, and the devices that
    set a transition's sigma need about 1 um2, which fixes their current. The regulator was designed
    and checked against the real array at its greatest draw (``ldo_loop``), and the VIN power stays
    well inside its limit, so the budget was raised rather than the quantizers shrunk.
@@ -65,7 +65,7 @@ are schematic runs at the corner given.
    it raises the pedestal span to 3.7 mV. With 4 pF and 48 um the step error is 3.9 mV at tt, 4.9 mV at ss_cold and
    2.9 mV at ff_hot, the tracking time constant 0.43 to 0.51 ns and the pedestal span at most
    2.5 mV. The trk drivers were doubled for the larger gate. The hold capacitor is four times the
-   plan's 1 pF, and the ain pin now carries about 4 pF.
+   budgeted 1 pF, and the ain pin now carries about 4 pF.
 
 2.2 Half-size dummies
    With dummies of half the switch width the pedestal changed by 1.6 mV over VIN at ain = 0.60 V,
@@ -83,7 +83,7 @@ are schematic runs at the corner given.
    The first cut took trk from the level shifter's slow pull-up side and sampled 1.18 ns after the
    clk fall at tt. The trk chain now starts from the level shifter's pull-down side. With the
    4 pF track-and-hold on trk the delay is 0.71 ns at tt, 1.12 ns at ss_cold and 0.56 ns at
-   ff_hot (``clk``), over the plan's 200 ps, because a thick-oxide pull-down gated from 1.08 V is
+   ff_hot (``clk``), over the 200 ps budget, because a thick-oxide pull-down gated from 1.08 V is
    slow. The delay is the same for every sample, so it moves the sampling instant and not the
    code. It shortens the track window at ss_cold to 3.1 ns.
 

@@ -39,7 +39,62 @@ The macro has the pins below.
 
 ## 2 Results
 
-RESULTS
+The table below is `spec/table.md` of the `signoff run signoff/fogtiq.toml` that `.ci/run` made on
+a clean clone of commit 45daefe. Every figure in it comes from the schematic, with estimated wire
+loads and no extracted layout, including the mismatch rows whose text names the extracted array. The
+run's verdict was `SIGNOFF OPEN`. Each row that is not measured stands in `signoff/pending` with its
+reason, and the drawn array, the model, the encoder's bench and flow, and the planted faults are not
+built yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.5 | 0.1299 | LSB | tt | 0.1299 | 0.1299 | met on the schematic |
+| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.75 | 0.1243 | LSB | tt | 0.1243 | 0.1243 | met on the schematic |
+| Missing codes of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.5 | 0.2632 | LSB | ss_cold | 0.0628 | 0.2632 | met on the schematic |
+| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.75 | 0.2632 | LSB | ss_cold | 0.1004 | 0.2632 | met on the schematic |
+| Missing codes of the whole circuit on the 100 MS/s ramp | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Draw from VIN over the ramp at 100 MS/s | at most 4 | 1.8697 | mW | tt | 1.8697 | 1.8697 | met on the schematic |
+| Mid-scale transition shift as VIN sweeps from 2.5 to 3.45 V | at most 8 | 2.02 | mV | tt | 1.01 | 2.02 | met on the schematic |
+| Mid-scale transition shift from -40 to 125 C | at most 64 | 37.42 | mV | tt | 37.42 | 37.42 | met on the schematic |
+| LDO phase margin at the array's least and greatest draw and capacitance | at least 45 | 59.679 | deg | tt | 59.679 | 97.008 | met on the schematic |
+| Time from the start of a 10 us VIN ramp until the rail stays within 1.17 to 1.23 V | at most 20 | 7.3391 | us | ss_cold | 4.6003 | 7.3391 | met on the schematic |
+| Highest rail voltage during start-up from the VIN ramp | at most 1.32 | 1.21 | V | tt | 1.2071 | 1.21 | met on the schematic |
+| Transition 1 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.2185 | mV | tt, sigma of 30 samples | 3.2185 | 3.2185 | met on the schematic |
+| Transition 2 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 4.0479 | mV | tt, sigma of 30 samples | 4.0479 | 4.0479 | met on the schematic |
+| Transition 3 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.7503 | mV | tt, sigma of 30 samples | 2.7503 | 2.7503 | met on the schematic |
+| Transition 4 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.0157 | mV | tt, sigma of 30 samples | 2.0157 | 2.0157 | met on the schematic |
+| Transition 5 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.9585 | mV | tt, sigma of 30 samples | 1.9585 | 1.9585 | met on the schematic |
+| Transition 6 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.7152 | mV | tt, sigma of 30 samples | 2.7152 | 2.7152 | met on the schematic |
+| Transition 7 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.2368 | mV | tt, sigma of 30 samples | 2.2368 | 2.2368 | met on the schematic |
+| Transition 8 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.4014 | mV | tt, sigma of 30 samples | 2.4014 | 2.4014 | met on the schematic |
+| Transition 9 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.3272 | mV | tt, sigma of 30 samples | 2.3272 | 2.3272 | met on the schematic |
+| Transition 10 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.25 | mV | tt, sigma of 30 samples | 2.25 | 2.25 | met on the schematic |
+| Transition 11 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.9425 | mV | tt, sigma of 30 samples | 1.9425 | 1.9425 | met on the schematic |
+| Transition 12 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.8457 | mV | tt, sigma of 30 samples | 1.8457 | 1.8457 | met on the schematic |
+| Transition 13 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.6412 | mV | tt, sigma of 30 samples | 1.6412 | 1.6412 | met on the schematic |
+| Transition 14 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.5727 | mV | tt, sigma of 30 samples | 1.5727 | 1.5727 | met on the schematic |
+| Transition 15 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.2247 | mV | tt, sigma of 30 samples | 1.2247 | 1.2247 | met on the schematic |
+| Largest distance between a model transition and the extracted array's at the same corner | at most 6 |  | mV |  |  |  | not measured |
+| ENOB of the model for a 1 MHz sine | at least 3.5 |  | bit |  |  |  | not measured (stretch) |
+| SNDR of the model for a 1 MHz sine | no limit |  | dB |  |  |  | not measured (stretch) |
+| Missing codes of the whole circuit on the ramp at 200 MS/s | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic (stretch) |
+| Largest DNL magnitude of the whole circuit on the ramp at 200 MS/s | at most 0.5 | 0.3636 | LSB | ss_cold | 0.3636 | 0.3636 | met on the schematic (stretch) |
+| Failed checks of the self-checking encoder bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Outputs still unknown after reset in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
+| Clock period that the encoder is timed at | at most 10 |  | ns |  |  |  | not measured |
+| Timing derate, early and late | at least 5 |  | % |  |  |  | not measured |
+| Worst setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Held-value error on the first hold after a 0.36 V step, either direction | at most 6 | 4.9114 | mV | ss_cold | 2.895 | 4.9114 | met on the schematic |
+| Tracking time constant with the array on the hold node | at most 0.8 | 0.5088 | ns | ss_cold | 0.4347 | 0.5088 | met on the schematic |
+
+The last two rows are the project's own. They hold the track-and-hold's first held value after a
+0.36 V step, in either direction, and its tracking time constant with the array on the hold node.
+The figures of each block's own bench are in the block figures under `doc/`.
 
 ## 3 Running it
 
@@ -68,7 +123,18 @@ The two commands are:
 `make schematics` rewrites the generated leaf schematics, and `make blocks` runs each block's short
 bench at tt and ss_cold. None of these is part of CI.
 
-RUNTIME
+One `signoff sim signoff/fogtiq.toml ramp --corner C` at commit d57c28d, which has the same
+circuits as 45daefe, used the CPU time below. Five simulations ran side by side on the 8-core
+machine.
+
+| Corner | CPU time of one ramp |
+|---|---|
+| tt | 14 min 17 s |
+| ss_cold | 13 min 57 s |
+| ff_hot | 13 min 42 s |
+
+The whole `.ci/run` of commit 45daefe, from a clean clone with an empty HOME, took 14 min 37 s of wall
+time and 76 min of CPU time on the same machine.
 
 ## 4 Files
 
