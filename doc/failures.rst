@@ -150,10 +150,15 @@ are schematic runs at the corner given.
    0.5 V common mode at ss_cold. The 2/0.45 pair was kept. Its sigma is 0.40 mV referred to ain
    through the quantizer gain, from a mismatch run outside sign-off.
 
-6. Encoder co-simulation
+6. Whole-circuit benches
 ------------------------
 
 6.1 Bit order of the co-simulation vectors
    The first encoder bench read code 0 for a thermometer code of 5, because ngspice maps the
    first node of a d_cosim list to the most significant bit of the Verilog vector. The lists in
    the top netlist now run from rst_n and clk down to t01, and from dout3 down to dout0.
+
+6.2 Power figure missing from the ramp
+   The first whole-circuit ramp saved only the output bits and the supply currents, so the line
+   that forms ``vin_mw`` from ``v(vin)`` failed and voided the run. ``ramp`` and ``ramp200`` now
+   also save ``vin`` and ``dvdd``.
