@@ -20,7 +20,7 @@ xldo    vin  vref  vreg  vss  fogtiq_ldo
 vdraw   vreg     vtiq   0
 vhold   holdsrc  0      0.60
 rhold   holdsrc  hold   50
-xtiq    hold vtiq vss q01 q02 q03 q04 q05 q06 q07 q08 q09 q10 q11 q12 q13 q14 q15
+xtiq    hold vin vss vtiq vss q01 q02 q03 q04 q05 q06 q07 q08 q09 q10 q11 q12 q13 q14 q15
 +       g01 g02 g03 g04 g05 g06 g07 g08 g09 g10 g11 g12 g13 g14 g15 fogtiq_tiq
 
 .control

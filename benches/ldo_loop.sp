@@ -29,36 +29,64 @@ iinj    0        fbamp  dc 0 ac 0
 vdraw   vreg     vtiq   0
 vhold   holdsrc  0      0.30
 rhold   holdsrc  hold   50
-xtiq    hold vtiq vss q01 q02 q03 q04 q05 q06 q07 q08 q09 q10 q11 q12 q13 q14 q15
+veq     eqn      0      0
+xtiq    hold eqn vss vtiq vss q01 q02 q03 q04 q05 q06 q07 q08 q09 q10 q11 q12 q13 q14 q15
 +       g01 g02 g03 g04 g05 g06 g07 g08 g09 g10 g11 g12 g13 g14 g15 fogtiq_tiq
 
 .control
 set num_threads=1
 
 * ---------------------------------------------------------------- greatest draw
+* The array draws most either in hold, with E_k open, near mid-scale, or
+* while it tracks with every E_k closed. Both are swept and the larger is kept.
+* ngspice names plots by a count shared by every analysis, so the figures of
+* each sweep are kept in variables and each AC run is named after its plot.
 dc vhold 0.30 0.90 0.01
-meas dc hold_max_v max_at i(vdraw)
-meas dc draw_max max i(vdraw)
-let draw_max_ua = draw_max*1e6
-echo "hold_max_v = $&hold_max_v"
-echo "draw_max_ua = $&draw_max_ua"
+meas dc open_at max_at i(vdraw)
+meas dc open_max max i(vdraw)
+set open_at = "$&open_at"
+set open_max = "$&open_max"
+op
+let vin_dc = v(vin)
+set vin_dc = "$&vin_dc"
+alter veq dc = $vin_dc
+dc vhold 0.30 0.90 0.01
+meas dc closed_at max_at i(vdraw)
+meas dc closed_max max i(vdraw)
+meas dc closed_min min i(vdraw)
+let draw_open_ua = $open_max * 1e6
+let draw_closed_ua = closed_max * 1e6
+let draw_closed_span_ua = (closed_max - closed_min) * 1e6
+echo "draw_open_max_ua = $&draw_open_ua"
+echo "draw_closed_max_ua = $&draw_closed_ua"
+echo "draw_closed_span_ua = $&draw_closed_span_ua"
+if closed_max > $open_max
+  set hold_max = "$&closed_at"
+  set eq_max = $vin_dc
+else
+  set hold_max = $open_at
+  set eq_max = 0
+end
+echo "hold_max_v = $hold_max"
+alter veq dc = 0
 
 * ---------------------------------------------------------------- loop gain
 * Tian's return ratio from a voltage run and a current run. The margin is
 * the angle from -1 at the crossing, since the array's negative slope near
 * a transition can flip the sign of the return ratio at low frequency.
 define tian(vx1, ix1, vx2, ix2) -1/(1 - 1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
-set hold_max = "$&hold_max_v"
 
-* least draw, runs ac1 and ac2
+* least draw
 alter vhold dc = 0.30
 alter vinj acmag = 1
 alter iinj acmag = 0
 ac dec 40 10k 1g
+set voltage_run = $curplot
 alter vinj acmag = 0
 alter iinj acmag = 1
 ac dec 40 10k 1g
-let loop = tian(ac1.v(fbamp), ac1.i(vinj), ac2.v(fbamp), ac2.i(vinj))
+set current_run = $curplot
+let loop = tian({$voltage_run}.v(fbamp), {$voltage_run}.i(vinj), {$current_run}.v(fbamp), {$current_run}.i(vinj))
 let loop_db = db(loop)
 let loop_deg = 180/pi*ph(loop)
 meas ac ugf when loop_db=0 fall=1
@@ -68,15 +96,18 @@ let ugf_mhz = ugf/1e6
 echo "pm_deg = $&pm"
 echo "ugf_mhz = $&ugf_mhz"
 
-* greatest draw, runs ac3 and ac4
+* greatest draw
 alter vhold dc = $hold_max
+alter veq dc = $eq_max
 alter vinj acmag = 1
 alter iinj acmag = 0
 ac dec 40 10k 1g
+set voltage_run = $curplot
 alter vinj acmag = 0
 alter iinj acmag = 1
 ac dec 40 10k 1g
-let loop = tian(ac3.v(fbamp), ac3.i(vinj), ac4.v(fbamp), ac4.i(vinj))
+set current_run = $curplot
+let loop = tian({$voltage_run}.v(fbamp), {$voltage_run}.i(vinj), {$current_run}.v(fbamp), {$current_run}.i(vinj))
 let loop_db = db(loop)
 let loop_deg = 180/pi*ph(loop)
 meas ac ugf when loop_db=0 fall=1

@@ -16,10 +16,10 @@ vref   vref_src 0 0.600
 rref   vref_src vref 1k
 
 * ---------------------------------------------------------------- stimulus
-* 90 samples from 0.57 to 0.66 V, which hold transition 8 at every corner
+* 90 samples from 0.55 to 0.67 V, which hold transition 8 at every corner
 vclk   clk_src 0 pulse({dvdd} 0 9.95n 100p 100p 4.9n 10n)
 rclk   clk_src clk 50
-vain   ain_src 0 pwl(0 0.57 10n 0.57 900n 0.66 1000n 0.66)
+vain   ain_src 0 pwl(0 0.55 10n 0.55 900n 0.67 1000n 0.67)
 rain   ain_src ain 50
 
 * ---------------------------------------------------------------- front end

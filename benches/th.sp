@@ -34,7 +34,10 @@ xdut    ain hold trk trk_b vin vss fogtiq_th
 
 * ---------------------------------------------------------------- array load
 vvreg   vreg    0    1.2
-xtiq    hold vreg vss q01 q02 q03 q04 q05 q06 q07 q08 q09 q10 q11 q12 q13 q14 q15
+* E_k gates through the clock generator's rppd resistors, as in the macro
+xreq    trk     eq    vss rppd w=0.5e-6 l=10e-6 m=1 b=0
+xreqb   trk_b   eq_b  vss rppd w=0.5e-6 l=10e-6 m=1 b=0
+xtiq    hold eq eq_b vreg vss q01 q02 q03 q04 q05 q06 q07 q08 q09 q10 q11 q12 q13 q14 q15
 +       g01 g02 g03 g04 g05 g06 g07 g08 g09 g10 g11 g12 g13 g14 g15 fogtiq_tiq
 
 .control

@@ -32,11 +32,22 @@ C {lab_pin.sym} 680 -300 0 0 {name=l117 lab=clk_1}
 C {lab_pin.sym} 720 -330 0 0 {name=l118 lab=dvdd}
 C {lab_pin.sym} 720 -300 0 0 {name=l119 lab=dvdd}
 C {lab_pin.sym} 720 -270 0 0 {name=l120 lab=clk_2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -100 0 0 {name=l121 lab=clk_1}
 C {lab_pin.sym} 720 -130 0 0 {name=l122 lab=clk_2}
 C {lab_pin.sym} 720 -100 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 720 -70 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 720 -70 0 0 {name=l124 lab=sae_mid}
+T {sae pulse: NAND with clk_late_b ends sae as trk rises, so the latch reset lands while E_k can absorb it} 600 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 -300 0 0 {name=M27 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 830 -300 0 0 {name=l137 lab=clk_late_b}
+C {lab_pin.sym} 870 -330 0 0 {name=l138 lab=dvdd}
+C {lab_pin.sym} 870 -300 0 0 {name=l139 lab=dvdd}
+C {lab_pin.sym} 870 -270 0 0 {name=l140 lab=clk_2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 50 0 0 {name=M28 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 50 0 0 {name=l141 lab=clk_late_b}
+C {lab_pin.sym} 720 20 0 0 {name=l142 lab=sae_mid}
+C {lab_pin.sym} 720 50 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 720 80 0 0 {name=l144 lab=vss}
 T {sae driver: 15 StrongARM clock inputs and the bank's line} 1000 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M7 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -300 0 0 {name=l125 lab=clk_2}
@@ -49,10 +60,10 @@ C {lab_pin.sym} 1020 -130 0 0 {name=l130 lab=sae}
 C {lab_pin.sym} 1020 -100 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 1020 -70 0 0 {name=l132 lab=vss}
 T {sae-to-trk delay: rppd and MIM spread far less over corners than rhigh or a gate chain} 0 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R1 w=0.5e-6 l=33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R1 w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 170 0 0 {name=l201 lab=clk_b}
 C {lab_pin.sym} 100 230 0 0 {name=l202 lab=delay_rc}
-T {rppd, about 17 kohm} 120 200 0 0 0.2 0.2 {}
+T {rppd, about 9 kohm: a shorter delay leaves E_k 4 ns of track at ss_cold} 120 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 300 0 0 {name=C1 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 270 0 0 {name=l203 lab=delay_rc}
 C {lab_pin.sym} 250 330 0 0 {name=l204 lab=vss}
@@ -67,6 +78,16 @@ C {lab_pin.sym} 380 400 0 0 {name=l209 lab=delay_rc}
 C {lab_pin.sym} 420 370 0 0 {name=l210 lab=clk_late}
 C {lab_pin.sym} 420 400 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} 420 430 0 0 {name=l212 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 200 0 0 {name=l237 lab=clk_late}
+C {lab_pin.sym} 520 170 0 0 {name=l238 lab=dvdd}
+C {lab_pin.sym} 520 200 0 0 {name=l239 lab=dvdd}
+C {lab_pin.sym} 520 230 0 0 {name=l240 lab=clk_late_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 400 0 0 {name=l241 lab=clk_late}
+C {lab_pin.sym} 520 370 0 0 {name=l242 lab=clk_late_b}
+C {lab_pin.sym} 520 400 0 0 {name=l243 lab=vss}
+C {lab_pin.sym} 520 430 0 0 {name=l244 lab=vss}
 T {hold request: high when clk or clk_late is low, so the sample edge skips the delay} 600 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 200 0 0 {name=l213 lab=clk_1}
@@ -152,6 +173,16 @@ C {lab_pin.sym} 1320 870 0 0 {name=l338 lab=trk_b}
 C {lab_pin.sym} 1320 900 0 0 {name=l339 lab=vss}
 C {lab_pin.sym} 1320 930 0 0 {name=l340 lab=vss}
 T {trk_b and trk each drive one side of the 4 pF gate and its dummy, about 100 fF} 1000 980 0 0 0.2 0.2 {}
+T {E_k gate lines: rppd, about 5 kohm, against the 17 switches' gates slows their edges to} 1300 1060 0 0 0.2 0.2 {}
+T {near 0.5 ns, so the pair's loop takes back the channel charge as E_k opens} 1300 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 1150 0 0 {name=R2 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 1120 0 0 {name=l401 lab=trk}
+C {lab_pin.sym} 1500 1180 0 0 {name=l402 lab=eq}
+C {sg13g2_pr/rppd.sym} 1700 1150 0 0 {name=R3 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 1120 0 0 {name=l403 lab=trk_b}
+C {lab_pin.sym} 1700 1180 0 0 {name=l404 lab=eq_b}
+C {opin.sym} 1500 850 0 0 {name=p8 lab=eq}
+C {opin.sym} 1500 900 0 0 {name=p9 lab=eq_b}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=clk}
 C {opin.sym} 1500 -300 0 0 {name=p2 lab=sae}
 C {opin.sym} 1500 700 0 0 {name=p3 lab=trk}

@@ -19,18 +19,36 @@ def read_wrdata(path, columns):
     return table[:, 0], table[:, 1::2]
 
 
-def read_sampled_bits(path, first, period, samples, high):
-    """Output bits of each sample, read half a period after the register edge.
+def register_reads(path, first, period, samples, columns):
+    """Record values at each sample's read instant and at its sampling instant.
 
     Sample n is taken at first + n * period and registered one period later,
-    so it is read at first + (n + 1.5) * period.
+    so it is read half a period after that, at first + (n + 1.5) * period.
     """
-    time, values = read_wrdata(path, 4)
-    instants = first + (np.arange(samples) + 1.5) * period
+    time, values = read_wrdata(path, columns)
+    taken = first + np.arange(samples) * period
+    instants = taken + 1.5 * period
     if instants[-1] > time[-1]:
         raise MeasurementError(f"{path}: the record ends at {time[-1]:.3e} s, before the last sample")
-    levels = np.column_stack([np.interp(instants, time, values[:, k]) for k in range(values.shape[1])])
-    return levels > high / 2
+    read = np.column_stack([np.interp(instants, time, values[:, k]) for k in range(columns)])
+    held = np.column_stack([np.interp(taken, time, values[:, k]) for k in range(columns)])
+    return read, held
+
+
+def read_sampled_bits(path, first, period, samples, high):
+    """Output bits of each sample, read half a period after the register edge."""
+    read, _ = register_reads(path, first, period, samples, 4)
+    return read > high / 2
+
+
+def rising_instants(time, strobe, threshold):
+    """Interpolated instants at which a strobe rises through threshold."""
+    above = strobe >= threshold
+    edges = np.flatnonzero(~above[:-1] & above[1:]) + 1
+    if edges.size == 0:
+        raise MeasurementError(f"the strobe never rises through {threshold} V")
+    fraction = (threshold - strobe[edges - 1]) / (strobe[edges] - strobe[edges - 1])
+    return time[edges - 1] + fraction * (time[edges] - time[edges - 1])
 
 
 def at_rising_edges(path, threshold):
@@ -41,10 +59,8 @@ def at_rising_edges(path, threshold):
     """
     time, values = read_wrdata(path, 2)
     strobe, quantity = values[:, 0], values[:, 1]
-    above = strobe >= threshold
-    edges = np.flatnonzero(~above[:-1] & above[1:]) + 1
-    if edges.size == 0:
-        raise MeasurementError(f"{path}: the strobe never rises through {threshold} V")
-    fraction = (threshold - strobe[edges - 1]) / (strobe[edges] - strobe[edges - 1])
-    instants = time[edges - 1] + fraction * (time[edges] - time[edges - 1])
+    try:
+        instants = rising_instants(time, strobe, threshold)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from error
     return instants, np.interp(instants, time, quantity)
