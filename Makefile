@@ -17,15 +17,17 @@ CELL_NETS  := $(patsubst %,$(BUILD)/spice/%.spice,$(BLOCKS))
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-BLOCK_BENCHES := tiq_dc clk th th_vin saff ldo_dc ldo_loop ldo_startup
+BLOCK_BENCHES := clk th th_vin ldo_dc ldo_loop ldo_startup
+CROSSINGS     := signoff/crossings/fogtiq_crossings.toml
+CROSS_BENCHES := tiq_dc clk th saff ldo_dc ldo_loop ldo_startup
 
-.PHONY: setup blocks all build netlists rtl sizing schematics test unit signoff clean
+.PHONY: setup blocks crossings all build netlists rtl sizing test unit rules signoff clean
 .DELETE_ON_ERROR:
 
 all: build
 	signoff sim signoff/fogtiq.toml ramp --corner tt
 
-build: setup netlists rtl
+build: setup netlists rtl $(BUILD)/layout/fogtiq_tiq.gds
 
 # Python packages for the measurement scripts and their tests
 setup: $(BUILD)/.setup
@@ -76,28 +78,43 @@ $(BUILD)/rtl/fogtiq_encoder.vvp: rtl/fogtiq_encoder_cosim.sv rtl/fogtiq_encoder.
 sizing: $(BUILD)/xschem/fogtiq_tiq_inv.spice
 	PYTHONPATH=python python3 -m fogtiq.sizing
 
-# ---------------------------------------------------------------- schematics
-# Rewrites the generated leaf schematics and symbols; not part of CI.
-
-schematics:
-	python3 xschem/fogtiq_ldo_leaves.py
-	python3 xschem/fogtiq_saff_latch.py
-
 # ---------------------------------------------------------------- block benches
 # Each block's short bench at tt and ss_cold, for the figures in doc/; not part of CI.
+# The array's DC bench runs on the drawn array's own configuration, and the SAFF
+# bench, which carries no row here, runs with make crossings.
 
 blocks: build
 	@mkdir -p $(BUILD)/blocks
 	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold; do \
 	  signoff sim signoff/fogtiq.toml $$bench --corner $$corner > $(BUILD)/blocks/$$bench.$$corner.log 2>&1; \
 	  tail -n 2 $(BUILD)/blocks/$$bench.$$corner.log | head -n 1; done; done
+	@signoff sim signoff/fogtiq_tiq.toml tiq_dc --corner tt,ss_cold > $(BUILD)/blocks/tiq_dc.log 2>&1; \
+	  tail -n 2 $(BUILD)/blocks/tiq_dc.log | head -n 1
+
+# ---------------------------------------------------------------- crossings
+# Each block's short bench at the crossings of the specification's ranges, and
+# the steps bench fast and hot at low supply; not part of CI. The slow and cold
+# crossing is the ss_cold corner of the sign-off run.
+
+crossings: build
+	@mkdir -p $(BUILD)/crossings
+	-signoff sim $(CROSSINGS) $(CROSS_BENCHES) --corner ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 4 \
+	  --out $(BUILD)/crossings/blocks > $(BUILD)/crossings/blocks.log 2>&1
+	-signoff sim $(CROSSINGS) steps --corner ff_hot_low \
+	  --out $(BUILD)/crossings/steps > $(BUILD)/crossings/steps.log 2>&1
+	@cat $(BUILD)/crossings/blocks.log $(BUILD)/crossings/steps.log
 
 # ---------------------------------------------------------------- checks
 
-test: build unit signoff
+test: build unit rules signoff
 
 unit:
 	python3 -m pytest -q tests
+
+# The two kit rules measured on the drawn array, for the datasheet; the kit's
+# DRC in the sign-off run is the judge.
+rules: $(BUILD)/layout/fogtiq_tiq.gds
+	python3 layout/kit_rules.py $<
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
@@ -105,3 +122,22 @@ signoff: build
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------- layout
+# Magic exits with 0 after an error in its script, so the rule also needs the
+# script's closing line and a fresh GDS.
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+$(BUILD)/layout/fogtiq_tiq.gds: layout/fogtiq_tiq.tcl spice/fogtiq_tiq.spice $(BUILD)/xschem/fogtiq_tiq_eq.spice
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/fogtiq_tiq.log 2>&1
+	@grep -q '^fogtiq_tiq: pitch' $(@D)/fogtiq_tiq.log && [ -s $@ ] || \
+	  { tail -n 5 $(@D)/fogtiq_tiq.log; echo "magic wrote no $@"; rm -f $@; exit 1; }
+	@tail -n 1 $(@D)/fogtiq_tiq.log
+
+# Rebuilds the GDS and its plot in doc/; the plot is not part of CI.
+.PHONY: layout
+layout: $(BUILD)/layout/fogtiq_tiq.gds
+	python3 layout/plot_layout.py $< doc/plots/fogtiq_tiq_layout.png

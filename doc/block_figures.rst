@@ -238,3 +238,77 @@ the input at which q_k equals g_k.
    * - Peak draw (uA)
      - 57.6
      - 37.6
+
+7. Equalizing switch and clock phases
+-------------------------------------
+
+The equalizing switch E_k and the sae pulse changed the figures of the clock generator, the
+track-and-hold and the regulator's load. The figures below come from ``signoff sim`` of ``clk``,
+``th_vin`` and ``ldo_dc`` on the circuits of commit f38bc7c, and from the ``ldo_loop`` and ``th``
+runs of the CI run of that commit, with the TIQ array extracted from its layout. They stand over the
+earlier tables where they differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Budget
+   * - Sample delay, clk fall to trk fall (ps)
+     - 731
+     - 1219
+     - 563
+     - 200 at ss_cold, missed
+   * - sae rise to trk rise (ns)
+     - 1.40
+     - 1.99
+     - 1.18
+     - at least 1.2, missed by 20 ps at ff_hot, where the latch decides in 0.33 ns
+   * - Track window (ns)
+     - 4.07
+     - 3.72
+     - 4.19
+     -
+   * - Clock generator current from VIN (uA)
+     - 311
+     - 201
+     - 348
+     -
+   * - Array draw, E_k closed, greatest over ain (uA)
+     - 342
+     - 237
+     - 410
+     - about 180
+   * - Its change over ain (uA)
+     - 36
+     - 52
+     - 90
+     - at most 30
+   * - Array draw in hold, greatest over ain (uA)
+     - 57.5
+     - 32.6
+     - 81.4
+     - 60 at tt
+   * - Pedestal span over full scale (mV)
+     - 8.6
+     - 4.2
+     - 8.0
+     - 3, missed
+   * - Pedestal change over VIN, largest of the three inputs (mV)
+     - 5.5
+     - 5.7
+     - 4.7
+     - 3, missed
+   * - vreg over VIN with E_k closed (V)
+     - 1.2004 to 1.2014
+     - 1.2001 to 1.2010
+     - 1.2003 to 1.2016
+     - 1.2 within 2.5%
+
+The switch is 0.6/6.5 um where the plan assumed about 100 kohm, because the ss_cold corner needed
+the lower resistance (failure note 1.6), so the draw with E_k closed is near twice its budget and
+the VIN power at tt rose from 1.87 to 2.72 mW, inside its 4 mW limit. The pedestal figures include
+the kick of the quantizers leaving their equalized state (failure note 1.8). The mid-scale row over
+VIN, which these budgets serve, is met at every corner.

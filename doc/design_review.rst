@@ -11,9 +11,10 @@ Design review
 -----------
 
 The plan was reviewed before design work by reviewers who had no part in it, and again later from
-the requirements and the plan alone. The table below lists each failing case that was shown, how
-serious it is, the change made to the plan, and the test or run that covers it. The status column
-says what the first transistor cut has shown so far.
+the requirements and the plan alone. The first transistor cut was then run again on cases that its
+own benches did not hold, and the plan was reviewed once more (findings H1 to H7). The table below
+lists each failing case that was shown, how serious it is, the change made to the plan, and the
+test or run that covers it. The status column says what the runs named in it have shown.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +33,9 @@ says what the first transistor cut has shown so far.
      - Thick-oxide transmission gate driven between vss and VIN through a level shifter, with a
        charge-cancelling dummy.
      - T/H bench ``th`` and ``th_vin`` at ss_cold, row ``midscale_vin``
-     - tracking time constant 0.51 ns at ss_cold, pedestal span 2.0 mV
+     - tracking time constant 0.51 ns at ss_cold, CI run of f38bc7c. The pedestal span over full
+       scale grew with E_k to 8.6 mV at tt and 4.2 mV at ss_cold (over its 3 mV budget, failure
+       note 1.8), and ``midscale_vin`` is met
    * - R2
      - With 40 pF on the rail and little draw, the LDO's output pole falls below the loop's
        unity-gain frequency and the phase margin is near 10 degrees.
@@ -40,13 +43,13 @@ says what the first transistor cut has shown so far.
      - Miller capacitor and nulling resistor from vreg to the pass gate, current-source-loaded
        second stage, low-gain first stage, 300 uA bleeder.
      - ``ldo_pm`` at least and greatest draw, every corner
-     - met, worst 59.7 degrees
+     - met, worst 64.4 degrees (ff_hot), CI run of f38bc7c
    * - R3
      - Without soft start the rail overshoots to about 2.2 V and the pass device sees 3.45 V.
      - serious
      - Soft start of the amplifier's reference, pass gate clamp.
      - ``ldo_startup_peak``, ``ldo_startup_settle``, pass Vsg printed by ``ldo_startup``
-     - met, peak 1.210 V, Vsg at most 0.92 V
+     - met, peak 1.210 V, Vsg at most 0.98 V, CI run of f38bc7c
    * - R4
      - Model agreement against DC sweeps of the same array on the same LDO cannot fail.
      - serious
@@ -96,7 +99,8 @@ says what the first transistor cut has shown so far.
      - serious
      - Tracking time constant at most 0.8 ns at ss_cold, and a step check.
      - T/H bench ``th``, own rows ``th_step`` and ``th_tau``
-     - met after a 4 pF hold capacitor and a 48 um switch, at most 4.9 mV (ss_cold), from 12.7 mV
+     - met after a 4 pF hold capacitor and a 48 um switch, at most 2.2 mV (ss_cold) with E_k in the
+       array, CI run of f38bc7c, from 12.7 mV
    * - S2
      - The encoder bench never sees a bubble, so missing bubble correction passes.
      - moderate
@@ -104,3 +108,54 @@ says what the first transistor cut has shown so far.
        at every position, both ends included, against the count of ones.
      - encoder bench
      - encoder bench not built yet
+   * - H1
+     - With ain stepping between code centres every sample, the converter gave 59 wrong codes
+       of 63 at tt, because a quantizer cannot slew back from the far rail within a cycle.
+     - serious
+     - Equalizing switch E_k in every slot ties q_k to g_k while the track-and-hold tracks.
+     - own row ``steps_wrong`` at every corner, pytest cases of ``fogtiq.steps``
+     - met at tt and ff_hot (0 wrong codes), missed at ss_cold (13 of 88), CI run of f38bc7c, extracted array; listed as unmet
+   * - H2
+     - The co-simulated encoder printed a time-reversal error, which voids a whole-circuit run.
+     - serious
+     - Read delay of the encoder's input bridge cut to one tick of its time precision.
+     - ``steps`` and ``ramp`` logs at every corner, which the steps command and signoff read for
+       errors
+     - no time-reversal line in any log of the CI run of f38bc7c
+   * - H3
+     - Clocked transitions sit up to about 15 mV from the DC ones, so a model built on DC
+       transitions misses its agreement row.
+     - serious
+     - Clocked transition table for the model. The steps bench places its levels from the
+       clocked transitions too.
+     - ``model_agreement``
+     - model not built yet. The steps command measures the clocked transitions: at ss_cold they lie 0 to 19 mV below the DC ones (same run)
+   * - H4
+     - A bare E_k lets a slot far from its transition fight its gain inverter, and the array's
+       input-dependent draw ripples vreg.
+     - serious
+     - E_k of about 100 kohm at tt, so a far slot draws a bounded current.
+     - ``ldo_pm`` with the greatest draw taken with E_k closed, ``ramp`` INL
+     - E_k closed draws 342 uA at tt, varying by 36 uA over ain (90 uA at ff_hot); ``ldo_pm`` met, worst 64.4 degrees, CI run of f38bc7c
+   * - H5
+     - The StrongARM's reset charge lands on q_k and g_k next to the sampling instant, with a
+       VIN-dependent skew.
+     - serious
+     - sae is a pulse that ends as trk rises, so the reset lands while E_k closes.
+     - ``midscale_vin`` with the SAFF bank in the front end, every corner
+     - ``midscale_vin`` met, at most 4.0 mV (tt), CI run of f38bc7c, after the E_k dummies were resized (failure note 1.5)
+   * - H6
+     - The device voltage rule allowed 3.3 V on sg13_hv devices, but at VIN 3.45 V every inverter
+       on VIN sees 3.45 V.
+     - moderate
+     - sg13_hv devices see at most VIN across any two terminals, and the pass device's Vsg stays
+       under 3.3 V by its clamp.
+     - pass device's largest Vsg printed by ``ldo_startup``; no check judges device voltages
+     - largest pass Vsg 0.98 V (ss_cold), CI run of f38bc7c
+   * - H7
+     - At 200 MS/s E_k is closed for about 1.25 ns, which leaves hysteresis that a rising ramp
+       shows only as an offset.
+     - moderate, stretch
+     - Equalizing time constant set by E_k and the gain inverter, and the step check at 200 MS/s.
+     - own stretch row ``steps200_wrong`` at ss_cold
+     - missed, 37 wrong codes at ss_cold, CI run of f38bc7c (stretch)

@@ -26,6 +26,86 @@ are schematic runs at the corner given.
    and checked against the real array at its greatest draw (``ldo_loop``), and the VIN power stays
    well inside its limit, so the budget was raised rather than the quantizers shrunk.
 
+1.3 The converter remembered the last sample
+   With ain stepping between code centres every sample, the whole circuit at tt gave 0 14 3 14 4
+   12 where 0 15 0 15 1 14 was expected. A quantizer carries about 1 uA and slews about 15 mV/ns,
+   so it cannot come back from the far rail within one cycle, and the slow ramp never shows it.
+   Each slot now has an equalizing switch E_k (``fogtiq_tiq_eq``) that ties q_k to g_k while the
+   track-and-hold tracks, so every pair starts its conversion from its own transition point.
+
+1.4 Charge of the equalizing switch
+   The first switches tried were run at tt on an ideal 1.2 V rail with the clock generator, the
+   track-and-hold and the SAFF bank, in runs outside sign-off. The clocked transitions were taken
+   from a 200-sample ramp from 0.40 to 0.80 V (2 mV a sample). The channel charge that the switch
+   leaves on q_k as it opens acts as an input offset of about Q / (gm t), so it differs from slot
+   to slot with each quantizer's gm.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - E_k
+        - Clocked transitions against target
+        - Largest clocked DNL
+      * - thick-oxide NMOS 0.3/6.5 um alone, edges slowed
+        - -48 to -2 mV
+        - not measured, transition 1 below the ramp
+      * - NMOS 0.6/6.5 um with half-area dummies, trk edges
+        - +9 to +16 mV
+        - 0.15 LSB
+      * - 36 um rhigh in series with a 0.6/0.45 um switch and a dummy
+        - +12 to +26 mV
+        - 0.30 LSB
+      * - NMOS 0.6/6.5 um with half-area dummies, gates through 5 kohm of rppd
+        - -3 to +4 mV
+        - 0.09 LSB
+      * - NMOS 0.3/6.5 um with 0.3/3.25 um dummies, gates through 5 kohm of rppd
+        - +1 to +6 mV
+        - 0.08 LSB
+
+   The switch and its dummies now take their gates from eq and eq_b, which the clock generator
+   derives from trk and trk_b through rppd resistors. The slower edge lets the pair's own loop take
+   back most of the channel charge while the switch still conducts, and the dummies take the rest.
+   The last row was kept first, since its 100 kohm (at VIN 3.3 V) bounds the array's draw while
+   E_k is closed. The ss_cold corner and the VIN row then set the final sizes, a 0.6/6.5 um switch
+   with 0.3/4.5 um dummies (1.5 and 1.6 below).
+
+1.5 Equalizing switch against VIN
+   With the switch at 0.6/6.5 um and half-area dummies (0.3/6.5 um), ``midscale_vin`` gave
+   15.2 mV at tt, 10.1 mV at ss_cold and 9.1 mV at ff_hot on the extracted array, against the
+   8 mV of the row, which the first cut had met with 2.0 mV. The switch's channel charge and the
+   dummies' both scale with VIN, and with the slowed gate edge the pair's loop already returns
+   part of the switch's charge, so half-area dummies over-cancel and the residue grows with VIN.
+   At tt, 0.3/3.25 um dummies moved transition 8 below the bench's range (under-cancelled), and
+   0.3/4.5 um dummies gave 4.0 mV, so 0.3/4.5 um was kept.
+
+1.6 Memory left at ss_cold
+   At ss_cold and VIN 2.5 V the switch is about 2.7 times more resistive than at tt, and a
+   quantizer left at a rail by the last sample did not reach its balance point in the 3.1 ns
+   track window. The steps bench read one or two codes high after full-scale steps down. Four
+   changes were tried with ``steps`` at ss_cold, on the schematic array and code centres from the
+   clocked transitions: the switch widened to 0.6 um (20 wrong codes), the sae-to-trk delay
+   resistor cut from 33 to 18 um of rppd to lengthen the track window to 3.7 ns (10), both (1),
+   and both with smaller gain inverters (11). Both changes were kept. A shorter E_k gate resistor
+   (5 um in place of 10 um) gave 6 wrong codes and was not kept.
+
+1.7 Coupling from the E_k gate lines in the drawn array
+   On the first extracted array the steps bench read codes wrong at tt (6 of 88) and the clocked
+   DNL reached 0.4 LSB at ss_cold, while the schematic array was clean. Extraction showed 2.3 fF
+   from eq_b to every q_k and g_k, against 0.3 to 0.4 fF from eq. Each dummy's Metal1 link ran
+   over its own eq_b gate, and the q and g lines crossed the dummy gates. The dummies now stand
+   beside the q and g lines with both ends reached from outside the gate, the switch's gate
+   contact is short, and the eq bus sits away from the contact columns. The coupling is now
+   0.10 to 0.13 fF on each pair, and steps at tt read no wrong code.
+
+1.8 Pedestal span with E_k on the array
+   With E_k in the array, the pedestal of ``th`` at ain = 0.90 V went from -0.9 mV to -9.0 mV
+   at tt, and the span over full scale from 2.5 mV to 8.6 mV (CI run of f38bc7c), over
+   the 3 mV budget. When E_k opens, the quantizers above the input leave the middle voltages where
+   E_k held them and snap to a rail, and their gate-drain capacitance kicks the hold node by an
+   amount that depends on how many slots lie on each side of the input. It is a smooth function of
+   ain and shows up as gain error and INL, not as memory. The ramp's INL stays at most 0.24 LSB and
+   ``midscale_vin`` is met, so the budget is left missed and recorded here.
+
 2. Track-and-hold
 -----------------
 
@@ -102,6 +182,11 @@ are schematic runs at the corner given.
    The sae-to-trk delay of the first cut used an rhigh resistor. It now uses rppd (0.5 by 33 um,
    about 17 kohm), whose sheet resistance spreads less over the kit's resistor corners.
 
+3.5 Latch reset next to the sampling instant
+   sae was a buffered clk, so every StrongARM released its reset charge onto q_k and g_k 50 to
+   150 ps before the sample, with a skew that moved with VIN. sae is now a pulse that ends as
+   clk_late rises, just before trk, so the reset lands while E_k closes and absorbs it.
+
 4. Regulator
 ------------
 
@@ -162,3 +247,68 @@ are schematic runs at the corner given.
    The first whole-circuit ramp saved only the output bits and the supply currents, so the line
    that forms ``vin_mw`` from ``v(vin)`` failed and voided the run. ``ramp`` and ``ramp200`` now
    also save ``vin`` and ``dvdd``.
+
+6.3 Time reversal in the co-simulation
+   Whole-circuit runs printed ``time reversal in Icarus Shim VPI`` (ff_hot at VIN 2.5 V with ain
+   stepping every sample, at 210 ns, and the steps bench at tt), which voids the run. The
+   co-simulation is run up to an input event one adc_bridge read delay (10 ps) past the last
+   accepted analog point. When a falling clk edge changes dout, d_cosim cuts the analog step back,
+   and ngspice can reject the retry and land up to 10 ps behind Icarus, beyond the shim's one-tick
+   (1 ps) tolerance. The read delay is now 1 ps, so ngspice can never fall back more than one tick
+   behind Icarus. The ramp at ff_hot and VIN 2.5 V gave the same 320 codes before and after.
+
+6.4 Operating point and co-simulation in one deck
+   The first steps deck ran a DC sweep of the front end to find the corner's code centres and then
+   the transient. The co-simulated encoder cannot be started twice (``This VVP simulation has
+   already run``), so the transient ran without it. The steps bench is now a command
+   (``benches/steps.py``) that runs the DC sweep as a deck of its own, without the encoder, and
+   then the steps deck with the centres written in. Its first version also left ``$ROOT`` in the
+   macro's co-simulation path, which only signoff's deck benches fill in, and the encoder saw no
+   ports. The command now writes the macro with the path filled in.
+
+6.5 Steps scored from the operating point
+   The first steps run at tt read 14 for code 15 and 13 for code 14 on the two first full-scale
+   steps, and every later step was right. The operating point has every E_k closed, and once the
+   clock runs the array's draw alternates between about 190 uA in track and 50 uA in hold, so vreg
+   rose by 25 mV over the first cycles before the regulator settled to its clocked steady state.
+   The bench now begins with sixteen full-scale steps that are not scored.
+
+6.6 Plot names in the loop bench
+   ngspice numbers its plots with one count for every analysis, so after the DC sweeps for the
+   greatest draw, the loop bench's ``ac1`` to ``ac4`` pointed at the wrong runs. Each AC run is now
+   named after ``$curplot``, and the sweep figures are kept in variables.
+
+7. Drawn array
+--------------
+
+7.1 Off-grid device centres
+   Finger widths such as 16.41/5 um and half-widths such as 0.545/2 um lie off Magic's 5 nm grid.
+   Snapping each edge on its own gave 0.195 um vias and a 5 nm Metal2 notch when a PMOS width
+   changed. The script now snaps finger widths and device centres once, before drawing, and stops
+   on any error Magic reports while it writes the GDS.
+
+7.2 Metal2 area at stacked vias
+   A 0.3 um Metal2 pad between Via1 and Via2 is under the 0.144 um2 minimum area (M2.d). Stacks now
+   get 0.4 um pads, set 0.12 um beyond the gate heads so that Metal1 keeps 0.18 um from the
+   neighbouring contacts.
+
+7.3 Open q net on a wide NMOS
+   With a 3 um NMOS the jog reached only 0.2 um into the device and missed its drain via, which LVS
+   showed as an open q08. The drain line now runs from the jog straight up to the PMOS drain.
+
+7.4 Thin fingers
+   Fingers under 0.3 um get dog-bone contact pads, and the gate bar was placed from the channel
+   edge instead of the pad (M1.b). The gate head now keeps its distance from the pad edge.
+
+7.5 Source area of the dummies in the extracted netlist
+   Each E_k dummy has its source and drain on one net. Magic merges the two terminals, and the
+   extracted netlist gives the dummy's source the net's whole Metal1 area and perimeter (1.2 to
+   3.3 pm2 against the 0.10 pm2 drawn). The simulations therefore carry a few fF of junction
+   capacitance on q_k and g_k that is not drawn, which makes them pessimistic for the equalizing
+   speed. This is how the extraction behaves and was left as it is.
+
+7.6 Wide-line check shielded by its own edges
+   The first version of ``layout/kit_rules.py`` checked each metal layer against its own wide part
+   with klayout's default shielding, and found no space between two wide lines, since each wide
+   line's edges also belong to the layer and hide it from its neighbour. The check now runs
+   unshielded, and test cases of two wide lines at 0.20 and 0.25 um catch it.

@@ -1,0 +1,144 @@
+..
+   ----------------------------------------------------------------
+   crossings.rst
+   Block benches at the crossings of the ranges
+   ----------------------------------------------------------------
+
+Corner crossings
+================
+
+The sign-off corners pair slow devices with cold, low supply and worst-case passives, and fast
+devices with hot, high supply and best-case passives. The crossings below break those pairings
+within the specification's ranges. Each block's short bench ran once at each crossing with
+``make crossings`` on commit f38bc7c, which runs ``signoff sim`` on
+``signoff/crossings/fogtiq_crossings.toml``. The TIQ array is the netlist extracted from its layout,
+and the other blocks are schematics. The slow and cold crossing (ss devices, VIN 2.5 V, -40 C,
+dvdd 1.08 V) is the ss_cold corner of the sign-off run itself, so its figures are those of the CI
+run in the README.
+
+1. Crossings
+------------
+
+The three crossings that were run are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - VIN
+     - Temperature
+     - dvdd
+     - Resistors and capacitors
+   * - ff_hot_low
+     - ff
+     - 2.5 V
+     - 125 C
+     - 1.08 V
+     - bcs
+   * - ss_cold_bcs
+     - ss
+     - 2.5 V
+     - -40 C
+     - 1.08 V
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 3.45 V
+     - 125 C
+     - 1.32 V
+     - wcs
+
+2. Results
+----------
+
+Every row that these benches carry was met at every crossing, except the steps row named below.
+The table gives the worst figure of each bench over the three crossings, with the crossing that
+gave it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Worst
+     - Where
+     - Limit or budget
+   * - ``tiq_dc``
+     - DC DNL of the array
+     - 0.153 LSB
+     - ss_cold_bcs
+     - at most 0.5 LSB
+   * - ``ldo_loop``
+     - phase margin, least and greatest draw
+     - 64.0 degrees
+     - ss_cold_bcs
+     - at least 45 degrees
+   * - ``ldo_loop``
+     - unity-gain frequency
+     - 4.38 MHz
+     - ff_hot_wcs
+     - at least 3 MHz
+   * - ``ldo_startup``
+     - settling from the VIN ramp
+     - 6.45 us
+     - ss_cold_bcs
+     - at most 20 us
+   * - ``ldo_startup``
+     - peak of vreg
+     - 1.213 V
+     - ff_hot_wcs
+     - at most 1.32 V
+   * - ``ldo_dc``
+     - vreg over VIN
+     - 1.2000 to 1.2016 V
+     - all three
+     - 1.2 V within 2.5%
+   * - ``th``
+     - step error
+     - 2.50 mV
+     - ff_hot_low
+     - at most 6 mV
+   * - ``th``
+     - tracking time constant
+     - 0.578 ns
+     - ff_hot_low
+     - at most 0.8 ns
+   * - ``th``
+     - pedestal span over full scale
+     - 6.3 mV
+     - ss_cold_bcs
+     - 3 mV budget, missed as at the sign-off corners
+   * - ``saff``
+     - decision time, 100 mV and 10 mV
+     - 0.63 and 0.96 ns
+     - ss_cold_bcs
+     - at most 1 ns
+   * - ``saff``
+     - wrong decisions
+     - 0
+     - all three
+     - 0
+   * - ``clk``
+     - sample delay after the clk fall
+     - 1267 ps
+     - ss_cold_bcs
+     - 200 ps budget, missed as at the sign-off corners
+   * - ``clk``
+     - sae rise to trk rise
+     - 1.40 ns
+     - ff_hot_wcs
+     - at least 1.2 ns
+   * - ``steps``
+     - wrong codes of the whole circuit, ff_hot_low only
+     - 2 of 88
+     - ff_hot_low
+     - 0, missed
+
+The steps bench missed at ff_hot_low. Code 1 read 2 on both samples that follow a full-scale step
+down (15 to 1), so one slot was still left from the last sample. This is the same memory as at
+ss_cold (failure note 1.6): at VIN 2.5 V the equalizing switch has the least gate drive, and here
+the hot, fast quantizers are not enough to make up for it. It is listed in ``signoff/pending`` with
+its figure, together with the ss_cold row. The other blocks kept working at every crossing, so no
+other crossing became a row of its own. The figures of every crossing are in
+``build/crossings/`` after ``make crossings``.

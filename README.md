@@ -8,6 +8,12 @@ threshold-inverter quantizers (TIQ) set their switching points by their Wn/Wp ra
 transitions still while VIN moves, and leaves temperature and process to shift them as an offset and
 gain error that the code widths do not see.
 
+A quantizer carries about 1 uA and cannot slew back from the far rail within one 10 ns cycle, so
+each slot of the array also has an equalizing switch E_k. While the track-and-hold tracks, E_k ties
+the quantizer's output q_k to its gain inverter's output g_k, and the pair settles at its own
+transition point. When E_k opens with the sample, the pair only has to grow q_k - g_k from zero, and
+nothing is carried over from the last sample.
+
 ## 1 Block diagram
 
 The signal path is shown below. Every block is transistors except the encoder, which is
@@ -16,10 +22,11 @@ synthesizable SystemVerilog.
 ```
  ain --[fogtiq_th: sg13_hv gate, 4 pF cap_cmim]--hold--> fogtiq_tiq: 15 quantizers q01..q15
                 ^ trk, trk_b (0 to vin)                       + 15 gain inverters g01..g15
-                |                                                     | (q_k, g_k)
- clk --[fogtiq_clk]--- sae ------------------------------> fogtiq_saff: 15 StrongARM latches
-                                                                      | t01..t15
- rst_n ---------------------------------------------------> fogtiq_encoder --> dout[3:0]
+                |                                             + 15 equalizing switches E_k
+                |        eq, eq_b (trk, trk_b through rppd) ----^        | (q_k, g_k)
+ clk --[fogtiq_clk]--- sae pulse ------------------------> fogtiq_saff: 15 StrongARM latches
+                                                                         | t01..t15
+ rst_n ------------------------------------------------------> fogtiq_encoder --> dout[3:0]
 
  vin, vref --[fogtiq_ldo: bias, soft start, two-stage amplifier, PMOS pass]--> vreg (1.2 V)
 ```
@@ -39,47 +46,50 @@ The macro has the pins below.
 
 ## 2 Results
 
-The table below is `spec/table.md` of the `signoff run signoff/fogtiq.toml` that `.ci/run` made on
-a clean clone of commit 45daefe. Every figure in it comes from the schematic, with estimated wire
-loads and no extracted layout, including the mismatch rows whose text names the extracted array. The
-run's verdict was `SIGNOFF OPEN`. Each row that is not measured stands in `signoff/pending` with its
-reason, and the drawn array, the model, the encoder's bench and flow, and the planted faults are not
-built yet.
+The table below is `spec/table.md` of the `signoff run signoff/fogtiq.toml` that `.ci/run` made on a
+clean clone of commit f38bc7c with an empty HOME. The TIQ array in every bench is the netlist that
+signoff extracted from the drawn layout (capacitance only). The regulator, clock generator,
+track-and-hold and SAFF bank are schematics with the estimated wire loads that their netlists carry,
+which is why most statuses read "on the schematic". The mismatch rows simulate the extracted array
+alone. The phase-margin row reads plainly "met" because its bench includes the regulator's netlist
+by path, so signoff does not count it among the schematic blocks, but that regulator is the
+schematic too. The run's verdict was `SIGNOFF OPEN`, and each row that is not met or not measured
+stands in `signoff/pending` with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.5 | 0.1299 | LSB | tt | 0.1299 | 0.1299 | met on the schematic |
-| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.75 | 0.1243 | LSB | tt | 0.1243 | 0.1243 | met on the schematic |
+| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.5 | 0.172 | LSB | tt | 0.172 | 0.172 | met on the schematic |
+| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.75 | 0.2258 | LSB | tt | 0.2258 | 0.2258 | met on the schematic |
 | Missing codes of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.5 | 0.2632 | LSB | ss_cold | 0.0628 | 0.2632 | met on the schematic |
-| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.75 | 0.2632 | LSB | ss_cold | 0.1004 | 0.2632 | met on the schematic |
+| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.5 | 0.2191 | LSB | ff_hot | 0.1667 | 0.2191 | met on the schematic |
+| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.75 | 0.239 | LSB | ff_hot | 0.1806 | 0.239 | met on the schematic |
 | Missing codes of the whole circuit on the 100 MS/s ramp | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Draw from VIN over the ramp at 100 MS/s | at most 4 | 1.8697 | mW | tt | 1.8697 | 1.8697 | met on the schematic |
-| Mid-scale transition shift as VIN sweeps from 2.5 to 3.45 V | at most 8 | 2.02 | mV | tt | 1.01 | 2.02 | met on the schematic |
-| Mid-scale transition shift from -40 to 125 C | at most 64 | 37.42 | mV | tt | 37.42 | 37.42 | met on the schematic |
-| LDO phase margin at the array's least and greatest draw and capacitance | at least 45 | 59.679 | deg | tt | 59.679 | 97.008 | met on the schematic |
-| Time from the start of a 10 us VIN ramp until the rail stays within 1.17 to 1.23 V | at most 20 | 7.3391 | us | ss_cold | 4.6003 | 7.3391 | met on the schematic |
-| Highest rail voltage during start-up from the VIN ramp | at most 1.32 | 1.21 | V | tt | 1.2071 | 1.21 | met on the schematic |
-| Transition 1 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.2185 | mV | tt, sigma of 30 samples | 3.2185 | 3.2185 | met on the schematic |
-| Transition 2 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 4.0479 | mV | tt, sigma of 30 samples | 4.0479 | 4.0479 | met on the schematic |
-| Transition 3 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.7503 | mV | tt, sigma of 30 samples | 2.7503 | 2.7503 | met on the schematic |
-| Transition 4 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.0157 | mV | tt, sigma of 30 samples | 2.0157 | 2.0157 | met on the schematic |
-| Transition 5 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.9585 | mV | tt, sigma of 30 samples | 1.9585 | 1.9585 | met on the schematic |
-| Transition 6 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.7152 | mV | tt, sigma of 30 samples | 2.7152 | 2.7152 | met on the schematic |
-| Transition 7 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.2368 | mV | tt, sigma of 30 samples | 2.2368 | 2.2368 | met on the schematic |
-| Transition 8 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.4014 | mV | tt, sigma of 30 samples | 2.4014 | 2.4014 | met on the schematic |
-| Transition 9 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.3272 | mV | tt, sigma of 30 samples | 2.3272 | 2.3272 | met on the schematic |
-| Transition 10 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.25 | mV | tt, sigma of 30 samples | 2.25 | 2.25 | met on the schematic |
-| Transition 11 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.9425 | mV | tt, sigma of 30 samples | 1.9425 | 1.9425 | met on the schematic |
-| Transition 12 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.8457 | mV | tt, sigma of 30 samples | 1.8457 | 1.8457 | met on the schematic |
-| Transition 13 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.6412 | mV | tt, sigma of 30 samples | 1.6412 | 1.6412 | met on the schematic |
-| Transition 14 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.5727 | mV | tt, sigma of 30 samples | 1.5727 | 1.5727 | met on the schematic |
-| Transition 15 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.2247 | mV | tt, sigma of 30 samples | 1.2247 | 1.2247 | met on the schematic |
+| Draw from VIN over the ramp at 100 MS/s | at most 4 | 2.723 | mW | tt | 2.723 | 2.723 | met on the schematic |
+| Mid-scale transition shift as VIN sweeps from 2.5 to 3.45 V | at most 8 | 4.04 | mV | tt | 0 | 4.04 | met on the schematic |
+| Mid-scale transition shift from -40 to 125 C | at most 64 | 21.57 | mV | tt | 21.57 | 21.57 | met on the schematic |
+| LDO phase margin at the array's least and greatest draw and capacitance | at least 45 | 64.44 | deg | ff_hot | 64.44 | 82.326 | met |
+| Time from the start of a 10 us VIN ramp until the rail stays within 1.17 to 1.23 V | at most 20 | 7.3363 | us | ss_cold | 4.6057 | 7.3363 | met on the schematic |
+| Highest rail voltage during start-up from the VIN ramp | at most 1.32 | 1.2098 | V | tt | 1.2068 | 1.2098 | met on the schematic |
+| Transition 1 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.1059 | mV | tt, sigma of 30 samples | 3.1059 | 3.1059 | met |
+| Transition 2 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.1929 | mV | tt, sigma of 30 samples | 3.1929 | 3.1929 | met |
+| Transition 3 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.007 | mV | tt, sigma of 30 samples | 3.007 | 3.007 | met |
+| Transition 4 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.0455 | mV | tt, sigma of 30 samples | 3.0455 | 3.0455 | met |
+| Transition 5 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.5326 | mV | tt, sigma of 30 samples | 1.5326 | 1.5326 | met |
+| Transition 6 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.1598 | mV | tt, sigma of 30 samples | 2.1598 | 2.1598 | met |
+| Transition 7 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.7716 | mV | tt, sigma of 30 samples | 2.7716 | 2.7716 | met |
+| Transition 8 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.2377 | mV | tt, sigma of 30 samples | 2.2377 | 2.2377 | met |
+| Transition 9 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.3194 | mV | tt, sigma of 30 samples | 2.3194 | 2.3194 | met |
+| Transition 10 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.2042 | mV | tt, sigma of 30 samples | 2.2042 | 2.2042 | met |
+| Transition 11 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.2315 | mV | tt, sigma of 30 samples | 2.2315 | 2.2315 | met |
+| Transition 12 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.7809 | mV | tt, sigma of 30 samples | 1.7809 | 1.7809 | met |
+| Transition 13 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.7043 | mV | tt, sigma of 30 samples | 1.7043 | 1.7043 | met |
+| Transition 14 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.3691 | mV | tt, sigma of 30 samples | 1.3691 | 1.3691 | met |
+| Transition 15 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.2419 | mV | tt, sigma of 30 samples | 1.2419 | 1.2419 | met |
 | Largest distance between a model transition and the extracted array's at the same corner | at most 6 |  | mV |  |  |  | not measured |
 | ENOB of the model for a 1 MHz sine | at least 3.5 |  | bit |  |  |  | not measured (stretch) |
 | SNDR of the model for a 1 MHz sine | no limit |  | dB |  |  |  | not measured (stretch) |
 | Missing codes of the whole circuit on the ramp at 200 MS/s | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic (stretch) |
-| Largest DNL magnitude of the whole circuit on the ramp at 200 MS/s | at most 0.5 | 0.3636 | LSB | ss_cold | 0.3636 | 0.3636 | met on the schematic (stretch) |
+| Largest DNL magnitude of the whole circuit on the ramp at 200 MS/s | at most 0.5 | 0.1825 | LSB | ss_cold | 0.1825 | 0.1825 | met on the schematic (stretch) |
 | Failed checks of the self-checking encoder bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Outputs still unknown after reset in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
 | Clock period that the encoder is timed at | at most 10 |  | ns |  |  |  | not measured |
@@ -89,12 +99,39 @@ built yet.
 | Worst setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Held-value error on the first hold after a 0.36 V step, either direction | at most 6 | 4.9114 | mV | ss_cold | 2.895 | 4.9114 | met on the schematic |
-| Tracking time constant with the array on the hold node | at most 0.8 | 0.5088 | ns | ss_cold | 0.4347 | 0.5088 | met on the schematic |
+| Held-value error on the first hold after a 0.36 V step, either direction | at most 6 | 2.1667 | mV | ss_cold | 0.5379 | 2.1667 | met on the schematic |
+| Tracking time constant with the array on the hold node | at most 0.8 | 0.5144 | ns | ss_cold | 0.4312 | 0.5144 | met on the schematic |
+| Samples of the 100 MS/s steps whose code differs from the code of the same level held | at most 0 | 13 |  | ss_cold | 0 | 13 | missed on the schematic |
+| Samples of the 200 MS/s steps whose code differs from the code of the same level held | at most 0 | 37 |  | ss_cold | 37 | 37 | missed on the schematic (stretch) |
 
-The last two rows are the project's own. They hold the track-and-hold's first held value after a
-0.36 V step, in either direction, and its tracking time constant with the array on the hold node.
-The figures of each block's own bench are in the block figures under `doc/`.
+The last three rows are the project's own. The first two hold the track-and-hold's first held value
+after a 0.36 V step, in either direction, and its tracking time constant with the array on the hold
+node. The steps rows count the samples whose code differs from the code that the same level gives
+when it is held, with levels at the corner's code centres that change every sample by up to full
+scale and by one LSB about mid-scale, in both directions. They are met at tt and ff_hot and missed
+at ss_cold, where the lowest slots do not balance within the track window (section 1.6 of the design
+failure notes), and `make crossings` found the same at ff devices with VIN 2.5 V and 125 C. The 200 MS/s rows are stretch rows and gate nothing.
+
+The drawn array, `signoff run signoff/fogtiq_tiq.toml` of the same CI run, ended `SIGNOFF PASS`. Its
+figures are below.
+
+| Item | Result |
+|---|---|
+| DRC, kit deck | zero errors |
+| LVS | match |
+| Area | 3,962 um2 (253.5 by 15.6 um), slot pitch 14.84 um |
+| Wiring capacitance | 229 fF in all |
+| DC DNL on an ideal 1.2 V rail, E_k open | at most 0.153 LSB (ss_cold) |
+| Planted faults | both caught (PMOS width slip by the DC DNL row, swapped quantizers by LVS) |
+| Largest distance from N+ to a substrate tie | 6.23 um (LU.b: 20 um), from `layout/kit_rules.py` |
+| Smallest space beside a wide Metal1 line | 0.85 um (0.22 um), no wider lines on Metal2 to TopMetal2 |
+
+The layout is shown below, drawn by `layout/fogtiq_tiq.tcl` from the sizes in the array netlist.
+
+![fogtiq_tiq layout](doc/plots/fogtiq_tiq_layout.png)
+
+The figures of each block's own bench are in the block figures under `doc/`, and the crossings of
+the specification's ranges in `doc/crossings.rst`.
 
 ## 3 Running it
 
@@ -106,8 +143,9 @@ The project needs these tools on the machine:
 | ngspice 45 | every transistor bench, with the encoder in d_cosim |
 | xschem | netlists the leaf cells |
 | Icarus Verilog | the encoder for co-simulation |
-| Python 3 with numpy, pytest and matplotlib | measurement scripts and their tests (installed by `make`) |
-| ihp-sg13g2 under `$PDK_ROOT` | models and xschem symbols |
+| Magic | draws the TIQ array from its Tcl script |
+| Python 3 with numpy, pytest, matplotlib and klayout | measurement scripts, the kit-rule script and their tests (installed by `make`) |
+| ihp-sg13g2 under `$PDK_ROOT` | models, xschem symbols and Magic's technology |
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every
 item still failing stands in `signoff/pending`, each with its figure and reason.
@@ -116,34 +154,29 @@ The two commands are:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists and the encoder and runs the 100 MS/s ramp at the typical corner, printing its figures |
-| `make test` | builds everything from source, runs the unit tests, and runs `signoff run` on each configuration in `signoff/` |
+| `make` | builds the netlists, the array's GDS and the encoder and runs the 100 MS/s ramp at the typical corner, printing its figures |
+| `make test` | builds everything from source, runs the unit tests, prints the two kit rules measured on the array, and runs `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs what is missing and calls `make test`. `make sizing` reruns the quantizer sizing,
-`make schematics` rewrites the generated leaf schematics, and `make blocks` runs each block's short
-bench at tt and ss_cold. None of these is part of CI.
+`make layout` redraws the array and its picture, `make blocks` runs each block's short bench at tt and
+ss_cold, and `make crossings` runs them at the crossings of the specification's ranges. None of these
+is part of CI.
 
-One `signoff sim signoff/fogtiq.toml ramp --corner C` at commit d57c28d, which has the same
-circuits as 45daefe, used the CPU time below. Five simulations ran side by side on the 8-core
-machine.
-
-| Corner | CPU time of one ramp |
-|---|---|
-| tt | 14 min 17 s |
-| ss_cold | 13 min 57 s |
-| ff_hot | 13 min 42 s |
-
-The whole `.ci/run` of commit 45daefe, from a clean clone with an empty HOME, took 14 min 37 s of wall
-time and 76 min of CPU time on the same machine.
+The whole `.ci/run` of commit f38bc7c, from a clean clone with an empty HOME, took 28 min 27 s of wall
+time and 201 min of CPU time on the 8-core machine, while `make crossings` ran beside it at the
+lowest priority. In the `signoff sim` runs of this work on the same loaded machine, one
+whole-circuit ramp took 15 to 20 minutes of wall time and one steps run 10 to 15 minutes.
 
 ## 4 Files
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells, and the two scripts that write the LDO and SAFF leaves |
+| `xschem/` | leaf cells |
 | `spice/` | blocks above the leaves, and the top `fogtiq` |
 | `rtl/` | the encoder and its co-simulation wrapper |
-| `benches/` | ngspice decks and their post-processing scripts |
+| `benches/` | ngspice decks, their post-processing scripts and the steps command |
+| `layout/` | the Magic script of the drawn array, its picture script and the kit-rule script |
 | `python/fogtiq/` | measurement code and the sizing script, tests in `tests/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, block figures, quantizer sizes and design failures |
+| `signoff/` | the configurations, the locked limits and the pending list; the crossings configuration in `signoff/crossings/` |
+| `tests/faults/` | the planted faults, each a patch |
+| `doc/` | design review, block figures, crossings, quantizer sizes and design failures |
