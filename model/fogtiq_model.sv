@@ -56,19 +56,15 @@ module fogtiq_model (
             $fatal(1, "fogtiq_model: %s holds %0d transitions and delay %g", path, found, delay_ns);
     end
 
-    // ---------------------------------------------------------------- track and hold
-    // ain is held at the falling clk edge.
+    // ---------------------------------------------------------------- track and hold, array and sense amplifiers
+    // ain is held at the falling clk edge, and
+    // t_k = held > T_k + s_k (vreg - 1.2 V), valid one array delay later.
 
-    real held;
-
-    always @(negedge clk) held = ain;
-
-    // ---------------------------------------------------------------- array and sense amplifiers
-    // t_k = held > T_k + s_k (vreg - 1.2 V), valid one array delay after the sample.
-
+    real            held;
     logic [COUNT:1] t;
 
     always @(negedge clk) begin
+        held = ain;
         for (int k = 1; k <= COUNT; k++)
             t[k] <= #(delay_ns) (held > transition[k] + sensitivity[k] * (vreg - VREG_NOM));
     end
