@@ -21,7 +21,7 @@ BLOCK_BENCHES := clk th th_vin ldo_dc ldo_loop ldo_startup
 CROSSINGS     := signoff/crossings/fogtiq_crossings.toml
 CROSS_BENCHES := tiq_dc clk th saff ldo_dc ldo_loop ldo_startup
 
-.PHONY: setup blocks crossings all build netlists rtl sizing test unit rules signoff clean
+.PHONY: setup blocks crossings flow all build netlists rtl sizing test unit rules signoff clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -103,6 +103,12 @@ crossings: build
 	-signoff sim $(CROSSINGS) steps --corner ff_hot_low \
 	  --out $(BUILD)/crossings/steps > $(BUILD)/crossings/steps.log 2>&1
 	@cat $(BUILD)/crossings/blocks.log $(BUILD)/crossings/steps.log
+
+# ---------------------------------------------------------------- encoder flow
+# The encoder through the kit's stock OpenROAD flow, as the encoder_flow bench runs it.
+
+flow:
+	bash flow/run.sh $(abspath $(BUILD))/flow
 
 # ---------------------------------------------------------------- checks
 
