@@ -104,6 +104,18 @@ crossings: build
 	  --out $(BUILD)/crossings/steps > $(BUILD)/crossings/steps.log 2>&1
 	@cat $(BUILD)/crossings/blocks.log $(BUILD)/crossings/steps.log
 
+# ---------------------------------------------------------------- datasheet benches
+# The mid-scale transition's VIN rejection and the quantizer's noise at the
+# three corners, for the datasheet; not part of CI. Neither bench has a row.
+
+DATASHEET_BENCHES := vin_rejection tiq_noise
+
+.PHONY: datasheet-benches
+datasheet-benches: build
+	@mkdir -p $(BUILD)/datasheet
+	@set -o pipefail; signoff sim signoff/fogtiq.toml $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot -j 2 \
+	  --out $(BUILD)/datasheet/runs 2>&1 | tee $(BUILD)/datasheet/benches.log
+
 # ---------------------------------------------------------------- encoder flow
 # The encoder through the kit's stock OpenROAD flow, as the encoder_flow bench runs it.
 
