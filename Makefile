@@ -116,6 +116,15 @@ datasheet-benches: build
 	@set -o pipefail; signoff sim signoff/fogtiq.toml $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot -j 2 \
 	  --out $(BUILD)/datasheet/runs 2>&1 | tee $(BUILD)/datasheet/benches.log
 
+# ---------------------------------------------------------------- datasheet plots
+# Redraws the datasheet's plots from the records of the last sign-off runs in
+# build/signoff; RUN names that run at the foot of each plot. Not part of CI.
+
+.PHONY: plots
+plots:
+	@[ -n "$(RUN)" ] || { echo "name the sign-off run: make plots RUN='...'"; exit 1; }
+	PYTHONPATH=python python3 -m fogtiq.plots $(BUILD)/signoff doc/plots --note "$(RUN)"
+
 # ---------------------------------------------------------------- encoder flow
 # The encoder through the kit's stock OpenROAD flow, as the encoder_flow bench runs it.
 

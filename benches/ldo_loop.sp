@@ -89,6 +89,7 @@ set current_run = $curplot
 let loop = tian({$voltage_run}.v(fbamp), {$voltage_run}.i(vinj), {$current_run}.v(fbamp), {$current_run}.i(vinj))
 let loop_db = db(loop)
 let loop_deg = 180/pi*ph(loop)
+wrdata ldo_loop_least.txt loop_db loop_deg
 meas ac ugf when loop_db=0 fall=1
 meas ac phase_ugf find loop_deg at=ugf
 let pm = 180 - abs(phase_ugf)
@@ -110,6 +111,7 @@ set current_run = $curplot
 let loop = tian({$voltage_run}.v(fbamp), {$voltage_run}.i(vinj), {$current_run}.v(fbamp), {$current_run}.i(vinj))
 let loop_db = db(loop)
 let loop_deg = 180/pi*ph(loop)
+wrdata ldo_loop_greatest.txt loop_db loop_deg
 meas ac ugf when loop_db=0 fall=1
 meas ac phase_ugf find loop_deg at=ugf
 let pm = 180 - abs(phase_ugf)

@@ -30,6 +30,7 @@ xtiq    hold vin vss vreg vss q01 q02 q03 q04 q05 q06 q07 q08 q09 q10 q11 q12 q1
 .control
 set num_threads=1
 run
+wrdata ldo_startup_rail.txt v(vin) v(vreg)
 
 * ---------------------------------------------------------------- figures
 * settle_us is the last sample outside 1.17 to 1.23 V.

@@ -15,6 +15,7 @@ xarray hold vss vss vreg vss q01 q02 q03 q04 q05 q06 q07 q08 q09 q10 q11 q12 q13
 .control
 set num_threads=1
 dc vhold 0.25 0.95 0.0005
+wrdata tiq_dc_transfer.txt v(q01) v(q02) v(q03) v(q04) v(q05) v(q06) v(q07) v(q08) v(q09) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 meas dc t01 when v(g01)=v(q01) cross=1
 meas dc t02 when v(g02)=v(q02) cross=1
 meas dc t03 when v(g03)=v(q03) cross=1
