@@ -88,6 +88,19 @@ are schematic runs at the corner given.
    and both with smaller gain inverters (11). Both changes were kept. A shorter E_k gate resistor
    (5 um in place of 10 um) gave 6 wrong codes and was not kept.
 
+   A transient of the front end at ss_cold with ain alternating between code 15 and code 1 then
+   showed the cause. eq rose through its 5 kohm of rppd into the 17 switch gates, and the
+   switches conducted only in the last 2 ns of the track window. A PMOS from trk to eq, gated by
+   trk_1, now lets eq rise with trk, while the rppd alone still sets the slow opening edge. The
+   ``steps`` run at ss_cold then read 2 wrong codes (code 1 read 0 after steps down). In the same
+   transient q01 - g01 at the sampling instant still differed by 170 mV between the alternating and
+   the held input, because the 120 kohm switch could not pull q01 up from ground in time. The switch
+   was then shortened from 0.6/6.5 to 0.6/3.25 um and its dummies from 0.3/4.5 to 0.3/2.25 um, which
+   halves both its resistance and its channel charge (0.6/4.5 um left 30 mV). q01 - g01 then differed
+   by 2 mV, and ``steps`` at ss_cold read no wrong code (``signoff sim`` on the extracted array).
+   The array's draw with E_k closed grew from 342 to 449 uA at tt, and ``midscale_vin`` moved to at
+   most 4.0 mV (ss_cold).
+
 1.7 Coupling from the E_k gate lines in the drawn array
    On the first extracted array the steps bench read codes wrong at tt (6 of 88) and the clocked
    DNL reached 0.4 LSB at ss_cold, while the schematic array was clean. Extraction showed 2.3 fF

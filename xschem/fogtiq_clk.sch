@@ -181,6 +181,13 @@ C {lab_pin.sym} 1500 1180 0 0 {name=l402 lab=eq}
 C {sg13g2_pr/rppd.sym} 1700 1150 0 0 {name=R3 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 1120 0 0 {name=l403 lab=trk_b}
 C {lab_pin.sym} 1700 1180 0 0 {name=l404 lab=eq_b}
+T {fast rise of eq: E_k closes as the track phase starts, while R2 alone sets the slow opening edge} 1500 1240 0 0 0.2 0.2 {}
+T {gate on trk_1, which leads trk, so the bypass is off before trk falls} 1500 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1330 0 0 {name=M32 l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 1330 0 0 {name=l405 lab=trk_1}
+C {lab_pin.sym} 1520 1300 0 0 {name=l406 lab=trk}
+C {lab_pin.sym} 1520 1330 0 0 {name=l407 lab=vin}
+C {lab_pin.sym} 1520 1360 0 0 {name=l408 lab=eq}
 C {opin.sym} 1500 850 0 0 {name=p8 lab=eq}
 C {opin.sym} 1500 900 0 0 {name=p9 lab=eq_b}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=clk}
