@@ -314,10 +314,10 @@ def table(title, rows):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--block-samples", type=int, default=136, help="ramp samples at 1.2 V")
-    parser.add_argument("--sensitivity-samples", type=int, default=68, help="ramp samples at 1.17 and 1.23 V")
-    parser.add_argument("--block-low", type=float, default=0.33)
-    parser.add_argument("--block-high", type=float, default=0.87)
+    parser.add_argument("--block-samples", type=int, default=150, help="ramp samples at 1.2 V")
+    parser.add_argument("--sensitivity-samples", type=int, default=75, help="ramp samples at 1.17 and 1.23 V")
+    parser.add_argument("--block-low", type=float, default=0.32)
+    parser.add_argument("--block-high", type=float, default=0.92)
     parser.add_argument("--settle", type=int, default=3, help="cycles before a block run's ramp")
     parser.add_argument("--rail-cycles", type=int, default=50, help="cycles of the rail run")
     parser.add_argument("--rail-averaged", type=int, default=20, help="last cycles that are averaged")

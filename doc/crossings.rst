@@ -10,7 +10,7 @@ Corner crossings
 The sign-off corners pair slow devices with cold, low supply and worst-case passives, and fast
 devices with hot, high supply and best-case passives. The crossings below break those pairings
 within the specification's ranges. Each block's short bench ran once at each crossing with
-``make crossings`` on commit f38bc7c, which runs ``signoff sim`` on
+``make crossings`` on commit ea5a678, which runs ``signoff sim`` on
 ``signoff/crossings/fogtiq_crossings.toml``. The TIQ array is the netlist extracted from its layout,
 and the other blocks are schematics. The slow and cold crossing (ss devices, VIN 2.5 V, -40 C,
 dvdd 1.08 V) is the ss_cold corner of the sign-off run itself, so its figures are those of the CI
@@ -52,9 +52,8 @@ The three crossings that were run are listed below.
 2. Results
 ----------
 
-Every row that these benches carry was met at every crossing, except the steps row named below.
-The table gives the worst figure of each bench over the three crossings, with the crossing that
-gave it.
+Every row that these benches carry was met at every crossing. The table gives the worst figure of
+each bench over the three crossings, with the crossing that gave it.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +75,7 @@ gave it.
      - at least 45 degrees
    * - ``ldo_loop``
      - unity-gain frequency
-     - 4.38 MHz
+     - 4.16 MHz
      - ff_hot_wcs
      - at least 3 MHz
    * - ``ldo_startup``
@@ -91,22 +90,22 @@ gave it.
      - at most 1.32 V
    * - ``ldo_dc``
      - vreg over VIN
-     - 1.2000 to 1.2016 V
+     - 1.2000 to 1.2015 V
      - all three
      - 1.2 V within 2.5%
    * - ``th``
      - step error
-     - 2.50 mV
+     - 0.98 mV
      - ff_hot_low
      - at most 6 mV
    * - ``th``
      - tracking time constant
-     - 0.578 ns
+     - 0.589 ns
      - ff_hot_low
      - at most 0.8 ns
    * - ``th``
      - pedestal span over full scale
-     - 6.3 mV
+     - 13.9 mV
      - ss_cold_bcs
      - 3 mV budget, missed as at the sign-off corners
    * - ``saff``
@@ -121,24 +120,24 @@ gave it.
      - 0
    * - ``clk``
      - sample delay after the clk fall
-     - 1267 ps
+     - 1304 ps
      - ss_cold_bcs
      - 200 ps budget, missed as at the sign-off corners
    * - ``clk``
      - sae rise to trk rise
-     - 1.40 ns
+     - 1.41 ns
      - ff_hot_wcs
      - at least 1.2 ns
    * - ``steps``
      - wrong codes of the whole circuit, ff_hot_low only
-     - 2 of 88
+     - 0 of 88
      - ff_hot_low
-     - 0, missed
+     - 0
 
-The steps bench missed at ff_hot_low. Code 1 read 2 on both samples that follow a full-scale step
-down (15 to 1), so one slot was still left from the last sample. This is the same memory as at
-ss_cold (failure note 1.6): at VIN 2.5 V the equalizing switch has the least gate drive, and here
-the hot, fast quantizers are not enough to make up for it. It is listed in ``signoff/pending`` with
-its figure, together with the ss_cold row. The other blocks kept working at every crossing, so no
-other crossing became a row of its own. The figures of every crossing are in
+On commit f38bc7c, before the equalizing switch was shortened and its gate given a fast rising
+edge, the steps bench read 2 of 88 codes wrong at ff_hot_low (code 1 read 2 after full-scale steps
+down), the same memory as at ss_cold (failure note 1.6). With the change it reads none, at this
+crossing and at every sign-off corner. The pedestal span of the track-and-hold grew with the
+shorter switch, from 6.3 to 13.9 mV at ss_cold_bcs (failure note 1.8). No block stopped working
+at a crossing, so no crossing became a row of its own. The figures of every crossing are in
 ``build/crossings/`` after ``make crossings``.
