@@ -325,3 +325,26 @@ are schematic runs at the corner given.
    with klayout's default shielding, and found no space between two wide lines, since each wide
    line's edges also belong to the layer and hide it from its neighbour. The check now runs
    unshielded, and test cases of two wide lines at 0.20 and 0.25 um catch it.
+
+8. Model and logic
+------------------
+
+8.1 Rail of the model
+   The model bench first took the model's rail as the mean of vreg at the clk falls. At tt the
+   model's transitions then lay 1.9 to 5.6 mV above those of the front end on the 320-cycle ramp,
+   against the 6 mV of the agreement row. vreg peaks at the clk fall, when the array's draw with E_k
+   closed ends, and lies about 7 mV lower while the pairs resolve. The pair weighs its imbalance over
+   the whole window from E_k opening to sae, so the rail is now the mean of vreg over that window,
+   and the value at the clk falls is printed beside it. On the same tt records the largest distance
+   fell to 1.9 mV, one step of the ramp. Both figures come from a run on the design before the
+   switch change of note 1.6.
+
+8.2 Block ramp short of the fast corner
+   At ff_hot with the ideal rail at 1.23 V, transition 15 lies near 0.89 V, above the end of the
+   block ramp at 0.87 V, and the model bench stopped with no figure. The block ramps now run from
+   0.32 to 0.92 V in 150 samples (75 at 1.17 and 1.23 V), which keeps the 4 mV step.
+
+8.3 Order of the model's sampling and comparison
+   The model first held ain and compared it against the table in two blocks on the same clk edge.
+   Their order is not defined by the language, and Icarus happened to run them in the order that
+   gives one cycle of latency. Both now sit in one block.

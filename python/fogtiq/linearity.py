@@ -11,7 +11,8 @@ BITS = 4
 CODES = 2 ** BITS
 
 
-def histogram(codes):
+def checked_codes(codes):
+    """Codes as whole numbers from 0 to 15; anything else fails."""
     codes = np.asarray(codes)
     if codes.ndim != 1 or codes.size == 0:
         raise MeasurementError("no codes")
@@ -21,7 +22,11 @@ def histogram(codes):
         codes = codes.astype(int)
     if np.any(codes < 0) or np.any(codes >= CODES):
         raise MeasurementError(f"a code lies outside 0 to {CODES - 1}")
-    return np.bincount(codes, minlength=CODES)
+    return codes
+
+
+def histogram(codes):
+    return np.bincount(checked_codes(codes), minlength=CODES)
 
 
 def ramp_linearity(codes):

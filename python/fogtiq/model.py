@@ -8,11 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
+from fogtiq.linearity import checked_codes
 from fogtiq.records import rising_instants
 from fogtiq.transitions import MeasurementError, first_flip
 
 COUNT = 15
-CODES = COUNT + 1
 VREG_NOMINAL = 1.2
 
 
@@ -23,19 +23,6 @@ def _table(values, name, size=COUNT):
     if values.shape != (size,) or not np.all(np.isfinite(values)):
         raise MeasurementError(f"{name}: expected {size} finite values, found shape {values.shape}")
     return values
-
-
-def _codes(codes):
-    codes = np.asarray(codes)
-    if codes.ndim != 1 or codes.size == 0:
-        raise MeasurementError("no codes")
-    if not np.issubdtype(codes.dtype, np.integer):
-        if not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)):
-            raise MeasurementError("codes are not whole numbers")
-        codes = codes.astype(int)
-    if np.any(codes < 0) or np.any(codes >= CODES):
-        raise MeasurementError(f"a code lies outside 0 to {CODES - 1}")
-    return codes
 
 
 # ---------------------------------------------------------------- parameter file
@@ -188,7 +175,7 @@ def read_codes(path, count):
         codes = np.array([int(field) for field in fields])
     except ValueError as error:
         raise MeasurementError(f"{path}: {error}") from error
-    return _codes(codes)
+    return checked_codes(codes)
 
 
 def expected_codes(samples, transitions):
@@ -199,7 +186,7 @@ def expected_codes(samples, transitions):
 
 def ramp_transitions(ramp, codes, count=COUNT):
     """Ramp value of the first sample whose code reaches k, for k = 1 to count."""
-    codes = _codes(codes)
+    codes = checked_codes(codes)
     if np.shape(ramp) != codes.shape:
         raise MeasurementError(f"{np.size(ramp)} ramp values for {codes.size} codes")
     return np.array([first_flip(ramp, codes - k + 0.5) for k in range(1, count + 1)])
