@@ -292,15 +292,23 @@ def model_codes(folder, program, parameters, vreg, samples, name):
 
 def check_alignment(folder, program, parameters, vreg, transitions):
     """Code centres in a scrambled order must come back as their own codes, one line per sample."""
-    lsb = (transitions[-1] - transitions[0]) / (COUNT - 1)
-    centres = np.concatenate([[transitions[0] - lsb / 2], (transitions[:-1] + transitions[1:]) / 2,
-                              [transitions[-1] + lsb / 2]])
+    ordered = np.sort(transitions)
+    lsb = (ordered[-1] - ordered[0]) / (COUNT - 1)
+    centres = np.concatenate([[ordered[0] - lsb / 2], (ordered[:-1] + ordered[1:]) / 2,
+                              [ordered[-1] + lsb / 2]])
     order = np.random.default_rng(7).permutation(np.repeat(np.arange(COUNT + 1), 3))
     samples = centres[order]
     codes = model_codes(folder, program, parameters, vreg, samples, "alignment")
     expected = expected_codes(samples, transitions)
-    if np.any(codes != expected):
-        wrong = np.flatnonzero(codes != expected)
+
+    # A table out of order (a slipped width) gives bubbles that the encoder
+    # corrects, so only samples with a clean thermometer code are compared.
+    thermometer = samples[:, None] > transitions[None, :]
+    clean = np.all(thermometer[:, :-1] >= thermometer[:, 1:], axis=1)
+    if np.count_nonzero(clean) < 12 or np.unique(expected[clean]).size < 4:
+        raise MeasurementError("too few clean samples to check the model's alignment")
+    wrong = np.flatnonzero(clean & (codes != expected))
+    if wrong.size:
         raise MeasurementError(f"the model's codes do not line up with their samples, first at sample {wrong[0]}")
 
 
