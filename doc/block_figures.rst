@@ -312,3 +312,37 @@ the lower resistance (failure note 1.6), so the draw with E_k closed is near twi
 the VIN power at tt rose from 1.87 to 2.72 mW, inside its 4 mW limit. The pedestal figures include
 the kick of the quantizers leaving their equalized state (failure note 1.8). The mid-scale row over
 VIN, which these budgets serve, is met at every corner.
+
+The switch was later shortened to 0.6/3.25 um, with 0.3/2.25 um dummies and a PMOS bypass that
+lets eq rise with trk (commit ea5a678, failure note 1.6). The ``ldo_loop`` and ``th`` runs of the
+CI run of commit a885564 then gave the figures below, which stand over the table above where they
+differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Budget
+   * - Array draw, E_k closed, greatest over ain (uA)
+     - 449
+     - 353
+     - 479
+     - about 180
+   * - Its change over ain (uA)
+     - 79
+     - 113
+     - 20
+     - at most 30
+   * - Pedestal span over full scale (mV)
+     - 14.7
+     - 11.3
+     - 14.4
+     - 3, missed
+   * - Tracking time constant (ns)
+     - 0.44
+     - 0.53
+     - 0.45
+     - at most 0.8 at ss_cold

@@ -33,8 +33,8 @@ test or run that covers it. The status column says what the runs named in it hav
      - Thick-oxide transmission gate driven between vss and VIN through a level shifter, with a
        charge-cancelling dummy.
      - T/H bench ``th`` and ``th_vin`` at ss_cold, row ``midscale_vin``
-     - tracking time constant 0.51 ns at ss_cold, CI run of f38bc7c. The pedestal span over full
-       scale grew with E_k to 8.6 mV at tt and 4.2 mV at ss_cold (over its 3 mV budget, failure
+     - tracking time constant 0.53 ns at ss_cold, CI run of a885564. The pedestal span over full
+       scale grew with E_k to 14.7 mV at tt and 11.3 mV at ss_cold (over its 3 mV budget, failure
        note 1.8), and ``midscale_vin`` is met
    * - R2
      - With 40 pF on the rail and little draw, the LDO's output pole falls below the loop's
@@ -43,19 +43,19 @@ test or run that covers it. The status column says what the runs named in it hav
      - Miller capacitor and nulling resistor from vreg to the pass gate, current-source-loaded
        second stage, low-gain first stage, 300 uA bleeder.
      - ``ldo_pm`` at least and greatest draw, every corner
-     - met, worst 64.4 degrees (ff_hot), CI run of f38bc7c
+     - met, worst 64.4 degrees (ff_hot), CI run of a885564
    * - R3
      - Without soft start the rail overshoots to about 2.2 V and the pass device sees 3.45 V.
      - serious
      - Soft start of the amplifier's reference, pass gate clamp.
      - ``ldo_startup_peak``, ``ldo_startup_settle``, pass Vsg printed by ``ldo_startup``
-     - met, peak 1.210 V, Vsg at most 0.98 V, CI run of f38bc7c
+     - met, peak 1.210 V, Vsg at most 0.99 V, CI run of a885564
    * - R4
      - Model agreement against DC sweeps of the same array on the same LDO cannot fail.
      - serious
      - Reference is the clocked transistor front end on the ramp.
      - ``model_agreement``
-     - model not built yet
+     - met, 1.9 mV at tt, ss_cold and ff_hot (one step of the ramp), CI run of a885564, extracted array
    * - R5
      - The StrongARM at ss_cold decides too slowly for the time trk allowed.
      - serious
@@ -67,7 +67,7 @@ test or run that covers it. The status column says what the runs named in it hav
      - moderate
      - dout is registered on the clk fall.
      - ``flow_hold_fast``, ``flow_setup_slow``, encoder bench
-     - flow not built yet
+     - met, setup slack 1.79 ns at the slow corner and hold slack 0.15 ns at the fast corner, no routing violation, and no failure of the encoder testbench, CI run of a885564
    * - R7
      - The array draw is near zero at both ramp ends, so an average-draw budget cannot hold.
      - moderate
@@ -79,7 +79,7 @@ test or run that covers it. The status column says what the runs named in it hav
      - moderate
      - Sine 0.5 dB below each corner's full scale, centred on it.
      - ``model_enob``, ``model_sndr``
-     - model not built yet
+     - met, ENOB 3.96 to 3.99 bits and SNDR 25.6 to 25.8 dB over the three corners, CI run of a885564 (stretch)
    * - R9
      - ramp200 and a width fault on the typical ramp put the critical path near 45 minutes.
      - moderate
@@ -92,36 +92,36 @@ test or run that covers it. The status column says what the runs named in it hav
      - moderate
      - Swap under fixed slot labels, digit slip in a width, independent expected code.
      - faults check
-     - faults not built yet
+     - all four faults caught, CI run of a885564 (section 10.2 of the datasheet)
    * - S1
      - A T/H that meets a 1.5 ns tracking time constant leaves 8% of a 0.36 V step after the
        3.8 ns track window, and the slow ramp cannot show it.
      - serious
      - Tracking time constant at most 0.8 ns at ss_cold, and a step check.
      - T/H bench ``th``, own rows ``th_step`` and ``th_tau``
-     - met after a 4 pF hold capacitor and a 48 um switch, at most 2.2 mV (ss_cold) with E_k in the
-       array, CI run of f38bc7c, from 12.7 mV
+     - met after a 4 pF hold capacitor and a 48 um switch, at most 0.28 mV (ss_cold) with E_k in
+       the array, CI run of a885564, from 12.7 mV
    * - S2
      - The encoder bench never sees a bubble, so missing bubble correction passes.
      - moderate
      - The encoder bench also runs the model with adjacent transitions swapped and single bubbles
        at every position, both ends included, against the count of ones.
      - encoder bench
-     - encoder bench not built yet
+     - met, no failure in 5759 checks; with c6 dropped from B1 the testbench reports 3351 failures, CI run of a885564
    * - H1
      - With ain stepping between code centres every sample, the converter gave 59 wrong codes
        of 63 at tt, because a quantizer cannot slew back from the far rail within a cycle.
      - serious
      - Equalizing switch E_k in every slot ties q_k to g_k while the track-and-hold tracks.
      - own row ``steps_wrong`` at every corner, pytest cases of ``fogtiq.steps``
-     - met at tt and ff_hot (0 wrong codes), missed at ss_cold (13 of 88), CI run of f38bc7c, extracted array; listed as unmet
+     - met, no wrong code at tt, ss_cold and ff_hot, CI run of a885564, extracted array, after E_k was given a fast closing edge and half its length (failure note 1.6); 13 of 88 wrong at ss_cold on f38bc7c
    * - H2
      - The co-simulated encoder printed a time-reversal error, which voids a whole-circuit run.
      - serious
      - Read delay of the encoder's input bridge cut to one tick of its time precision.
      - ``steps`` and ``ramp`` logs at every corner, which the steps command and signoff read for
        errors
-     - no time-reversal line in any log of the CI run of f38bc7c
+     - no time-reversal line in the logs of the CI runs of a885564 and 3570036 (the latter read while it ran)
    * - H3
      - Clocked transitions sit up to about 15 mV from the DC ones, so a model built on DC
        transitions misses its agreement row.
@@ -129,21 +129,21 @@ test or run that covers it. The status column says what the runs named in it hav
      - Clocked transition table for the model. The steps bench places its levels from the
        clocked transitions too.
      - ``model_agreement``
-     - model not built yet. The steps command measures the clocked transitions: at ss_cold they lie 0 to 19 mV below the DC ones (same run)
+     - met, the model built on the clocked table lies within 1.9 mV of the front end at every corner, CI run of a885564
    * - H4
      - A bare E_k lets a slot far from its transition fight its gain inverter, and the array's
        input-dependent draw ripples vreg.
      - serious
      - E_k of about 100 kohm at tt, so a far slot draws a bounded current.
      - ``ldo_pm`` with the greatest draw taken with E_k closed, ``ramp`` INL
-     - E_k closed draws 342 uA at tt, varying by 36 uA over ain (90 uA at ff_hot); ``ldo_pm`` met, worst 64.4 degrees, CI run of f38bc7c
+     - E_k closed draws 449 uA at tt, varying by 79 uA over ain (113 uA at ss_cold) with the shorter switch of failure note 1.6; ``ldo_pm`` met, worst 64.4 degrees, and the ramp INL at most 0.20 LSB (CI run of 3570036), CI run of a885564
    * - H5
      - The StrongARM's reset charge lands on q_k and g_k next to the sampling instant, with a
        VIN-dependent skew.
      - serious
      - sae is a pulse that ends as trk rises, so the reset lands while E_k closes.
      - ``midscale_vin`` with the SAFF bank in the front end, every corner
-     - ``midscale_vin`` met, at most 4.0 mV (tt), CI run of f38bc7c, after the E_k dummies were resized (failure note 1.5)
+     - ``midscale_vin`` met, at most 4.0 mV (ss_cold), CI run of a885564, after the E_k dummies were resized (failure notes 1.5 and 1.6)
    * - H6
      - The device voltage rule allowed 3.3 V on sg13_hv devices, but at VIN 3.45 V every inverter
        on VIN sees 3.45 V.
@@ -151,11 +151,11 @@ test or run that covers it. The status column says what the runs named in it hav
      - sg13_hv devices see at most VIN across any two terminals, and the pass device's Vsg stays
        under 3.3 V by its clamp.
      - pass device's largest Vsg printed by ``ldo_startup``; no check judges device voltages
-     - largest pass Vsg 0.98 V (ss_cold), CI run of f38bc7c
+     - largest pass Vsg 0.99 V (ss_cold), CI run of a885564
    * - H7
      - At 200 MS/s E_k is closed for about 1.25 ns, which leaves hysteresis that a rising ramp
        shows only as an offset.
      - moderate, stretch
      - Equalizing time constant set by E_k and the gain inverter, and the step check at 200 MS/s.
      - own stretch row ``steps200_wrong`` at ss_cold
-     - missed, 37 wrong codes at ss_cold, CI run of f38bc7c (stretch)
+     - missed, 20 wrong codes at ss_cold (37 on f38bc7c), CI run of a885564 (stretch)

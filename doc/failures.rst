@@ -119,8 +119,8 @@ are schematic runs at the corner given.
    ain and shows up as gain error and INL, not as memory. The ramp's INL stays at most 0.24 LSB and
    ``midscale_vin`` is met, so the budget is left missed and recorded here. With the shorter switch
    of note 1.6 the span grew to 14.7 mV at tt, 11.3 mV at ss_cold and 14.4 mV at ff_hot (``th`` in
-   the CI run of a885564), since the pairs leave a lower-resistance balance, and the ramp and
-   mid-scale rows were met again on that run.
+   the CI run of a885564), since the pairs leave a lower-resistance balance. The mid-scale rows were
+   met on that run, and the ramp rows on the CI run of 3570036 (INL at most 0.20 LSB).
 
 2. Track-and-hold
 -----------------

@@ -1,0 +1,923 @@
+..
+   ----------------------------------------------------------------
+   datasheet.rst
+   fogtiq flash ADC macro datasheet
+   ----------------------------------------------------------------
+
+fogtiq: 4-bit, 100 MS/s TIQ flash ADC for IHP SG13G2
+=====================================================
+
+fogtiq is an analog hard macro that digitizes the output-voltage error of a digital buck
+controller. It converts ain, 0.30 to 0.90 V, to a 4-bit code at up to 100 MS/s. Its fifteen
+comparators are threshold-inverter quantizers (TIQ) on a regulated 1.2 V rail, so it needs no
+resistor ladder, no reference buffer and no analog comparator.
+
+1. Design
+---------
+
+1.1 Threshold-inverter quantizers
+.................................
+
+A CMOS inverter switches where its NMOS and PMOS carry the same current. In saturation this is
+
+.. math::
+
+   V_M = \frac{V_{DD} - |V_{tp}| + r\,V_{tn}}{1 + r}, \qquad
+   r = \sqrt{\frac{\mu_n C_{ox} W_n / L_n}{\mu_p C_{ox} W_p / L_p}}
+
+so the switching point is set by the ratio Wn/Wp. Fifteen inverters, sized first from this equation
+and then corrected in ngspice, place the transitions from 0.432 to 0.768 V in 24 mV steps about
+half the rail. Each quantizer is followed by a gain inverter, and a StrongARM sense amplifier
+compares the two outputs q_k and g_k on the sense-enable edge. The quantizers use long channels
+(Ln = 2 um, Lp = 1 um), which keep the transition sigma near 3 mV without trimming.
+
+1.2 Adaptation to a regulated rail
+..................................
+
+The switching point follows the supply, with dV_M/dV_DD = 1/(1 + r), about 0.5 at mid-scale. Run
+from the 2.5 to 3.45 V battery rail, the mid-scale transition would move by about 0.47 V, or 20
+LSB, so the array runs from its own rail. An LDO on sg13_hv devices (two-stage Miller amplifier,
+PMOS pass device, rhigh divider, cap_cmim decoupling) makes 1.2 V from VIN and a 0.600 V reference.
+Its line regulation of about 1 mV leaves a mid-scale shift of a few mV over the whole VIN range,
+most of it from switch charge that scales with VIN (the track-and-hold and the equalizing switches)
+rather than from the rail.
+
+Temperature and process still move the threshold voltages, so they shift all transitions together
+as an offset and gain error that the code widths hardly see. The mid-scale transition moves by
+about 28 mV from -40 to 125 C, and the full scale moves with the corner (section 5).
+
+The quantizers need a steady input for the whole conversion while ain keeps moving, so a
+thick-oxide transmission gate on a 4 pF cap_cmim holds ain from the sampling instant until the
+sense amplifiers have decided. Its gate is driven between vss and VIN through a level shifter, because at ss_cold a
+thin-oxide gate driven from 1.2 V has no overdrive at mid-scale.
+
+1.3 Balanced start of each conversion
+.....................................
+
+A quantizer carries about 1 uA and cannot slew back from the far rail within one 10 ns cycle, so
+without help the array remembers the last sample. Each slot therefore has an equalizing switch E_k,
+a thick-oxide NMOS (0.6/3.25 um) between q_k and g_k. While the track-and-hold tracks, E_k closes
+the loop of the gain inverter around the quantizer's output, and the pair settles near its own
+balance point whatever the last sample was. When E_k opens with the sample, the pair only has to
+grow q_k - g_k from near zero. The switch's gate rises with trk through a PMOS bypass, so E_k
+closes as the track phase starts, and falls through 5 kohm of rppd, so the pair's loop takes back
+the channel charge as E_k opens. Two dummies of 0.3/2.25 um on eq_b take the rest. The sense
+amplifiers' reset charge lands while E_k is closed, because sae is a pulse that ends as trk rises.
+
+1.4 Blocks
+..........
+
+The macro is built from the blocks below. Every block is transistors except the encoder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Block
+     - View
+     - Contents
+   * - fogtiq_ldo
+     - SPICE over xschem leaves
+     - constant-gm bias with start-up, soft start, two-stage error amplifier, 200/0.5 um PMOS
+       pass device with gate clamp, 1.7 pF Miller capacitor with nulling resistor, rhigh divider,
+       bleeder, cap_cmim decoupling
+   * - fogtiq_th
+     - xschem
+     - sg13_hv transmission gate driven between vss and VIN, charge-cancelling dummy, 4 pF
+       cap_cmim hold capacitor
+   * - fogtiq_clk
+     - xschem
+     - clock input buffer and sae pulse on dvdd, sae-to-trk delay, level shifter and trk drivers
+       on VIN, E_k gate lines
+   * - fogtiq_tiq
+     - drawn in Magic, extracted
+     - 15 slots in threshold order, each a quantizer, a gain inverter and E_k, with a dummy slot
+       at each end
+   * - fogtiq_saff
+     - SPICE over one xschem leaf
+     - 15 StrongARM latches with NAND SR latches on dvdd
+   * - fogtiq_encoder
+     - SystemVerilog
+     - majority-of-three bubble correction, XOR encoder, output register on the clk fall
+
+The encoder forms c_k = maj(t_(k-1), t_k, t_(k+1)) with t_00 = 1 and t_16 = 0, then
+B3 = c8, B2 = c4 ^ c8 ^ c12, B1 = B2 ^ c2 ^ c6 ^ c10 ^ c14 and
+B0 = B1 ^ c1 ^ c3 ^ c5 ^ c7 ^ c9 ^ c11 ^ c13 ^ c15.
+
+2. Pins
+-------
+
+The macro has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 18 58
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vin
+     - supply
+     - 2.5 to 3.45 V
+     - battery rail, feeds the LDO and the track-and-hold drivers
+   * - dvdd
+     - supply
+     - 1.08 to 1.32 V
+     - clock input, sense amplifiers and encoder
+   * - vss
+     - ground
+     - 0 V
+     - common ground
+   * - vref
+     - input
+     - 0.600 V
+     - LDO reference from the chip's bandgap
+   * - ain
+     - input
+     - 0.30 to 0.90 V
+     - analog input, about 4 pF while tracking
+   * - clk
+     - input
+     - dvdd
+     - sample clock, 100 MHz, 50% duty
+   * - rst_n
+     - input
+     - dvdd
+     - asynchronous active-low reset of the output register
+   * - dout[3:0]
+     - output
+     - dvdd
+     - output code, binary, registered on the clk fall
+
+3. Timing
+---------
+
+The clock's falling edge sets the sampling instant, and its rising edge starts the sense
+amplifiers' decision. The sequence in each 10 ns cycle is given below, with the range of the
+schematic clock generator's figures over the crossings of ``make crossings`` (section 10.1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Event
+     - Time
+     - Note
+   * - trk falls, E_k opens (sample)
+     - 0.59 to 1.30 ns after the clk fall
+     - the sample instant; the delay moves with the corner and is seen as a fixed input delay
+   * - quantizers and gain inverters resolve
+     - until sae
+     - E_k open, held input on every quantizer
+   * - sae rises, latches decide
+     - 0.19 to 0.55 ns after the clk rise
+     - decision within 0.63 ns for 100 mV at ss
+   * - trk rises, E_k closes (track)
+     - 1.41 to 1.66 ns after sae
+     - sae falls as trk rises, so the latches' reset charge lands while E_k is closed
+   * - dout registered
+     - next clk fall
+     - t01..t15 stable from 3.5 ns before to 5 ns after it
+
+A sample taken on one clk fall appears on dout after the next clk fall, a latency of one cycle.
+rst_n clears dout asynchronously to 0. While rst_n is low, dout stays 0 whatever the comparators
+give, and the first code after release is that of the sample taken one clk fall earlier. The
+analog blocks need no reset. The LDO settles within 7.5 us of VIN reaching its range
+(section 5.4), and the first codes before that are not valid.
+
+4. Operating range
+------------------
+
+The macro is specified over the range below. The sign-off corners combine its ends, and the
+crossings in section 9 break those combinations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - VIN
+     - 2.5 to 3.45 V
+   * - dvdd
+     - 1.08 to 1.32 V
+   * - Junction temperature
+     - -40 to 125 C
+   * - Sample rate
+     - up to 100 MS/s (200 MS/s is a stretch goal, see section 5.5)
+   * - ain
+     - 0.30 to 0.90 V, full scale 0.408 to 0.792 V at tt
+
+5. Electrical characteristics
+-----------------------------
+
+Every figure in this section comes from the ``.ci/run`` of commit a885564 on a clean clone, whose
+``signoff run signoff/fogtiq.toml`` simulated the whole circuit with the TIQ array extracted from
+its layout (capacitance only) and the other blocks as schematics with estimated wire loads. The
+100 MS/s ramp exceeded its time-out on that loaded run, so its figures (section 5.1 and the power
+in section 5.4) come from the ``.ci/run`` of commit 3570036, which changed only the time-outs. The
+plots are drawn by ``python/fogtiq/plots.py`` from the records of those runs. The
+corners are tt (27 C, VIN 3.3 V, dvdd 1.2 V), ss_cold (-40 C, VIN 2.5 V, dvdd 1.08 V, worst-case
+passives) and ff_hot (125 C, VIN 3.45 V, dvdd 1.32 V, best-case passives).
+
+5.1 Static linearity
+....................
+
+The whole circuit converts a 320-cycle ramp from 0.30 to 0.90 V, driven through 50 ohm at
+100 MS/s with 100 ps clock edges, with the encoder co-simulated. DNL and endpoint INL use the
+endpoint code width as the LSB. The table gives the largest magnitudes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - DNL (LSB)
+     - 0.097
+     - 0.175
+     - 0.157
+     - within 0.5
+   * - Endpoint INL (LSB)
+     - 0.172
+     - 0.119
+     - 0.197
+     - within 0.75
+   * - Missing codes
+     - 0
+     - 0
+     - 0
+     - 0
+
+.. figure:: plots/fogtiq_linearity.png
+
+   DNL and INL of the whole circuit at the three corners, CI run of 3570036, extracted array.
+
+5.2 Transitions
+...............
+
+The transitions below are those of the model at each corner, which the model bench takes from the
+clocked track-and-hold, extracted array and sense amplifiers on an ideal rail, and shifts to the
+rail that the LDO gives under the clocked array. They agree with the whole transistor front end
+within the figure in the last line, which is one step of the 1.88 mV ramp or less.
+
+The table gives each transition in mV at the rail that the LDO gives at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - tt (mV)
+     - ss_cold (mV)
+     - ff_hot (mV)
+   * - 1
+     - 419.5
+     - 445.8
+     - 395.1
+   * - 2
+     - 442.1
+     - 463.6
+     - 424.6
+   * - 3
+     - 468.4
+     - 484.8
+     - 461.3
+   * - 4
+     - 493.6
+     - 504.6
+     - 496.1
+   * - 5
+     - 519.5
+     - 523.5
+     - 533.4
+   * - 6
+     - 542.9
+     - 542.3
+     - 563.5
+   * - 7
+     - 565.8
+     - 561.0
+     - 592.6
+   * - 8
+     - 589.8
+     - 579.9
+     - 623.6
+   * - 9
+     - 615.2
+     - 599.1
+     - 658.0
+   * - 10
+     - 641.2
+     - 618.5
+     - 692.4
+   * - 11
+     - 666.8
+     - 637.6
+     - 726.4
+   * - 12
+     - 693.6
+     - 657.2
+     - 762.8
+   * - 13
+     - 719.0
+     - 676.1
+     - 796.9
+   * - 14
+     - 744.0
+     - 694.2
+     - 830.2
+   * - 15
+     - 769.8
+     - 713.3
+     - 864.4
+   * - LSB (mV)
+     - 25.02
+     - 19.10
+     - 33.52
+   * - Full scale (mV)
+     - 394 to 795
+     - 427 to 732
+     - 362 to 898
+   * - Largest distance from the front end (mV)
+     - 1.9
+     - 1.9
+     - 1.9
+
+The array's DC transfer on an ideal 1.2 V rail with E_k open is shown below. Its DC DNL is at most
+0.15 LSB over the three corners (0.05 at tt, 0.15 at ss_cold, 0.07 at ff_hot) (``signoff run signoff/fogtiq_tiq.toml``, same CI run).
+
+.. figure:: plots/fogtiq_tiq_transfer.png
+
+   q01 to q15 of the extracted array against the hold node, tt, CI run of a885564.
+
+5.3 Transition shifts and matching
+..................................
+
+The mid-scale transition is measured on the clocked front end on a slow ramp of 2 LSB either side
+of mid-scale. Its sigma comes from a fixed-seed DC mismatch run of the extracted array, 30 samples
+at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Mid-scale shift, VIN 2.5 to 3.45 V (mV)
+     - 1.35
+     - 4.04
+     - 0.00
+     - at most 8
+   * - Mid-scale shift, -40 to 125 C at VIN 3.3 V (mV)
+     - 28.3
+     - not run
+     - not run
+     - at most 64, at tt
+   * - Transition sigma, largest of the 15 (mV)
+     - 3.17 (transition 2)
+     - not run
+     - not run
+     - at most 6
+
+The VIN figures are resolved to one step of the slow ramp, so 0.00 at ff_hot means that the
+transition moved by less than that step. The sigma of every transition lies between 1.45 and
+3.17 mV.
+
+5.4 Supply, power and regulator
+...............................
+
+The regulator's figures are below. The draw from VIN and dvdd is the mean over the 100 MS/s ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Power from VIN over the ramp (mW)
+     - 2.84
+     - 1.42
+     - 4.11
+     - at most 4, at tt
+   * - Power from dvdd over the ramp (mW)
+     - 0.13
+     - 0.10
+     - 0.17
+     -
+   * - Phase margin, least and greatest draw (degrees)
+     - 67.0, 83.1
+     - 69.0, 87.6
+     - 64.4, 77.0
+     - at least 45
+   * - Unity-gain frequency, least and greatest draw (MHz)
+     - 6.22, 5.83
+     - 5.81, 5.75
+     - 6.73, 6.02
+     -
+   * - Array draw with E_k closed, largest (uA)
+     - 449
+     - 353
+     - 479
+     -
+   * - Start-up settling into 1.17 to 1.23 V (us)
+     - 5.49
+     - 7.34
+     - 4.60
+     - at most 20
+   * - Start-up peak of vreg (V)
+     - 1.210
+     - 1.207
+     - 1.209
+     - at most 1.32
+   * - Largest Vsg of the pass device during start-up (V)
+     - 0.94
+     - 0.99
+     - 0.88
+     -
+
+The power limit applies at tt. At ff_hot and VIN 3.45 V the macro draws more, since the
+quiescent currents grow with the supply and the array's draw grows with the faster devices.
+
+.. figure:: plots/fogtiq_ldo_loop.png
+
+   Loop gain of the regulator at least and greatest array draw, three corners, CI run of a885564.
+
+.. figure:: plots/fogtiq_ldo_startup.png
+
+   vreg during a 10 us VIN ramp from 0 V, three corners, CI run of a885564.
+
+5.5 Dynamic performance
+.......................
+
+SNDR and ENOB are those of the model for a 1.000977 MHz sine (41 cycles in 4096 samples at
+100 MS/s), 0.5 dB below the corner's own full scale (16 LSB of its transitions) and centred on it.
+A record of 4096 samples is too long for a transistor run, so these figures come from the model.
+The steps figure counts the samples of a whole-circuit run whose code differs from the code of
+the same level held, with levels at the corner's code centres that change every sample by up to
+full scale and by one LSB about mid-scale, in both directions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - SNDR, 1 MHz sine (dB)
+     - 25.68
+     - 25.81
+     - 25.62
+     - model
+   * - ENOB, 1 MHz sine (bit)
+     - 3.97
+     - 3.99
+     - 3.96
+     - model
+   * - Wrong codes of the steps run, 88 scored samples
+     - 0
+     - 0
+     - 0
+     - whole circuit, extracted array
+
+An ideal 4-bit quantizer gives 25.9 dB for the same sine. At 200 MS/s, a stretch goal judged at
+ss_cold only, the whole circuit gave no missing code on the ramp but a DNL of 0.57 LSB, and the
+steps run read 20 of 88 codes wrong, because the equalizing switches have less than half of the
+time to balance the pairs that they have at 100 MS/s.
+
+
+6. Rejection of VIN ripple
+--------------------------
+
+The macro sits beside a buck converter whose switching ripple reaches VIN. ``vin_rejection`` is a
+small-signal bench of the LDO, the track-and-hold while tracking and the extracted array, with
+ain at the balance point of slot 8. It refers a ripple on VIN to the input of the mid-scale
+transition, as the ratio of the pair's response to VIN and to ain, with E_k closed as at the
+sampling instant. The table gives that rejection and the LDO's own PSRR, from
+``make datasheet-benches`` on commit 4cb9862, extracted array and schematic LDO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - Rejection, tt (dB)
+     - ss_cold (dB)
+     - ff_hot (dB)
+     - LDO PSRR, tt (dB)
+   * - 1 kHz
+     - -64.9
+     - -62.7
+     - -63.1
+     - -60.2
+   * - 100 kHz
+     - -40.4
+     - -39.7
+     - -41.1
+     - -35.7
+   * - 1 MHz
+     - -21.4
+     - -20.6
+     - -22.0
+     - -16.8
+   * - 3 MHz
+     - -13.5
+     - -13.2
+     - -13.8
+     - -8.9
+   * - 10 MHz
+     - -8.7
+     - -9.3
+     - -7.6
+     - -4.2
+
+The rejection falls by about 20 dB a decade above 100 kHz, where the LDO's loop gain runs out, and
+the 40 pF decoupling alone holds the rail at 10 MHz. A 10 mV ripple at 10 MHz on VIN moves the
+mid-scale transition by about 4 mV (0.17 LSB) at ff_hot, and a 10 mV ripple at 1 MHz by less than 1 mV. With
+E_k open, as in hold, the figures are within 1.5 dB of these.
+
+7. Noise
+--------
+
+ngspice devices are silent in transient, so the noise below is an estimate from ``.noise``
+(``tiq_noise``, same run). Slot 8 of the extracted array sits at its balance point on an ideal
+1.2 V rail with E_k open, and the output noise of q08 - g08 is referred to the hold node. The
+pair acts as an integrator over the 5 ns from E_k opening to sae (its own pole lies near 1 MHz),
+which gives a noise bandwidth of about 100 MHz. kT/C of the hold capacitor is added by formula,
+with the capacitance taken from an AC run of the hold node, because the switch is kept out of the
+``.noise`` path. Noise sampled onto q_k and g_k as E_k opens, flicker noise below 1 kHz and the
+sense amplifiers' noise are not included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Quantizer, input-referred (uV rms)
+     - 235
+     - 211
+     - 286
+   * - kT/C of the hold capacitor (uV rms)
+     - 32
+     - 27
+     - 38
+   * - Total (uV rms)
+     - 238
+     - 213
+     - 288
+   * - Total (LSB of 24 mV)
+     - 0.010
+     - 0.009
+     - 0.012
+
+Noise is two orders of magnitude below the transition sigma from mismatch (section 5.3), so a
+code edge is as sharp as the ramp benches can resolve.
+8. Model
+--------
+
+``model/fogtiq_model.sv`` is a real-number SystemVerilog model with the RTL encoder inside it. It
+holds ain at the clk fall, compares it against the transition table T_k + s_k (vreg - 1.2 V), gives
+the thermometer code one array delay later, and registers the code on the next clk fall, as the
+circuit does. The model bench writes its parameters at each corner from clocked block runs: T_k from
+the track-and-hold, the extracted array and the sense amplifiers on an ideal 1.2 V rail, s_k from
+the same runs at 1.17 and 1.23 V, the rail from the whole front end under the clocked array (its
+mean while the pairs resolve), and the delay from the sampling edge to the latest t_k edge. The
+parameters at each corner are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - T_k, tt (mV)
+     - s_k, tt
+     - T_k, ss_cold (mV)
+     - s_k, ss_cold
+     - T_k, ff_hot (mV)
+     - s_k, ff_hot
+   * - 1
+     - 420.6
+     - 0.357
+     - 446.8
+     - 0.380
+     - 396.5
+     - 0.367
+   * - 2
+     - 443.3
+     - 0.397
+     - 464.6
+     - 0.416
+     - 426.1
+     - 0.407
+   * - 3
+     - 469.8
+     - 0.426
+     - 485.9
+     - 0.440
+     - 463.0
+     - 0.444
+   * - 4
+     - 495.0
+     - 0.459
+     - 505.7
+     - 0.457
+     - 497.9
+     - 0.471
+   * - 5
+     - 520.9
+     - 0.470
+     - 524.7
+     - 0.485
+     - 535.3
+     - 0.511
+   * - 6
+     - 544.4
+     - 0.516
+     - 543.6
+     - 0.512
+     - 565.6
+     - 0.544
+   * - 7
+     - 567.5
+     - 0.556
+     - 562.4
+     - 0.560
+     - 594.8
+     - 0.588
+   * - 8
+     - 591.6
+     - 0.590
+     - 581.4
+     - 0.587
+     - 625.9
+     - 0.622
+   * - 9
+     - 617.2
+     - 0.633
+     - 600.7
+     - 0.634
+     - 660.5
+     - 0.660
+   * - 10
+     - 643.3
+     - 0.667
+     - 620.1
+     - 0.655
+     - 695.0
+     - 0.689
+   * - 11
+     - 668.9
+     - 0.695
+     - 639.3
+     - 0.692
+     - 729.2
+     - 0.733
+   * - 12
+     - 695.9
+     - 0.739
+     - 659.0
+     - 0.727
+     - 765.6
+     - 0.746
+   * - 13
+     - 721.3
+     - 0.779
+     - 678.0
+     - 0.755
+     - 799.9
+     - 0.785
+   * - 14
+     - 746.5
+     - 0.803
+     - 696.2
+     - 0.799
+     - 833.3
+     - 0.819
+   * - 15
+     - 772.3
+     - 0.825
+     - 715.3
+     - 0.818
+     - 867.5
+     - 0.832
+   * - rail (V)
+     - 1.1970
+     -
+     - 1.1975
+     -
+     - 1.1962
+     -
+   * - delay (ns)
+     - 5.68
+     -
+     - 6.25
+     -
+     - 5.44
+     -
+
+s_k grows from about 0.36 at the first transition to 0.83 at the last, as the switching-point
+equation of section 1.1 predicts for a ratio r that falls with k. The rail is the mean of vreg while
+the pairs resolve. The LDO's ripple under the clocked array is 18 mV peak to peak at tt, 10 mV at
+ss_cold and 23 mV at ff_hot, and vreg at the sampling instants lies 3 to 4 mV higher than that mean
+(failure note 8.1). The model's SNDR and ENOB are given in section 5.5.
+
+The quantizer-width planted fault (section 10) also moves the model. With it applied, a run of the
+model bench outside CI (``signoff sim signoff/fogtiq.toml model --corner tt`` on commit d44c653 with
+``tests/faults/quantizer_width_slip.patch`` applied and the array rebuilt) gave the table and
+figures below at tt, beside those of the clean design from the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - T_k, clean (mV)
+     - T_k, width slip (mV)
+   * - 1
+     - 420.6
+     - 418.0
+   * - 2
+     - 443.3
+     - 440.6
+   * - 3
+     - 469.8
+     - 467.4
+   * - 4
+     - 495.0
+     - 492.8
+   * - 5
+     - 520.9
+     - 692.5
+   * - 6
+     - 544.4
+     - 541.8
+   * - 7
+     - 567.5
+     - 565.3
+   * - 8
+     - 591.6
+     - 589.6
+   * - 9
+     - 617.2
+     - 615.7
+   * - 10
+     - 643.3
+     - 642.0
+   * - 11
+     - 668.9
+     - 668.2
+   * - 12
+     - 695.9
+     - 695.3
+   * - 13
+     - 721.3
+     - 720.8
+   * - 14
+     - 746.5
+     - 746.0
+   * - 15
+     - 772.3
+     - 772.0
+   * - SNDR (dB)
+     - 25.68
+     - 23.04
+   * - ENOB (bit)
+     - 3.97
+     - 3.53
+
+The slip moves transition 5 from 521 to 693 mV, above transitions 6 to 12, so every input between
+transition 6 and the new transition 5 gives a bubble at slot 5. The encoder's majority vote
+corrects those inputs to their right codes, but code 5 disappears and code 4 widens to about two
+LSB. The model's agreement figure reads 150 mV with the slip, because its transition 5 is taken
+from its own code, which jumps from 4 to 6 as slot 6 trips. In CI the fault is caught by the
+array's DC DNL row.
+
+9. Layout
+---------
+
+The TIQ array is the drawn core, laid out by ``layout/fogtiq_tiq.tcl`` in Magic from the sizes in
+the array netlist. Its slots stand in one row in threshold order, each with its quantizer, gain
+inverter and E_k, with a dummy slot at each end, vreg and vss straps along the row, and substrate
+and well ties in every slot. The drawn block gave the figures below in
+``signoff run signoff/fogtiq_tiq.toml`` of the same CI run, and ``layout/kit_rules.py`` measured two
+of the kit's rules on its GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Result
+   * - DRC, kit deck
+     - no errors (density and antenna rules not run on the block)
+   * - LVS against the array netlist
+     - match
+   * - Size and area
+     - 198.2 by 14.1 um, 2,798 um2, slot pitch 11.59 um
+   * - Extracted wiring capacitance
+     - 188 fF in all
+   * - Largest distance from N+ outside a well to a substrate tie (LU.b, at most 20 um)
+     - 4.7 um
+   * - Smallest space beside a wide Metal1 line (at least 0.22 um)
+     - 0.85 um; no line on Metal2 to TopMetal2 is wide enough for the wide-line rules
+
+.. figure:: plots/fogtiq_tiq_layout.png
+
+   The drawn array, as written by ``layout/fogtiq_tiq.tcl``.
+
+10. Verification
+----------------
+
+10.1 Crossings
+..............
+
+Each block's shortest bench also ran once, outside CI, at the crossings of the specification's
+ranges: fast and hot at VIN 2.5 V and dvdd 1.08 V, and slow devices with best-case passives and
+fast devices with worst-case passives. The slow and cold crossing is the ss_cold corner itself.
+Every row that those benches carry was met, and the steps bench read no wrong code at the fast
+and hot crossing with low supply. The track-and-hold's pedestal span reached 13.9 mV, a smooth
+function of ain that appears as gain error. The results are in ``doc/crossings.rst``.
+
+10.2 Planted faults
+...................
+
+Four faults, each a patch that a designer could plausibly make, are planted in a copy of the
+project by the sign-off run, which must then fail the check named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - Miller capacitor
+     - the LDO's compensation capacitor a decade too small
+     - phase margin row of the LDO
+   * - Quantizer width
+     - a digit slip in one PMOS width of the size table (10.35 for 1.035 um), in netlist and layout
+     - the array's DC DNL row of ``signoff/fogtiq_tiq.toml``
+   * - Layout order
+     - two quantizers' devices drawn in each other's slots under fixed slot labels
+     - LVS of fogtiq_tiq
+   * - Encoder term
+     - c6 dropped from the B1 XOR chain
+     - the self-checking encoder testbench
+
+In the CI run of commit a885564 the sign-off run of each configuration planted its two faults and
+caught each of them (the faults check of both configurations passed).
+
+10.3 Logic
+..........
+
+The encoder's self-checking testbench runs the model on ramps at three rails, a full-scale sine,
+each pair of adjacent transitions swapped and every single-bit bubble of every clean code, and
+computes its expected code as a count, never through the RTL. The Icarus reset test checks that
+dout is known while and after reset with t unknown, all 0, all 1 and a thermometer code. The
+encoder goes through the kit's stock OpenROAD flow for sg13g2_stdcell at a 10 ns period with a 5%
+derate, timed at the slow and fast library corners.
+
+The logic figures of the same run are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - Failed checks of the encoder testbench (of 5759)
+     - 0
+     - 0
+   * - Unknown outputs in the reset test (94 probes)
+     - 0
+     - 0
+   * - Setup and hold slack, slow corner (ns)
+     - 1.79, 0.83
+     - at least 0
+   * - Setup and hold slack, fast corner (ns)
+     - 2.44, 0.15
+     - at least 0
+   * - Routing violations
+     - 0
+     - 0
+
+The flow's constraints give t an input delay of 6.5 ns after the sampling clk fall (5 ns at least),
+rst_n 2 ns after the clk rise, and dout an output delay of 5 ns against the clk fall, which leaves
+the host half a cycle. The rst_n and dout budgets are
+assumptions about the host, which must meet them.
+
+10.4 Rows not met
+.................
+
+Every binding row of the specification was met in the CI runs named in section 5, and
+``signoff/pending`` lists no unmet figure. Two stretch rows, which gate nothing, were missed at
+200 MS/s and ss_cold: the ramp's DNL (0.57 LSB against 0.5) and the steps run (20 wrong codes
+against 0). Four budgets of the design plan are missed, as recorded in the design failure notes:
+the track-and-hold's pedestal span over full scale (14.7 mV at tt against 3 mV), the sample delay
+after the clk fall (up to 1.3 ns against 0.2 ns, a fixed input delay to the user), the array's peak
+DC draw (58 uA at tt against 25 uA) and the hold capacitor (4 pF against 1 pF). None of them
+moves a row of the specification out of its limit.

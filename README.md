@@ -14,6 +14,10 @@ the quantizer's output q_k to its gain inverter's output g_k, and the pair settl
 transition point. When E_k opens with the sample, the pair only has to grow q_k - g_k from zero, and
 nothing is carried over from the last sample.
 
+The datasheet, `doc/datasheet.rst`, describes the design, pins, timing and operating range, and
+gives the electrical characteristics at every corner, the model, the layout and what verifies each
+part.
+
 ## 1 Block diagram
 
 The signal path is shown below. Every block is transistors except the encoder, which is
@@ -23,7 +27,7 @@ synthesizable SystemVerilog.
  ain --[fogtiq_th: sg13_hv gate, 4 pF cap_cmim]--hold--> fogtiq_tiq: 15 quantizers q01..q15
                 ^ trk, trk_b (0 to vin)                       + 15 gain inverters g01..g15
                 |                                             + 15 equalizing switches E_k
-                |        eq, eq_b (trk, trk_b through rppd) ----^        | (q_k, g_k)
+                |        eq, eq_b (trk, trk_b, slow opening edge) --^        | (q_k, g_k)
  clk --[fogtiq_clk]--- sae pulse ------------------------> fogtiq_saff: 15 StrongARM latches
                                                                          | t01..t15
  rst_n ------------------------------------------------------> fogtiq_encoder --> dout[3:0]
@@ -47,91 +51,94 @@ The macro has the pins below.
 ## 2 Results
 
 The table below is `spec/table.md` of the `signoff run signoff/fogtiq.toml` that `.ci/run` made on a
-clean clone of commit f38bc7c with an empty HOME. The TIQ array in every bench is the netlist that
+clean clone of commit a885564 with an empty HOME, except its first seven rows. Those ramp runs
+exceeded their 40-minute time-out on that loaded run, which therefore ended `SIGNOFF FAIL`, and their
+figures come from the same bench in the `.ci/run` of commit 3570036, which raised only the
+time-outs (failure note 6.7). The TIQ array in every bench is the netlist that
 signoff extracted from the drawn layout (capacitance only). The regulator, clock generator,
 track-and-hold and SAFF bank are schematics with the estimated wire loads that their netlists carry,
 which is why most statuses read "on the schematic". The mismatch rows simulate the extracted array
 alone. The phase-margin row reads plainly "met" because its bench includes the regulator's netlist
 by path, so signoff does not count it among the schematic blocks, but that regulator is the
-schematic too. The run's verdict was `SIGNOFF OPEN`, and each row that is not met or not measured
-stands in `signoff/pending` with its reason.
+schematic too. The model rows come from the real-number model, whose parameters the model bench
+takes from the transistor blocks at each corner, and the encoder rows from logic simulation and the
+OpenROAD flow. The run of a885564 ended `SIGNOFF FAIL` on the seven ramp rows alone. The run of 3570036 had met every ramp row when this table was written, and was still running its
+later benches, so its verdict is not recorded here.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.5 | 0.172 | LSB | tt | 0.172 | 0.172 | met on the schematic |
-| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.75 | 0.2258 | LSB | tt | 0.2258 | 0.2258 | met on the schematic |
+| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.5 | 0.0968 | LSB | tt | 0.0968 | 0.0968 | met on the schematic |
+| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.75 | 0.172 | LSB | tt | 0.172 | 0.172 | met on the schematic |
 | Missing codes of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.5 | 0.2191 | LSB | ff_hot | 0.1667 | 0.2191 | met on the schematic |
-| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.75 | 0.239 | LSB | ff_hot | 0.1806 | 0.239 | met on the schematic |
+| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.5 | 0.1748 | LSB | ss_cold | 0.0968 | 0.1748 | met on the schematic |
+| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.75 | 0.1968 | LSB | ff_hot | 0.1189 | 0.1968 | met on the schematic |
 | Missing codes of the whole circuit on the 100 MS/s ramp | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Draw from VIN over the ramp at 100 MS/s | at most 4 | 2.723 | mW | tt | 2.723 | 2.723 | met on the schematic |
-| Mid-scale transition shift as VIN sweeps from 2.5 to 3.45 V | at most 8 | 4.04 | mV | tt | 0 | 4.04 | met on the schematic |
-| Mid-scale transition shift from -40 to 125 C | at most 64 | 21.57 | mV | tt | 21.57 | 21.57 | met on the schematic |
-| LDO phase margin at the array's least and greatest draw and capacitance | at least 45 | 64.44 | deg | ff_hot | 64.44 | 82.326 | met |
-| Time from the start of a 10 us VIN ramp until the rail stays within 1.17 to 1.23 V | at most 20 | 7.3363 | us | ss_cold | 4.6057 | 7.3363 | met on the schematic |
-| Highest rail voltage during start-up from the VIN ramp | at most 1.32 | 1.2098 | V | tt | 1.2068 | 1.2098 | met on the schematic |
-| Transition 1 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.1059 | mV | tt, sigma of 30 samples | 3.1059 | 3.1059 | met |
-| Transition 2 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.1929 | mV | tt, sigma of 30 samples | 3.1929 | 3.1929 | met |
-| Transition 3 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.007 | mV | tt, sigma of 30 samples | 3.007 | 3.007 | met |
-| Transition 4 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.0455 | mV | tt, sigma of 30 samples | 3.0455 | 3.0455 | met |
-| Transition 5 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.5326 | mV | tt, sigma of 30 samples | 1.5326 | 1.5326 | met |
-| Transition 6 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.1598 | mV | tt, sigma of 30 samples | 2.1598 | 2.1598 | met |
-| Transition 7 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.7716 | mV | tt, sigma of 30 samples | 2.7716 | 2.7716 | met |
-| Transition 8 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.2377 | mV | tt, sigma of 30 samples | 2.2377 | 2.2377 | met |
-| Transition 9 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.3194 | mV | tt, sigma of 30 samples | 2.3194 | 2.3194 | met |
-| Transition 10 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.2042 | mV | tt, sigma of 30 samples | 2.2042 | 2.2042 | met |
-| Transition 11 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.2315 | mV | tt, sigma of 30 samples | 2.2315 | 2.2315 | met |
-| Transition 12 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.7809 | mV | tt, sigma of 30 samples | 1.7809 | 1.7809 | met |
-| Transition 13 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.7043 | mV | tt, sigma of 30 samples | 1.7043 | 1.7043 | met |
-| Transition 14 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.3691 | mV | tt, sigma of 30 samples | 1.3691 | 1.3691 | met |
-| Transition 15 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.2419 | mV | tt, sigma of 30 samples | 1.2419 | 1.2419 | met |
-| Largest distance between a model transition and the extracted array's at the same corner | at most 6 |  | mV |  |  |  | not measured |
-| ENOB of the model for a 1 MHz sine | at least 3.5 |  | bit |  |  |  | not measured (stretch) |
-| SNDR of the model for a 1 MHz sine | no limit |  | dB |  |  |  | not measured (stretch) |
+| Draw from VIN over the ramp at 100 MS/s | at most 4 | 2.8356 | mW | tt | 2.8356 | 2.8356 | met on the schematic |
+| Mid-scale transition shift as VIN sweeps from 2.5 to 3.45 V | at most 8 | 4.04 | mV | ss_cold | 0 | 4.04 | met on the schematic |
+| Mid-scale transition shift from -40 to 125 C | at most 64 | 28.31 | mV | tt | 28.31 | 28.31 | met on the schematic |
+| LDO phase margin at the array's least and greatest draw and capacitance | at least 45 | 64.445 | deg | ff_hot | 64.445 | 87.555 | met |
+| Time from the start of a 10 us VIN ramp until the rail stays within 1.17 to 1.23 V | at most 20 | 7.3412 | us | ss_cold | 4.6025 | 7.3412 | met on the schematic |
+| Highest rail voltage during start-up from the VIN ramp | at most 1.32 | 1.2098 | V | tt | 1.2069 | 1.2098 | met on the schematic |
+| Transition 1 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.1291 | mV | tt, sigma of 30 samples | 2.1291 | 2.1291 | met |
+| Transition 2 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.166 | mV | tt, sigma of 30 samples | 3.166 | 3.166 | met |
+| Transition 3 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.0719 | mV | tt, sigma of 30 samples | 3.0719 | 3.0719 | met |
+| Transition 4 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.7718 | mV | tt, sigma of 30 samples | 2.7718 | 2.7718 | met |
+| Transition 5 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.4652 | mV | tt, sigma of 30 samples | 2.4652 | 2.4652 | met |
+| Transition 6 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.2521 | mV | tt, sigma of 30 samples | 2.2521 | 2.2521 | met |
+| Transition 7 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.1915 | mV | tt, sigma of 30 samples | 2.1915 | 2.1915 | met |
+| Transition 8 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.4579 | mV | tt, sigma of 30 samples | 2.4579 | 2.4579 | met |
+| Transition 9 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.2989 | mV | tt, sigma of 30 samples | 2.2989 | 2.2989 | met |
+| Transition 10 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.3839 | mV | tt, sigma of 30 samples | 2.3839 | 2.3839 | met |
+| Transition 11 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.8619 | mV | tt, sigma of 30 samples | 1.8619 | 1.8619 | met |
+| Transition 12 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.9868 | mV | tt, sigma of 30 samples | 1.9868 | 1.9868 | met |
+| Transition 13 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.6605 | mV | tt, sigma of 30 samples | 1.6605 | 1.6605 | met |
+| Transition 14 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.454 | mV | tt, sigma of 30 samples | 1.454 | 1.454 | met |
+| Transition 15 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.7103 | mV | tt, sigma of 30 samples | 1.7103 | 1.7103 | met |
+| Largest distance between a model transition and the extracted array's at the same corner | at most 6 | 1.881 | mV | tt | 1.881 | 1.881 | met on the schematic |
+| ENOB of the model for a 1 MHz sine | at least 3.5 | 3.964 | bit | ff_hot | 3.964 | 3.994 | met on the schematic (stretch) |
+| SNDR of the model for a 1 MHz sine | no limit | 25.676 | dB | tt | 25.621 | 25.805 | measured on the schematic (stretch) |
 | Missing codes of the whole circuit on the ramp at 200 MS/s | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic (stretch) |
-| Largest DNL magnitude of the whole circuit on the ramp at 200 MS/s | at most 0.5 | 0.1825 | LSB | ss_cold | 0.1825 | 0.1825 | met on the schematic (stretch) |
-| Failed checks of the self-checking encoder bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Outputs still unknown after reset in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
-| Clock period that the encoder is timed at | at most 10 |  | ns |  |  |  | not measured |
-| Timing derate, early and late | at least 5 |  | % |  |  |  | not measured |
-| Worst setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Held-value error on the first hold after a 0.36 V step, either direction | at most 6 | 2.1667 | mV | ss_cold | 0.5379 | 2.1667 | met on the schematic |
-| Tracking time constant with the array on the hold node | at most 0.8 | 0.5144 | ns | ss_cold | 0.4312 | 0.5144 | met on the schematic |
-| Samples of the 100 MS/s steps whose code differs from the code of the same level held | at most 0 | 13 |  | ss_cold | 0 | 13 | missed on the schematic |
-| Samples of the 200 MS/s steps whose code differs from the code of the same level held | at most 0 | 37 |  | ss_cold | 37 | 37 | missed on the schematic (stretch) |
+| Largest DNL magnitude of the whole circuit on the ramp at 200 MS/s | at most 0.5 | 0.5652 | LSB | ss_cold | 0.5652 | 0.5652 | missed on the schematic (stretch) |
+| Failed checks of the self-checking encoder bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs still unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Clock period that the encoder is timed at | at most 10 | 10 | ns | tt | 10 | 10 | met |
+| Timing derate, early and late | at least 5 | 5 | % | tt | 5 | 5 | met |
+| Worst setup slack at the slow corner | at least 0 | 1.793 | ns | tt | 1.793 | 1.793 | met |
+| Worst hold slack at the slow corner | at least 0 | 0.827 | ns | tt | 0.827 | 0.827 | met |
+| Worst setup slack at the fast corner | at least 0 | 2.443 | ns | tt | 2.443 | 2.443 | met |
+| Worst hold slack at the fast corner | at least 0 | 0.151 | ns | tt | 0.151 | 0.151 | met |
+| Routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Held-value error on the first hold after a 0.36 V step, either direction | at most 6 | 0.2773 | mV | ss_cold | 0.0676 | 0.2773 | met on the schematic |
+| Tracking time constant with the array on the hold node | at most 0.8 | 0.5264 | ns | ss_cold | 0.4448 | 0.5264 | met on the schematic |
+| Samples of the 100 MS/s steps whose code differs from the code of the same level held | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Samples of the 200 MS/s steps whose code differs from the code of the same level held | at most 0 | 20 |  | ss_cold | 20 | 20 | missed on the schematic (stretch) |
 
-The last three rows are the project's own. The first two hold the track-and-hold's first held value
-after a 0.36 V step, in either direction, and its tracking time constant with the array on the hold
-node. The steps rows count the samples whose code differs from the code that the same level gives
-when it is held, with levels at the corner's code centres that change every sample by up to full
-scale and by one LSB about mid-scale, in both directions. They are met at tt and ff_hot and missed
-at ss_cold, where the lowest slots do not balance within the track window (section 1.6 of the design
-failure notes), and `make crossings` found the same at ff devices with VIN 2.5 V and 125 C. The 200 MS/s rows are stretch rows and gate nothing.
+The steps rows are the project's own. They count the samples whose code differs from the code that
+the same level gives when it is held, with levels at the corner's code centres that change every
+sample by up to full scale and by one LSB about mid-scale, in both directions. The held-value
+and tracking rows hold the track-and-hold's first held value after a 0.36 V step and its tracking
+time constant. Rows marked stretch gate nothing.
 
-The drawn array, `signoff run signoff/fogtiq_tiq.toml` of the same CI run, ended `SIGNOFF PASS`. Its
-figures are below.
+The drawn array, `signoff run signoff/fogtiq_tiq.toml` of the CI run of a885564, ended `SIGNOFF PASS`.
+Its figures are below.
 
 | Item | Result |
 |---|---|
 | DRC, kit deck | zero errors |
 | LVS | match |
-| Area | 3,962 um2 (253.5 by 15.6 um), slot pitch 14.84 um |
-| Wiring capacitance | 229 fF in all |
+| Area | 2,798 um2 (198.2 by 14.1 um), slot pitch 11.59 um |
+| Wiring capacitance | 188 fF in all |
 | DC DNL on an ideal 1.2 V rail, E_k open | at most 0.153 LSB (ss_cold) |
 | Planted faults | both caught (PMOS width slip by the DC DNL row, swapped quantizers by LVS) |
-| Largest distance from N+ to a substrate tie | 6.23 um (LU.b: 20 um), from `layout/kit_rules.py` |
+| Largest distance from N+ to a substrate tie | 4.7 um (LU.b: 20 um), from `layout/kit_rules.py` |
 | Smallest space beside a wide Metal1 line | 0.85 um (0.22 um), no wider lines on Metal2 to TopMetal2 |
 
 The layout is shown below, drawn by `layout/fogtiq_tiq.tcl` from the sizes in the array netlist.
 
 ![fogtiq_tiq layout](doc/plots/fogtiq_tiq_layout.png)
 
-The figures of each block's own bench are in the block figures under `doc/`, and the crossings of
-the specification's ranges in `doc/crossings.rst`.
+The datasheet gives the figures of every corner, and the crossings of the specification's ranges
+are in `doc/crossings.rst`.
 
 ## 3 Running it
 
@@ -142,7 +149,8 @@ The project needs these tools on the machine:
 | `signoff` | the sign-off command, which judges every bench against the specification's limits |
 | ngspice 45 | every transistor bench, with the encoder in d_cosim |
 | xschem | netlists the leaf cells |
-| Icarus Verilog | the encoder for co-simulation |
+| Icarus Verilog | the encoder for co-simulation, the model, the encoder testbench and reset test |
+| OpenROAD-flow-scripts with OpenROAD and Yosys | the encoder's flow for sg13g2_stdcell (`$FLOW_HOME`, default `/opt/orfs/flow`) |
 | Magic | draws the TIQ array from its Tcl script |
 | Python 3 with numpy, pytest, matplotlib and klayout | measurement scripts, the kit-rule script and their tests (installed by `make`) |
 | ihp-sg13g2 under `$PDK_ROOT` | models, xschem symbols and Magic's technology |
@@ -159,13 +167,17 @@ The two commands are:
 
 `.ci/run` installs what is missing and calls `make test`. `make sizing` reruns the quantizer sizing,
 `make layout` redraws the array and its picture, `make blocks` runs each block's short bench at tt and
-ss_cold, and `make crossings` runs them at the crossings of the specification's ranges. None of these
-is part of CI.
+ss_cold, `make crossings` runs them at the crossings of the specification's ranges,
+`make datasheet-benches` runs the VIN rejection and noise benches, `make flow` runs the encoder's flow
+by hand, and `make plots RUN=...` redraws the datasheet's plots from the last sign-off run. None of
+these is part of CI.
 
-The whole `.ci/run` of commit f38bc7c, from a clean clone with an empty HOME, took 28 min 27 s of wall
-time and 201 min of CPU time on the 8-core machine, while `make crossings` ran beside it at the
-lowest priority. In the `signoff sim` runs of this work on the same loaded machine, one
-whole-circuit ramp took 15 to 20 minutes of wall time and one steps run 10 to 15 minutes.
+The whole `.ci/run` of commit a885564, from a clean clone with an empty HOME, took 62 min 28 s of wall
+time and 420 min of CPU time on the 8-core machine, with a run of the model bench outside CI beside
+it. The model bench and the 100 MS/s ramp are the long poles: each model run holds a 320-cycle run
+of the whole front end and took about 36 minutes of wall time there, and the ramps did not finish
+within their former 40-minute time-out, so the time-outs of the long benches were raised in commit
+3570036 (failure note 6.7).
 
 ## 4 Files
 
@@ -174,9 +186,12 @@ whole-circuit ramp took 15 to 20 minutes of wall time and one steps run 10 to 15
 | `xschem/` | leaf cells |
 | `spice/` | blocks above the leaves, and the top `fogtiq` |
 | `rtl/` | the encoder and its co-simulation wrapper |
+| `model/` | the real-number model |
+| `tb/` | the encoder testbench, the reset test and the model's stimulus harness |
+| `flow/` | the encoder's OpenROAD flow script, configuration and constraints |
 | `benches/` | ngspice decks, their post-processing scripts and the steps command |
 | `layout/` | the Magic script of the drawn array, its picture script and the kit-rule script |
 | `python/fogtiq/` | measurement code and the sizing script, tests in `tests/` |
 | `signoff/` | the configurations, the locked limits and the pending list; the crossings configuration in `signoff/crossings/` |
 | `tests/faults/` | the planted faults, each a patch |
-| `doc/` | design review, block figures, crossings, quantizer sizes and design failures |
+| `doc/` | datasheet, design review, block figures, crossings, quantizer sizes and design failures |
