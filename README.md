@@ -51,10 +51,7 @@ The macro has the pins below.
 ## 2 Results
 
 The table below is `spec/table.md` of the `signoff run signoff/fogtiq.toml` that `.ci/run` made on a
-clean clone of commit a885564 with an empty HOME, except its first seven rows. Those ramp runs
-exceeded their 40-minute time-out on that loaded run, which therefore ended `SIGNOFF FAIL`, and their
-figures come from the same bench in the `.ci/run` of commit 3570036, which raised only the
-time-outs (failure note 6.7). The TIQ array in every bench is the netlist that
+clean clone of commit 3570036 with an empty HOME. The TIQ array in every bench is the netlist that
 signoff extracted from the drawn layout (capacitance only). The regulator, clock generator,
 track-and-hold and SAFF bank are schematics with the estimated wire loads that their netlists carry,
 which is why most statuses read "on the schematic". The mismatch rows simulate the extracted array
@@ -62,8 +59,8 @@ alone. The phase-margin row reads plainly "met" because its bench includes the r
 by path, so signoff does not count it among the schematic blocks, but that regulator is the
 schematic too. The model rows come from the real-number model, whose parameters the model bench
 takes from the transistor blocks at each corner, and the encoder rows from logic simulation and the
-OpenROAD flow. The run of a885564 ended `SIGNOFF FAIL` on the seven ramp rows alone. The run of 3570036 had met every ramp row when this table was written, and was still running its
-later benches, so its verdict is not recorded here.
+OpenROAD flow. The run's verdict was `SIGNOFF PASS`. `signoff/pending` then held only the datasheet,
+which has been written since, and it is now empty.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -119,8 +116,8 @@ sample by up to full scale and by one LSB about mid-scale, in both directions. T
 and tracking rows hold the track-and-hold's first held value after a 0.36 V step and its tracking
 time constant. Rows marked stretch gate nothing.
 
-The drawn array, `signoff run signoff/fogtiq_tiq.toml` of the CI run of a885564, ended `SIGNOFF PASS`.
-Its figures are below.
+The drawn array, `signoff run signoff/fogtiq_tiq.toml` of the same CI run, ended `SIGNOFF PASS`. Its
+figures are below.
 
 | Item | Result |
 |---|---|
@@ -172,12 +169,12 @@ ss_cold, `make crossings` runs them at the crossings of the specification's rang
 by hand, and `make plots RUN=...` redraws the datasheet's plots from the last sign-off run. None of
 these is part of CI.
 
-The whole `.ci/run` of commit a885564, from a clean clone with an empty HOME, took 62 min 28 s of wall
-time and 420 min of CPU time on the 8-core machine, with a run of the model bench outside CI beside
-it. The model bench and the 100 MS/s ramp are the long poles: each model run holds a 320-cycle run
-of the whole front end and took about 36 minutes of wall time there, and the ramps did not finish
-within their former 40-minute time-out, so the time-outs of the long benches were raised in commit
-3570036 (failure note 6.7).
+The whole `.ci/run` of commit 3570036, from a clean clone with an empty HOME, took 60 min 10 s of wall
+time and 394 min of CPU time on the 8-core machine, and no whole-circuit log printed a time-reversal
+error. The model bench and the 100 MS/s ramp are the long poles: each model run holds a 320-cycle
+run of the whole front end, and on the loaded machine a ramp or a model run takes 35 to 45 minutes
+of wall time. The run before it, of commit a885564, failed only because the ramps exceeded their
+former 40-minute time-out, so the time-outs of the long benches were raised (failure note 6.7).
 
 ## 4 Files
 
