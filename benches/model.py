@@ -20,6 +20,7 @@ from fogtiq.model import (COUNT, VREG_NOMINAL, agreement, array_delay, decisions
                           ramp_transitions, read_codes, read_parameters, sine_samples, sndr_db,
                           window_mean, write_parameters, write_samples)
 from fogtiq.records import read_wrdata, rising_instants                              # noqa: E402
+from fogtiq.spice import check_log, top_netlist                                      # noqa: E402
 from fogtiq.transitions import MeasurementError, first_flip, transition_table        # noqa: E402
 
 PERIOD = 10e-9
@@ -134,12 +135,6 @@ wrdata {record} v(xfront.sae) {differences}
 
 # ---------------------------------------------------------------- runs
 
-def check_log(name, returncode, log):
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if returncode != 0 or errors:
-        raise MeasurementError(f"{name}: ngspice failed (exit {returncode}): {errors[:3]}")
-
-
 def run_all(decks, folder, slots=2):
     """Run the decks in order, at most slots at a time, and stop them all at the first failure."""
     pending = list(decks.items())
@@ -163,13 +158,6 @@ def run_all(decks, folder, slots=2):
         for name, process in running.values():
             process.kill()
             process.wait()
-
-
-def top_netlist(folder):
-    """The macro's netlist with the project's root written into its co-simulation path."""
-    path = folder / "fogtiq_top.spice"
-    path.write_text((ROOT / "spice/fogtiq.spice").read_text().replace("$ROOT", str(ROOT)))
-    return path
 
 
 # ---------------------------------------------------------------- block runs

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from fogtiq.records import read_wrdata, rising_instants            # noqa: E402
+from fogtiq.spice import check_log, top_netlist                     # noqa: E402
 from fogtiq.steps import code_centres, sampled_codes, wrong_codes # noqa: E402
 from fogtiq.transitions import MeasurementError, transition_table # noqa: E402
 
@@ -62,17 +63,8 @@ def run(deck, folder, name):
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise MeasurementError(f"{name}: ngspice failed: {errors[:3]}")
+    check_log(name, result.returncode, log)
     return log
-
-
-def top_netlist(folder):
-    """The macro's netlist with the project's root written into its co-simulation path."""
-    path = folder / "fogtiq_top.spice"
-    path.write_text((ROOT / "spice/fogtiq.spice").read_text().replace("$ROOT", str(ROOT)))
-    return path
 
 
 def clocked_transitions(folder, header, netlist, top, period):

@@ -1,12 +1,15 @@
 # ----------------------------------------------------------------
 # spice.py
-# ngspice runs on the kit's models outside sign-off
+# ngspice runs, run checks and the top netlist for benches
 # ----------------------------------------------------------------
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
+
+from fogtiq.transitions import MeasurementError
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
@@ -43,3 +46,22 @@ def run(deck, folder, timeout=600):
     if result.returncode != 0 or "Error" in log and "simulation(s) aborted" in log:
         raise RuntimeError(f"ngspice failed in {folder}: see run.log")
     return log
+
+
+# ---------------------------------------------------------------- command benches
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def check_log(name, returncode, log):
+    """A command bench's ngspice run fails on a non-zero exit or any line naming an error."""
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if returncode != 0 or errors:
+        raise MeasurementError(f"{name}: ngspice failed (exit {returncode}): {errors[:3]}")
+
+
+def top_netlist(folder):
+    """The macro's netlist with the project's root written into its co-simulation path."""
+    path = Path(folder) / "fogtiq_top.spice"
+    path.write_text((ROOT / "spice/fogtiq.spice").read_text().replace("$ROOT", str(ROOT)))
+    return path
