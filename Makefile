@@ -27,7 +27,12 @@ CROSS_BENCHES := tiq_dc clk th saff ldo_dc ldo_loop ldo_startup
 all: build
 	signoff sim signoff/fogtiq.toml ramp --corner tt
 
-build: setup netlists rtl $(BUILD)/layout/fogtiq_tiq.gds
+DRAWN      := $(patsubst layout/%.tcl,%,$(wildcard layout/fogtiq_*.tcl))
+LAYOUTS    := $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
+
+build: setup netlists rtl layouts
+
+layouts: $(LAYOUTS)
 
 # Python packages for the measurement scripts and their tests
 setup: $(BUILD)/.setup
@@ -164,7 +169,18 @@ $(BUILD)/layout/fogtiq_tiq.gds: layout/fogtiq_tiq.tcl spice/fogtiq_tiq.spice $(B
 	  { tail -n 5 $(@D)/fogtiq_tiq.log; echo "magic wrote no $@"; rm -f $@; exit 1; }
 	@tail -n 1 $(@D)/fogtiq_tiq.log
 
-# Rebuilds the GDS and its plot in doc/; the plot is not part of CI.
-.PHONY: layout
-layout: $(BUILD)/layout/fogtiq_tiq.gds
-	python3 layout/plot_layout.py $< doc/plots/fogtiq_tiq_layout.png
+# The other drawn blocks read their sizes from the block's netlist, and each
+# script closes with a line that starts with its cell's name.
+$(BUILD)/layout/%.gds: layout/%.tcl $(BUILD)/spice/%.spice
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
+	@grep -q '^$*: ' $(@D)/$*.log && [ -s $@ ] || \
+	  { tail -n 5 $(@D)/$*.log; echo "magic wrote no $@"; rm -f $@; exit 1; }
+	@tail -n 1 $(@D)/$*.log
+
+# Rebuilds the GDS and its plot in doc/; the plots are not part of CI.
+.PHONY: layout layouts
+layout: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+	  python3 layout/plot_layout.py $(BUILD)/layout/$$cell.gds doc/plots/$${cell}_layout.png --cell $$cell || exit 1; done

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------
 # plot_layout.py
-# PNG of the drawn TIQ array
+# PNG of a drawn block
 # ----------------------------------------------------------------
 
 import argparse
@@ -19,8 +19,10 @@ import matplotlib.pyplot as plt
 
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
-# Activ, GatPoly, Cont, Metal1, Via1, Metal2, Via2, Metal3, NWell and ThickGateOx
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0), (44, 0)}
+# Activ, GatPoly, Cont, Metal1, Via1, Metal2, Via2, Metal3, NWell, ThickGateOx,
+# Metal4, Metal5, MIM, TopMetal1 and the poly resistor marker
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0), (44, 0),
+         (50, 0), (67, 0), (36, 0), (126, 0), (24, 0)}
 
 
 def render(view, box, path, width):
@@ -30,7 +32,7 @@ def render(view, box, path, width):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Plot the drawn TIQ array from its GDS.")
+    parser = argparse.ArgumentParser(description="Plot a drawn block from its GDS.")
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--cell", default="fogtiq_tiq")
@@ -57,8 +59,24 @@ def main(argv=None):
     view.set_config("grid-visible", "false")
     view.max_hier()
 
-    # whole row, then the high end of the row at a readable scale
     whole = cell.dbbox().enlarged(0.5, 0.5)
+    drawn = cell.dbbox()
+    script = f"layout/{args.cell}.tcl"
+    if args.cell != "fogtiq_tiq":
+        with tempfile.TemporaryDirectory() as folder:
+            render(view, whole, Path(folder) / "whole.png", 1600)
+            picture = image.imread(Path(folder) / "whole.png")
+        aspect = drawn.height() / drawn.width()
+        figure, axis = plt.subplots(1, 1, figsize=(8, max(2.5, min(10, 8 * aspect + 0.8))))
+        axis.imshow(picture, interpolation="antialiased")
+        axis.set_title(f"{args.cell}, {drawn.width():.1f} x {drawn.height():.1f} um", fontsize=10)
+        axis.axis("off")
+        figure.suptitle(f"Drawn layout, {gds.name} as written by {script}", fontsize=11)
+        figure.tight_layout()
+        figure.savefig(args.png, dpi=100)
+        return 0
+
+    # whole row, then the high end of the row at a readable scale
     pitch = whole.width() / 17
     close = db.DBox(whole.right - args.slots * pitch, whole.bottom, whole.right, whole.top)
     with tempfile.TemporaryDirectory() as folder:
@@ -67,14 +85,13 @@ def main(argv=None):
         pictures = [image.imread(Path(folder) / name) for name in ("whole.png", "close.png")]
 
     figure, axes = plt.subplots(2, 1, figsize=(12, 6.2), gridspec_kw={"height_ratios": [1, 3.2]})
-    drawn = cell.dbbox()
     titles = [f"fogtiq_tiq, whole row, {drawn.width():.1f} x {drawn.height():.1f} um",
               "slots 14, 15 and dummy b"]
     for axis, picture, title in zip(axes, pictures, titles):
         axis.imshow(picture, interpolation="antialiased")
         axis.set_title(title, fontsize=10)
         axis.axis("off")
-    figure.suptitle(f"Drawn layout, {gds.name} as written by layout/fogtiq_tiq.tcl", fontsize=11)
+    figure.suptitle(f"Drawn layout, {gds.name} as written by {script}", fontsize=11)
     figure.tight_layout()
     figure.savefig(args.png, dpi=100)
     return 0
