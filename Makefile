@@ -161,7 +161,7 @@ clean:
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-$(BUILD)/layout/fogtiq_tiq.gds: layout/fogtiq_tiq.tcl spice/fogtiq_tiq.spice $(BUILD)/xschem/fogtiq_tiq_eq.spice
+$(BUILD)/layout/fogtiq_tiq.gds: layout/fogtiq_tiq.tcl layout/paint.tcl spice/fogtiq_tiq.spice $(BUILD)/xschem/fogtiq_tiq_eq.spice
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/fogtiq_tiq.log 2>&1
@@ -171,7 +171,7 @@ $(BUILD)/layout/fogtiq_tiq.gds: layout/fogtiq_tiq.tcl spice/fogtiq_tiq.spice $(B
 
 # The other drawn blocks read their sizes from the block's netlist, and each
 # script closes with a line that starts with its cell's name.
-$(BUILD)/layout/%.gds: layout/%.tcl $(BUILD)/spice/%.spice
+$(BUILD)/layout/%.gds: layout/%.tcl layout/paint.tcl $(BUILD)/spice/%.spice
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1

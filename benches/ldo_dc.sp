@@ -14,7 +14,8 @@ vvref   refsrc   0      0.600
 rref    refsrc   vref   1k
 
 * ---------------------------------------------------------------- regulator
-xldo    vin  vref  vreg  vss  fogtiq_ldo
+* eq_b low leaves the hold-phase load off, as while the array tracks
+xldo    vin  vref  vreg  vss  vss  fogtiq_ldo
 
 * ---------------------------------------------------------------- array load
 vdraw   vreg     vtiq   0

@@ -15,10 +15,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from fogtiq.model import (COUNT, VREG_NOMINAL, agreement, array_delay, decisions,  # noqa: E402
-                          effective_transitions, enob, expected_codes, mean_at, rail_sensitivities,
-                          ramp_transitions, read_codes, read_parameters, sine_samples, sndr_db,
-                          window_mean, write_parameters, write_samples)
+from fogtiq.model import (COUNT, VREG_NOMINAL, agreement, agreement_samples, array_delay,  # noqa: E402
+                          decisions, effective_transitions, enob, expected_codes, inside_windows, mean_at,
+                          rail_sensitivities, ramp_transitions, read_codes, read_parameters, sine_samples,
+                          sndr_db, window_mean, write_parameters, write_samples)
 from fogtiq.records import read_wrdata, rising_instants                              # noqa: E402
 from fogtiq.spice import check_log, top_netlist                                      # noqa: E402
 from fogtiq.transitions import MeasurementError, first_flip, transition_table        # noqa: E402
@@ -102,16 +102,16 @@ wrdata {record} v(xfront.vreg) v(xfront.trk) v(xfront.sae)
 .end
 """
 
-# The agreement reference: the ramp bench's stimulus on the whole front end,
-# without the encoder, read at each sae rise.
-AGREEMENT_DECK = """* model agreement run, front end on the 320-cycle ramp
+# The agreement reference: the whole front end, without the encoder, read at
+# each sae rise. Its samples are the ramp bench's grid points within a few
+# steps of each model transition, in rising order, after a settling run.
+AGREEMENT_DECK = """* model agreement run, front end on windows of the 320-cycle ramp
 .include {header}
 .include {netlist}
 .include {top}
 .option reltol=1e-3 klu
 .param period = {period:g}
 .param start  = {start:g}
-.param finish = {{start + {last} * period}}
 vvin   vin      0 {{vdd}}
 vdvdd  dvdd     0 {{dvdd}}
 vref   vref_src 0 0.600
@@ -119,7 +119,7 @@ rref   vref_src vref 1k
 vvss   vss      0 0
 vclk   clk_src  0 pulse({{dvdd}} 0 {{start - 50p}} 100p 100p {{period / 2 - 100p}} {{period}})
 rclk   clk_src  clk 50
-vain   ain_src  0 pwl(0 {low} {{start}} {low} {{finish}} {high} {{finish + 3 * period}} {high})
+vain   ain_src  0 pwl({staircase})
 rain   ain_src  ain 50
 xfront ain clk {thermometer} vref vin dvdd vss fogtiq_front
 {loads}
@@ -238,19 +238,20 @@ def rail_result(folder, cycles, averaged, threshold, track_threshold):
             "ripple": float(np.ptp(vreg[window]))}
 
 
-def agreement_deck(header, netlist, top, ramp):
+def agreement_deck(header, netlist, top, values, settle):
+    values = np.concatenate([np.full(settle, values[0]), values])
     nodes = " ".join(f"xfront.q{k:02d} xfront.g{k:02d}" for k in range(1, COUNT + 1))
     return AGREEMENT_DECK.format(header=header, netlist=netlist, top=top, period=PERIOD, start=RAMP_FIRST,
-                                 last=ramp.size - 1, low=ramp[0], high=ramp[-1], thermometer=THERMOMETER,
+                                 staircase=staircase(values, RAMP_FIRST, PERIOD), thermometer=THERMOMETER,
                                  loads=loads(), nodes=nodes, differences=differences("xfront."),
-                                 stop=RAMP_FIRST + (ramp.size + 0.2) * PERIOD, record="agreement.txt")
+                                 stop=RAMP_FIRST + (values.size + 0.2) * PERIOD, record="agreement.txt")
 
 
-def agreement_result(folder, ramp, threshold):
-    """Ramp value of the first sample at which each g_k - q_k turns non-negative at sae."""
+def agreement_result(folder, values, settle, threshold):
+    """Value of the first sample at which each g_k - q_k turns non-negative at sae."""
     time, columns = read_wrdata(folder / "agreement.txt", 1 + COUNT)
-    taken = RAMP_FIRST + np.arange(ramp.size) * PERIOD
-    return transition_table(ramp, decisions(time, columns[:, 0], columns[:, 1:], taken, PERIOD, threshold),
+    taken = RAMP_FIRST + np.arange(settle, settle + values.size) * PERIOD
+    return transition_table(values, decisions(time, columns[:, 0], columns[:, 1:], taken, PERIOD, threshold),
                             finder=first_flip)
 
 
@@ -317,7 +318,9 @@ def main():
     parser.add_argument("--settle", type=int, default=3, help="cycles before a block run's ramp")
     parser.add_argument("--rail-cycles", type=int, default=50, help="cycles of the rail run")
     parser.add_argument("--rail-averaged", type=int, default=20, help="last cycles that are averaged")
-    parser.add_argument("--ramp-samples", type=int, default=320, help="samples of the agreement ramp")
+    parser.add_argument("--ramp-samples", type=int, default=320, help="grid points of the agreement ramp")
+    parser.add_argument("--reach", type=int, default=4, help="grid points taken each side of a transition")
+    parser.add_argument("--ramp-settle", type=int, default=16, help="cycles before the agreement samples")
     parser.add_argument("--ramp-low", type=float, default=0.30)
     parser.add_argument("--ramp-high", type=float, default=0.90)
     arguments = parser.parse_args()
@@ -330,15 +333,13 @@ def main():
     program = compile_model(folder)
 
     # ---------------------------------------------------------------- transistor runs
-    # The long front-end ramp goes first, so the short runs share the other slot.
     # The runs off 1.2 V only set the rail sensitivities, so a coarser ramp serves.
     rails = (VREG_NOMINAL, VREG_NOMINAL - RAIL_STEP, VREG_NOMINAL + RAIL_STEP)
     counts = {rail: arguments.sensitivity_samples for rail in rails}
     counts[VREG_NOMINAL] = arguments.block_samples
     block_ramps = {rail: np.linspace(arguments.block_low, arguments.block_high, counts[rail]) for rail in rails}
     ramp = np.linspace(arguments.ramp_low, arguments.ramp_high, arguments.ramp_samples)
-    decks = {"agreement": agreement_deck(header, netlist, top, ramp),
-             "rail": rail_deck(header, netlist, top, arguments.rail_cycles)}
+    decks = {"rail": rail_deck(header, netlist, top, arguments.rail_cycles)}
     for rail in rails:
         decks[block_name(rail)] = block_deck(header, netlist, rail, block_ramps[rail], arguments.settle)
     run_all(decks, folder)
@@ -371,9 +372,15 @@ def main():
 
     # ---------------------------------------------------------------- agreement
     check_alignment(folder, program, parameters, loaded["vreg"], effective)
-    transistor = agreement_result(folder, ramp, threshold)
-    model = ramp_transitions(ramp, model_codes(folder, program, parameters, loaded["vreg"], ramp, "ramp"))
+    chosen, windows = agreement_samples(ramp, effective, arguments.reach)
+    values = ramp[chosen]
+    run_all({"agreement": agreement_deck(header, netlist, top, values, arguments.ramp_settle)}, folder)
+    transistor = agreement_result(folder, values, arguments.ramp_settle, threshold)
+    model = ramp_transitions(values, model_codes(folder, program, parameters, loaded["vreg"], values, "ramp"))
+    inside_windows("front-end", values, windows, transistor)
+    inside_windows("model", values, windows, model)
     worst_mv, worst_k = agreement(model, transistor)
+    print(f"agreement run: {values.size} of the {ramp.size} grid points, after {arguments.ramp_settle} settling cycles")
     table("ramp transitions, first sample at or above each transition:",
           [["k ", "front end (mV)", "model (mV)", "model - front end (mV)"]] +
           [[f"{k:<2d}", f"{1e3 * transistor[k - 1]:14.2f}", f"{1e3 * model[k - 1]:10.2f}",

@@ -6,87 +6,21 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from fogtiq.records import read_wrdata, rising_instants            # noqa: E402
-from fogtiq.spice import check_log, top_netlist                     # noqa: E402
+from fogtiq.centres import clocked_transitions, run                  # noqa: E402
+from fogtiq.spice import top_netlist                                # noqa: E402
 from fogtiq.steps import code_centres, sampled_codes, wrong_codes # noqa: E402
-from fogtiq.transitions import MeasurementError, transition_table # noqa: E402
-
-COUNT = 15
+from fogtiq.transitions import MeasurementError                    # noqa: E402
 
 # ---------------------------------------------------------------- decks
-# The code centres come from the clocked front end on a slow ramp, since the
-# clocked transitions sit up to about 10 mV from the DC ones. g_k - q_k at each
-# sae rise is interpolated to its zero crossing between two samples.
+# The levels are the code centres of the clocked front end on one slow ramp.
 
-RAMP_LOW, RAMP_HIGH, RAMP_SAMPLES, SETTLE = 0.32, 0.88, 94, 10
-
-CENTRES_DECK = """* steps code centres
-.include {header}
-.include {netlist}
-.include {top}
-.option reltol=1e-3 klu
-.param period = {period:g}
-.param start  = 20n
-.param ramp_start = {{start + {settle} * period}}
-.param ramp_end   = {{ramp_start + {last} * period}}
-vvin   vin      0 {{vdd}}
-vdvdd  dvdd     0 {{dvdd}}
-vref   vref_src 0 0.600
-rref   vref_src vref 1k
-vclk   clk_src  0 pulse({{dvdd}} 0 {{start - 50p}} 100p 100p {{period / 2 - 100p}} {{period}})
-rclk   clk_src  clk 50
-vain   ain_src  0 pwl(0 {low} {{ramp_start}} {low} {{ramp_end}} {high} {{ramp_end + 2 * period}} {high})
-rain   ain_src  ain 50
-vvss   vss      0 0
-xfront ain clk {thermometer} vref vin dvdd vss fogtiq_front
-.control
-set num_threads=1
-save xfront.sae {nodes}
-tran 50p {stop:g}
-wrdata centres.txt v(xfront.sae) {differences}
-.endc
-.end
-"""
-
-
-def run(deck, folder, name):
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    check_log(name, result.returncode, log)
-    return log
-
-
-def clocked_transitions(folder, header, netlist, top, period):
-    thermometer = " ".join(f"t{k:02d}" for k in range(1, COUNT + 1))
-    nodes = " ".join(f"xfront.q{k:02d} xfront.g{k:02d}" for k in range(1, COUNT + 1))
-    differences = " ".join(f"v(xfront.g{k:02d})-v(xfront.q{k:02d})" for k in range(1, COUNT + 1))
-    first = 20e-9 + SETTLE * period
-    stop = first + (RAMP_SAMPLES + 1) * period
-    run(CENTRES_DECK.format(header=header, netlist=netlist, top=top, period=period,
-                            settle=SETTLE, last=RAMP_SAMPLES - 1, low=RAMP_LOW, high=RAMP_HIGH,
-                            thermometer=thermometer, nodes=nodes, differences=differences, stop=stop),
-        folder, "centres")
-    time, values = read_wrdata(folder / "centres.txt", COUNT + 1)
-    instants = rising_instants(time, values[:, 0], 0.5)
-    # the sae of sample n rises half a period after it is taken
-    taken = first + np.arange(RAMP_SAMPLES) * period
-    chosen = np.array([instants[np.argmin(np.abs(instants - (sample + period / 2)))] for sample in taken])
-    if np.max(np.abs(chosen - taken - period / 2)) > period / 4:
-        raise MeasurementError("centres: a sample has no sae rise near its decision time")
-    decided = np.column_stack([np.interp(chosen, time, values[:, k]) for k in range(1, COUNT + 1)])
-    ramp = RAMP_LOW + (RAMP_HIGH - RAMP_LOW) * np.arange(RAMP_SAMPLES) / (RAMP_SAMPLES - 1)
-    return transition_table(ramp, decided)
+RAMP = (0.32, 0.88, 94)
 
 
 def steps_deck(template, header, netlist, top, levels, period):
@@ -120,7 +54,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     top = top_netlist(folder)
-    transitions = clocked_transitions(folder, header, netlist, top, arguments.period)
+    transitions = clocked_transitions(folder, header, netlist, top, arguments.period, [RAMP])
     levels = code_centres(transitions)
     print("clocked transitions (mV): " + " ".join(f"{1e3 * value:.1f}" for value in transitions))
     deck = steps_deck(Path(arguments.deck), header, netlist, top, levels, arguments.period)

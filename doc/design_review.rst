@@ -159,3 +159,19 @@ test or run that covers it. The status column says what the runs named in it hav
      - Equalizing time constant set by E_k and the gain inverter, and the step check at 200 MS/s.
      - own stretch row ``steps200_wrong`` at ss_cold
      - missed, 20 wrong codes at ss_cold (37 on f38bc7c), CI run of a885564 (stretch)
+   * - M4
+     - A T/H row loaded by a fixed capacitor cannot fail, since a 6 mV settling error alone needs a
+       tracking time constant beyond the 0.8 ns row.
+     - serious
+     - The T/H's configuration lists the T/H and the array, both extracted, with the E_k gates
+       driven through rppd as in the macro.
+     - rows ``th_step`` and ``th_tau`` of ``signoff/fogtiq_th.toml`` at every corner, and its
+       planted fault (a slipped decimal point in the switch's length)
+     - RESULT_M4
+   * - M6
+     - A host's clock-gating cell stops clk low, so a clock-start row that idles high does not
+       cover it.
+     - moderate
+     - The clock-start row idles high in one run and low for 1 us in another.
+     - own rows ``clock_start_high`` and ``clock_start_low`` at every corner
+     - RESULT_M6

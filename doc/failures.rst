@@ -303,6 +303,27 @@ are schematic runs at the corner given.
    The time-outs of the long benches were raised (ramp, ramp200 and model to 120 minutes, steps to
    60, the mid-scale benches to 40). They bound a hung run and judge nothing.
 
+6.8 Wrong codes after the clock starts
+   The first ``clock_start`` runs, on commit 26f623b with this issue's three blocks still
+   schematics, read wrong codes on samples 1 and 3 after clk had idled high and on samples 0 to 3
+   after clk had stood low for 1 us, at tt and at ss_cold. The array draws about 420 uA with E_k
+   closed (clk high), 25 uA in hold (clk low) and 240 uA on average when clocked at tt, and the
+   regulator, with a unity-gain frequency near 6 MHz, cannot follow a step of 200 uA within a
+   sample. vreg rose by 46 mV or fell by 47 mV within 20 ns and took 60 to 80 ns to settle.
+   More decoupling made it worse. A trial with 36 pF and 110 pF of MOS capacitance added to the
+   40 pF lowered the first peak (to 32 and 25 mV) but stretched the excursion, and three and four
+   samples were then wrong after an idle-high start. The regulator now carries a load that draws
+   what the array's gain inverters draw with E_k closed, switched on by eq_b while the array holds
+   (``fogtiq_ldo_balance``, 21 self-biased copies of the gain inverter). The rail then sees about
+   the same load in track, in hold and on average, every sample after a start was right at every
+   corner for both idle levels, and the per-cycle ripple fell to about half. The cost is about
+   180 uA more from VIN when clocked.
+
+6.9 Code-centre windows at the fast corner
+   The first ``clock_start`` run at ff_hot stopped because transition 15 lay above the end of its
+   ramp window at 0.84 V. The corner's code width is larger at ff_hot. The windows now run from
+   0.34 to 0.54 V and from 0.68 to 0.92 V.
+
 7. Drawn array
 --------------
 
@@ -360,3 +381,46 @@ are schematic runs at the corner given.
    The model first held ain and compared it against the table in two blocks on the same clk edge.
    Their order is not defined by the language, and Icarus happened to run them in the order that
    gives one cycle of latency. Both now sit in one block.
+
+
+9. Drawn signal path
+--------------------
+
+9.1 Well enclosure of the thick-oxide ties
+   The first cuts of the T/H and the clock generator placed their VIN ties 0.55 to 0.6 um inside
+   the NWell, against the 0.62 um of NW.e1 for thick oxide. The ties now stand 0.7 um or more
+   inside. The T/H's vss tie also sat close enough to the bottom edge that the thick-oxide marker
+   reached 0.03 um outside the cell, and it now starts 0.3 um in.
+
+9.2 rppd without its block layer
+   Magic wrote the clock generator's rppd resistors without the EXTBlock layer (111/0), and the
+   kit's LVS then found no resistor. The layout script adds EXTBlock over each rppd and its heads
+   after writing the GDS, with the klayout Python module.
+
+9.3 Small DRC slips in the first cuts
+   The clock generator's first cut had poly 0.06 um around a gate contact (Cnt.d, 0.07 um), and a
+   lone 0.3 um Metal3 pad under the area rule (M3.d). The SAFF bank's first cut had 210 Metal1
+   spacing errors from via pads set 0.04 um off the gate contact bars, and 30 Metal2 notches where
+   a 0.2 um jog met a 0.3 um via pad. The pads, jogs and gate links are now drawn at the width of
+   what they meet.
+
+9.4 sae-to-trk time at ff_hot
+   With the clock generator drawn, the sae-to-trk row read 1.265 ns at ff_hot on the extracted
+   blocks but 1.190 ns on the schematic, under its 1.2 ns. The margin came only from wiring. The
+   delay resistor R1 was lengthened from 18 to 20 um, which gives 1.33 ns at the worst corner on
+   the extracted blocks and shortens the track window at ss_cold from about 3.74 to 3.63 ns.
+
+9.5 T/H fault that the step row could not see
+   No slip of the T/H's layout that LVS passes moves the held-value error toward its 6 mV. LVS
+   compares the devices' width and length and the capacitor's area, the extraction is
+   capacitance only, and the step error of the drawn T/H (0.07 to 0.29 mV) comes from settling
+   alone, which would need about 3 pF more on hold. Moving a dummy's gate from trk_b to trk, for
+   instance, moved the pedestal by 36 mV at ss_cold and the step error by 0.02 mV. The T/H's
+   planted fault is therefore a slip in its schematic that the layout follows, the switch's width
+   entered at a quarter (12 for 48 um), which gives 7.8 to 18.0 mV. Three first choices failed as
+   faults. With the finger width entered as the total width (4 um), or with a decimal point slipped
+   in the width (4.8 um), the fingers were too narrow for the script, which either refused to write
+   the GDS or shorted hold to trk, and neither is a catch. A decimal point slipped in the channel
+   length raised the extracted tracking time constant only to 0.64 to 0.87 ns, and the step error
+   stayed at 0.9 to 3.7 mV. This suggests that much of the thick-oxide switch's resistance lies
+   outside its channel, which was not looked into further.

@@ -7,33 +7,9 @@ set array_netlist  spice/fogtiq_tiq.spice
 set switch_netlist build/xschem/fogtiq_tiq_eq.spice
 set gds            build/layout/fogtiq_tiq.gds
 
+source layout/paint.tcl
+
 # ---------------------------------------------------------------- size tables
-proc parameters {text} {
-    set found [dict create]
-    foreach pair $text {
-        lassign [split $pair =] key value
-        if {[regexp {^([0-9.]+)(u|n)$} $value -> number unit]} {
-            set value [expr {$unit eq "u" ? $number : $number / 1000.0}]
-        } elseif {![string is integer -strict $value]} {
-            error "size $pair is neither a count nor in u or n"
-        }
-        dict set found $key $value
-    }
-    return $found
-}
-
-proc read_sizes {path pattern} {
-    set sizes [dict create]
-    set handle [open $path]
-    foreach line [split [read $handle] \n] {
-        if {[regexp $pattern $line -> name text]} {
-            dict set sizes $name [parameters $text]
-        }
-    }
-    close $handle
-    return $sizes
-}
-
 set inverters [read_sizes $array_netlist {^(x\w+)\s+\S+\s+\S+\s+vreg\s+vss\s+fogtiq_tiq_inv\s+([^$]*)}]
 set switches [read_sizes $switch_netlist {^X(M[123])\s+(?:\S+\s+){4}sg13_hv_nmos\s+(w=\S+\s+l=\S+\s+ng=\S+)}]
 if {[dict size $inverters] != 34 || [dict size $switches] != 3} {
@@ -45,44 +21,6 @@ if {[dict get $switches M1 ng] != 1} {
 }
 
 # ---------------------------------------------------------------- painting
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-# Coordinates are expressions in the caller's variables, in um.
-proc rect {layer args} {
-    lassign [lmap value $args {uplevel 1 [list expr $value]}] x1 y1 x2 y2
-    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc wire {layer x1 y1 x2 y2 {half 0.15}} {
-    lassign [lmap value [list $x1 $y1 $x2 $y2] {snap $value}] x1 y1 x2 y2
-    rect $layer {min($x1, $x2) - $half} {min($y1, $y2) - $half} {max($x1, $x2) + $half} {max($y1, $y2) + $half}
-}
-
-proc pads {x y layers} {
-    set x [snap $x]
-    set y [snap $y]
-    foreach {layer half} $layers {
-        rect $layer {$x - $half} {$y - $half} {$x + $half} {$y + $half}
-    }
-}
-
-proc via1 {x y} { pads $x $y {m1 0.15 m2 0.15 via1 0.1} }
-
-# A 0.3 um Metal2 pad alone is under the area rule, so stacked vias get 0.4 um pads.
-proc stack {x y} { pads $x $y {m1 0.2 m2 0.2 m3 0.15 via1 0.1 via2 0.1} }
-
-proc pin {net layer x y} {
-    pads $x $y [list $layer 0.1]
-    label $net c $layer
-    select area label
-    port make
-    select clear
-}
-
 # One MOS of nf fingers with its channel from y1 to y2 and its gates joined by
 # a Metal1 bar above (head 1) or below (head -1). A reach limits each gate's
 # contact to that many um either side of its middle. Returns the contact
@@ -128,15 +66,6 @@ proc mos {diff contact xc y1 y2 l nf head {reach 0}} {
     }
     rect m1 {$left + $pitch / 2.0 - $reach + 0.02} $near {$right - $pitch / 2.0 + $reach - 0.02} $far
     return [list $columns $near]
-}
-
-# alternate columns
-proc pick {columns start} {
-    set picked {}
-    for {set k $start} {$k < [llength $columns]} {incr k 2} {
-        lappend picked [lindex $columns $k]
-    }
-    return $picked
 }
 
 # An upright dummy of width w from y1, its gate head on side (-1 left, 1 right).

@@ -9,10 +9,6 @@
 + t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15
 + dvdd vss
 
-* ---------------------------------------------------------------- sae wire
-* The sae net runs past all fifteen latches, about 100 um of metal.
-xcsae  sae  vss  cparasitic  C=20f
-
 * ---------------------------------------------------------------- latches
 * Quantizer k inverts, so g_k is the positive input: t_k is 1 above transition k.
 xlatch01  sae  g01  q01  t01  dvdd  vss  fogtiq_saff_latch

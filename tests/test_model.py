@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fogtiq.model import (agreement, array_delay, decisions, effective_transitions, enob, expected_codes,
-                          full_scale, mean_at, rail_sensitivities, ramp_transitions, read_codes, read_parameters,
+from fogtiq.model import (agreement, agreement_samples, array_delay, decisions, effective_transitions, enob, expected_codes,
+                          full_scale, inside_windows, mean_at, rail_sensitivities, ramp_transitions, read_codes, read_parameters,
                           sine_samples, sndr_db, window_mean, write_parameters, write_samples)
 from fogtiq.transitions import MeasurementError, first_flip, transition_table
 
@@ -272,3 +272,39 @@ def test_the_model_reads_the_parameter_file_and_codes_line_up(tmp_path):
     subprocess.run(["vvp", "-n", "record.vvp", "+table=model.params", "+samples=samples.txt",
                     "+codes=codes.txt", f"+vreg={vreg}"], cwd=tmp_path, check=True, capture_output=True)
     assert read_codes(tmp_path / "codes.txt", order.size).tolist() == order.tolist()
+
+
+# ---------------------------------------------------------------- agreement windows
+
+def test_windows_keep_the_grid_points_about_each_transition():
+    ramp = np.linspace(0.30, 0.90, 320)
+    chosen, windows = agreement_samples(ramp, TYPICAL, 4)
+    assert np.all(np.diff(chosen) > 0)
+    for value in TYPICAL:
+        centre = np.searchsorted(ramp, value)
+        assert set(range(centre - 4, centre + 5)) <= set(chosen.tolist())
+    assert windows[0] == 1 and np.all(np.diff(windows) >= 0)
+
+
+def test_overlapping_windows_merge_into_one_run():
+    ramp = np.linspace(0.0, 1.0, 101)
+    chosen, windows = agreement_samples(ramp, np.array([0.50, 0.53]), 2)
+    assert chosen.tolist() == list(range(48, 56)) and set(windows.tolist()) == {1}
+
+
+def test_windows_give_the_same_first_flip_as_the_whole_grid():
+    ramp = np.linspace(0.30, 0.90, 320)
+    codes = np.searchsorted(TYPICAL, ramp, side="right")
+    chosen, windows = agreement_samples(ramp, TYPICAL + 0.001, 4)
+    whole = ramp_transitions(ramp, codes)
+    part = ramp_transitions(ramp[chosen], codes[chosen])
+    inside_windows("test", ramp[chosen], windows, part)
+    assert np.array_equal(whole, part)
+
+
+def test_a_transition_below_its_window_is_refused():
+    ramp = np.linspace(0.30, 0.90, 320)
+    codes = np.searchsorted(TYPICAL - 0.02, ramp, side="right")
+    chosen, windows = agreement_samples(ramp, TYPICAL, 4)
+    with pytest.raises(MeasurementError):
+        inside_windows("test", ramp[chosen], windows, ramp_transitions(ramp[chosen], codes[chosen]))

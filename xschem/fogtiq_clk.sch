@@ -60,10 +60,10 @@ C {lab_pin.sym} 1020 -130 0 0 {name=l130 lab=sae}
 C {lab_pin.sym} 1020 -100 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 1020 -70 0 0 {name=l132 lab=vss}
 T {sae-to-trk delay: rppd and MIM spread far less over corners than rhigh or a gate chain} 0 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R1 w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R1 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 170 0 0 {name=l201 lab=clk_b}
 C {lab_pin.sym} 100 230 0 0 {name=l202 lab=delay_rc}
-T {rppd, about 9 kohm: a shorter delay leaves E_k 4 ns of track at ss_cold} 120 200 0 0 0.2 0.2 {}
+T {rppd, about 10 kohm: 1.2 ns of sae-to-trk at ff_hot, 3.6 ns of track at ss_cold} 120 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 300 0 0 {name=C1 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 270 0 0 {name=l203 lab=delay_rc}
 C {lab_pin.sym} 250 330 0 0 {name=l204 lab=vss}

@@ -192,6 +192,24 @@ def ramp_transitions(ramp, codes, count=COUNT):
     return np.array([first_flip(ramp, codes - k + 0.5) for k in range(1, count + 1)])
 
 
+def agreement_samples(ramp, transitions, reach):
+    """Indices of the ramp's grid points within reach steps of any transition, and the
+    number of the run of neighbouring points that each belongs to."""
+    near = np.zeros(ramp.size, dtype=bool)
+    for centre in np.searchsorted(ramp, transitions):
+        near[max(centre - reach, 0):min(centre + reach + 1, ramp.size)] = True
+    chosen = np.flatnonzero(near)
+    return chosen, np.cumsum(np.diff(chosen, prepend=-2) > 1)
+
+
+def inside_windows(name, values, windows, transitions):
+    """A transition found on the first point of a run may lie anywhere below it."""
+    for k, value in enumerate(transitions):
+        index = int(np.flatnonzero(values == value)[0])
+        if index == 0 or windows[index - 1] != windows[index]:
+            raise MeasurementError(f"{name} transition {k + 1} lies at or below the start of its window")
+
+
 def agreement(model, transistor):
     """Largest distance in mV between the model's transitions and the transistors', and its k."""
     difference = _table(model, "model transitions") - _table(transistor, "transistor transitions")

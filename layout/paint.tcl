@@ -1,0 +1,77 @@
+# ----------------------------------------------------------------
+# paint.tcl
+# Painting procs shared by the layout scripts
+# ----------------------------------------------------------------
+
+proc parameters {text} {
+    set found [dict create]
+    foreach pair $text {
+        lassign [split $pair =] key value
+        if {[regexp {^([0-9.]+)(u|n)$} $value -> number unit]} {
+            set value [expr {$unit eq "u" ? $number : $number / 1000.0}]
+        } elseif {![string is integer -strict $value]} {
+            error "size $pair is neither a count nor in u or n"
+        }
+        dict set found $key $value
+    }
+    return $found
+}
+
+proc read_sizes {path pattern} {
+    set sizes [dict create]
+    set handle [open $path]
+    foreach line [split [read $handle] \n] {
+        if {[regexp $pattern $line -> name text]} {
+            dict set sizes $name [parameters $text]
+        }
+    }
+    close $handle
+    return $sizes
+}
+
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+# Coordinates are expressions in the caller's variables, in um.
+proc rect {layer args} {
+    lassign [lmap value $args {uplevel 1 [list expr $value]}] x1 y1 x2 y2
+    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc wire {layer x1 y1 x2 y2 {half 0.15}} {
+    lassign [lmap value [list $x1 $y1 $x2 $y2] {snap $value}] x1 y1 x2 y2
+    rect $layer {min($x1, $x2) - $half} {min($y1, $y2) - $half} {max($x1, $x2) + $half} {max($y1, $y2) + $half}
+}
+
+proc pads {x y layers} {
+    set x [snap $x]
+    set y [snap $y]
+    foreach {layer half} $layers {
+        rect $layer {$x - $half} {$y - $half} {$x + $half} {$y + $half}
+    }
+}
+
+proc via1 {x y} { pads $x $y {m1 0.15 m2 0.15 via1 0.1} }
+
+# A 0.3 um Metal2 pad alone is under the area rule, so stacked vias get 0.4 um pads.
+proc stack {x y} { pads $x $y {m1 0.2 m2 0.2 m3 0.15 via1 0.1 via2 0.1} }
+
+proc pin {net layer x y} {
+    pads $x $y [list $layer 0.1]
+    label $net c $layer
+    select area label
+    port make
+    select clear
+}
+
+# alternate columns
+proc pick {columns start} {
+    set picked {}
+    for {set k $start} {$k < [llength $columns]} {incr k 2} {
+        lappend picked [lindex $columns $k]
+    }
+    return $picked
+}

@@ -21,18 +21,20 @@ part.
 ## 1 Block diagram
 
 The signal path is shown below. Every block is transistors except the encoder, which is
-synthesizable SystemVerilog.
+synthesizable SystemVerilog. Blocks marked drawn have a Magic layout in `layout/`, and every
+whole-circuit bench simulates their extracted netlists. The LDO is still a schematic.
 
 ```
- ain --[fogtiq_th: sg13_hv gate, 4 pF cap_cmim]--hold--> fogtiq_tiq: 15 quantizers q01..q15
-                ^ trk, trk_b (0 to vin)                       + 15 gain inverters g01..g15
-                |                                             + 15 equalizing switches E_k
+ ain --[fogtiq_th, drawn: sg13_hv gate, 4 pF cap_cmim]--hold--> fogtiq_tiq, drawn: 15 quantizers q01..q15
+                ^ trk, trk_b (0 to vin)                           + 15 gain inverters g01..g15
+                |                                                 + 15 equalizing switches E_k
                 |        eq, eq_b (trk, trk_b, slow opening edge) --^        | (q_k, g_k)
- clk --[fogtiq_clk]--- sae pulse ------------------------> fogtiq_saff: 15 StrongARM latches
-                                                                         | t01..t15
- rst_n ------------------------------------------------------> fogtiq_encoder --> dout[3:0]
+ clk --[fogtiq_clk, drawn]--- sae pulse ---------------------> fogtiq_saff, drawn: 15 StrongARM latches
+                                                                             | t01..t15
+ rst_n ----------------------------------------------------------> fogtiq_encoder --> dout[3:0]
 
- vin, vref --[fogtiq_ldo: bias, soft start, two-stage amplifier, PMOS pass]--> vreg (1.2 V)
+ vin, vref --[fogtiq_ldo: bias, soft start, two-stage amplifier, PMOS pass,
+              hold-phase load switched by eq_b]--> vreg (1.2 V)
 ```
 
 The macro has the pins below.
