@@ -19,8 +19,16 @@ from fogtiq.records import read_wrdata, register_reads               # noqa: E40
 from fogtiq.spice import top_netlist                                 # noqa: E402
 from fogtiq.transitions import MeasurementError                      # noqa: E402
 
-# Windows about transitions 1, 2 and 14, 15 give the centres of codes 1 and 14.
-WINDOWS = [(0.34, 0.54, 28), (0.68, 0.92, 34)]
+# Windows about transitions 1, 2 and 14, 15 give the centres of codes 1 and 14,
+# in 10 mV steps after four settling cycles, since the rail barely moves when
+# the clock starts.
+WINDOWS = [(0.34, 0.54, 21), (0.68, 0.92, 25)]
+SETTLE = 4
+
+# The clock stands still for 1 us, so both runs take a 1 ns step ceiling. At tt
+# and ff_hot it gave the same codes and vreg figures within 0.02 mV as the 50 ps
+# default, and code centres within 0.6 mV, in a third to a half of the time.
+CEILING = "1n"
 CODES = (1, 14)
 FIRST = 20e-9
 EDGE = 100e-12
@@ -49,7 +57,7 @@ cout3  dout3 0 5f
 .control
 set num_threads=1
 save dout0 dout1 dout2 dout3 xadc.xfront.vreg
-tran 50p {stop:g}
+tran 50p {stop:g} 0 {ceiling}
 wrdata start_record.txt v(dout0) v(dout1) v(dout2) v(dout3) v(xadc.xfront.vreg)
 .endc
 .end
@@ -93,7 +101,7 @@ def lost_samples(codes, expected):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--period", type=float, default=10e-9, help="clock period in s")
-    parser.add_argument("--samples", type=int, default=24, help="samples after each start")
+    parser.add_argument("--samples", type=int, default=16, help="samples after each start")
     parser.add_argument("--idle", type=float, default=1e-6, help="clk low before its second start in s")
     parser.add_argument("--high", type=float, default=1.2, help="output high level in V")
     arguments = parser.parse_args()
@@ -103,7 +111,8 @@ def main():
     period, samples = arguments.period, arguments.samples
 
     top = top_netlist(folder)
-    transitions = clocked_transitions(folder, header, netlist, top, period, WINDOWS, columns=(1, 2, 14, 15))
+    transitions = clocked_transitions(folder, header, netlist, top, period, WINDOWS, columns=(1, 2, 14, 15),
+                                      settle=SETTLE, ceiling=CEILING)
     centres = ((transitions[0] + transitions[1]) / 2, (transitions[2] + transitions[3]) / 2)
     print("clocked transitions 1, 2, 14, 15 (mV): " + " ".join(f"{1e3 * value:.1f}" for value in transitions))
     print(f"code centres (mV): {1e3 * centres[0]:.1f} {1e3 * centres[1]:.1f}")
@@ -113,7 +122,8 @@ def main():
     first_falls = (FIRST, second)
     clock, ain = stimulus(first_falls, samples, period, centres)
     stop = second + (samples + 1) * period
-    run(DECK.format(header=header, netlist=netlist, top=top, clock=clock, ain=ain, stop=stop), folder, "start")
+    run(DECK.format(header=header, netlist=netlist, top=top, clock=clock, ain=ain, stop=stop, ceiling=CEILING),
+        folder, "start")
 
     # The last sample of a run is registered by the next run's first edge only.
     scored = samples - 1
@@ -130,7 +140,7 @@ def main():
         print(f"{name} codes: " + " ".join(str(code) for code in codes))
 
         before = vreg[(time > first - 3 * period) & (time < first - period)].mean()
-        early = (time > first) & (time < first + 20 * period)
+        early = (time > first) & (time < first + (samples - 2) * period)
         settled = (time > first + (samples - 6) * period) & (time < first + (samples - 1) * period)
         cycles = [vreg[(time >= first + n * period) & (time < first + (n + 1) * period)]
                   for n in range(samples - 6, samples - 1)]

@@ -13,6 +13,11 @@ tt and ss_cold columns are from ``make blocks`` at commit d57c28d, which runs ea
 and the clock generator are from the same command on the same commit. The phase margins and
 unity-gain frequencies of each load were read from the run logs of ``ldo_loop``.
 
+These are the figures that sized the blocks. The T/H, the SAFF bank and the clock generator have
+since been drawn, and their rows on the extracted blocks are given in section 9 of the datasheet.
+The T/H's step error in particular reads 0.07 to 0.29 mV there, against the 3.9 and 4.9 mV below,
+which were measured on the design before the equalizing switches E_k.
+
 1. Budgets
 ----------
 

@@ -80,21 +80,21 @@ The macro is built from the blocks below. Every block is transistors except the 
      - SPICE over xschem leaves
      - constant-gm bias with start-up, soft start, two-stage error amplifier, 200/0.5 um PMOS
        pass device with gate clamp, 1.7 pF Miller capacitor with nulling resistor, rhigh divider,
-       bleeder, cap_cmim decoupling
+       bleeder, cap_cmim decoupling, and a hold-phase load switched by eq_b (section 3.1)
    * - fogtiq_th
-     - xschem
+     - xschem, drawn in Magic, extracted
      - sg13_hv transmission gate driven between vss and VIN, charge-cancelling dummy, 4 pF
        cap_cmim hold capacitor
    * - fogtiq_clk
-     - xschem
+     - xschem, drawn in Magic, extracted
      - clock input buffer and sae pulse on dvdd, sae-to-trk delay, level shifter and trk drivers
        on VIN, E_k gate lines
    * - fogtiq_tiq
-     - drawn in Magic, extracted
+     - SPICE over xschem leaves, drawn in Magic, extracted
      - 15 slots in threshold order, each a quantizer, a gain inverter and E_k, with a dummy slot
        at each end
    * - fogtiq_saff
-     - SPICE over one xschem leaf
+     - SPICE over one xschem leaf, drawn in Magic, extracted
      - 15 StrongARM latches with NAND SR latches on dvdd
    * - fogtiq_encoder
      - SystemVerilog
@@ -185,6 +185,29 @@ rst_n clears dout asynchronously to 0. While rst_n is low, dout stays 0 whatever
 give, and the first code after release is that of the sample taken one clk fall earlier. The
 analog blocks need no reset. The LDO settles within 7.5 us of VIN reaching its range
 (section 5.4), and the first codes before that are not valid.
+
+3.1 Clock start
+...............
+
+The clock may stop at either level for any time and start again. While clk stands high the
+front end tracks with every E_k closed, and while it stands low the last sample is held. The
+first sample after a start is the one taken on the first clk fall, and it appears on dout after
+the next clk fall, as in steady running. The table below gives the number of samples, counted
+from the first clk fall, up to the last one whose code was wrong, with ain changing every sample
+between the corner's code 1 and code 14 centres (``clock_start``). Every sample after that count
+is valid.
+
+CLOCK_START_TABLE
+
+The array draws about 420 uA from vreg with E_k closed, about 25 uA in hold, and about 240 uA on
+average when clocked at tt. The regulator cannot follow a 200 uA step within a sample, so a
+design without further measures lost the first samples after every start. The regulator
+therefore carries a load of 21 self-biased copies of the array's gain inverter behind an
+sg13_hv switch driven by eq_b (``fogtiq_ldo_balance``). It draws about 300 uA at tt while the
+array holds and nothing while it tracks, so the rail's load hardly changes between track, hold
+and the clocked average. The table below compares the design with and without it.
+
+CLOCK_START_BEFORE_AFTER
 
 4. Operating range
 ------------------
@@ -800,34 +823,61 @@ array's DC DNL row.
 9. Layout
 ---------
 
-The TIQ array is the drawn core, laid out by ``layout/fogtiq_tiq.tcl`` in Magic from the sizes in
-the array netlist. Its slots stand in one row in threshold order, each with its quantizer, gain
-inverter and E_k, with a dummy slot at each end, vreg and vss straps along the row, and substrate
-and well ties in every slot. The drawn block gave the figures below in
-``signoff run signoff/fogtiq_tiq.toml`` of the same CI run, and ``layout/kit_rules.py`` measured two
-of the kit's rules on its GDS.
+Four blocks are drawn, each by a short Magic script in ``layout/`` that reads its device sizes
+from the block's netlist and shares its painting procs through ``layout/paint.tcl``. Every pin is
+labelled on metal at the cell's edge. The regulator is still a schematic.
 
 .. list-table::
    :header-rows: 1
+   :widths: 16 84
 
-   * - Item
-     - Result
-   * - DRC, kit deck
-     - no errors (density and antenna rules not run on the block)
-   * - LVS against the array netlist
-     - match
-   * - Size and area
-     - 198.2 by 14.1 um, 2,798 um2, slot pitch 11.59 um
-   * - Extracted wiring capacitance
-     - 188 fF in all
-   * - Largest distance from N+ outside a well to a substrate tie (LU.b, at most 20 um)
-     - 4.7 um
-   * - Smallest space beside a wide Metal1 line (at least 0.22 um)
-     - 0.85 um; no line on Metal2 to TopMetal2 is wide enough for the wide-line rules
+   * - Block
+     - Layout
+   * - fogtiq_tiq
+     - Slots in one row in threshold order, each with its quantizer, gain inverter and E_k, a dummy
+       slot at each end, vreg and vss straps along the row, and substrate and well ties in every
+       slot. The q_k and g_k pins are Metal2 stubs on the bottom edge at a pitch of 11.59 um.
+   * - fogtiq_th
+     - The NMOS switch and its dummy, and the PMOS switch and its dummy, each mirrored about one
+       hold axis, under the hold capacitor. trk and trk_b run between the two rows, ain crosses
+       them once at the left edge, and hold never crosses them. The capacitor's top plate
+       (TopMetal1) is hold and its bottom plate (Metal5) is tied to vss.
+   * - fogtiq_saff
+     - 15 latches at the array's slot pitch, each mirrored about its slot's centre line, with its
+       input pair straight under the q_k and g_k stubs of its top edge. sae runs on Metal3 below
+       the input pairs, never beside q_k or g_k. The bank's origin sits one slot (11.59 um) right
+       of the array's.
+   * - fogtiq_clk
+     - LV devices on dvdd to the west, HV devices on VIN to the east, their wells 2.5 um apart.
+       The sae-to-trk delay resistor and its cap_cmim sit at the west end, the E_k gate resistors
+       at the east end beside the trk, trk_b, eq and eq_b pins, which face the T/H and the
+       array's line ends.
+
+Each block has its own configuration in ``signoff/``, whose run gave the figures below in the
+CI run named in section 5.
+
+LAYOUT_TABLE
+
+The array's two kit rules were measured on its GDS by ``layout/kit_rules.py``: the largest
+distance from N+ outside a well to a substrate tie is 4.7 um (LU.b, at most 20 um), and the
+smallest space beside a wide Metal1 line is 0.85 um (at least 0.22 um). No line on Metal2 to
+TopMetal2 is wide enough for the wide-line rules.
 
 .. figure:: plots/fogtiq_tiq_layout.png
 
    The drawn array, as written by ``layout/fogtiq_tiq.tcl``.
+
+.. figure:: plots/fogtiq_th_layout.png
+
+   The track-and-hold, as written by ``layout/fogtiq_th.tcl``.
+
+.. figure:: plots/fogtiq_saff_layout.png
+
+   The SAFF bank, as written by ``layout/fogtiq_saff.tcl``.
+
+.. figure:: plots/fogtiq_clk_layout.png
+
+   The clock generator, as written by ``layout/fogtiq_clk.tcl``.
 
 10. Verification
 ----------------
@@ -845,7 +895,7 @@ function of ain that appears as gain error. The results are in ``doc/crossings.r
 10.2 Planted faults
 ...................
 
-Four faults, each a patch that a designer could plausibly make, are planted in a copy of the
+Seven faults, each a patch that a designer could plausibly make, are planted in a copy of the
 project by the sign-off run, which must then fail the check named below.
 
 .. list-table::
@@ -867,6 +917,18 @@ project by the sign-off run, which must then fail the check named below.
    * - Encoder term
      - c6 dropped from the B1 XOR chain
      - the self-checking encoder testbench
+   * - T/H switch width
+     - the T/H's NMOS switch entered at a quarter of its width (12 for 48 um), in netlist and
+       layout
+     - the held-value row of ``signoff/fogtiq_th.toml``
+   * - SAFF output gap
+     - the gap between the output stage's PMOS and NMOS rows typed as 32.0 for 3.2 um in the
+       layout script, which LVS does not see
+     - the decision-time row of ``signoff/fogtiq_saff.toml``
+   * - Delay resistor
+     - the sae-to-trk delay resistor entered with the 10 um of the E_k gate resistors, in netlist
+       and layout
+     - the sae-to-trk row of ``signoff/fogtiq_clk.toml``
 
 In the CI run of commit a885564 the sign-off run of each configuration planted its two faults and
 caught each of them (the faults check of both configurations passed).

@@ -406,7 +406,8 @@ are schematic runs at the corner given.
 
 9.4 sae-to-trk time at ff_hot
    With the clock generator drawn, the sae-to-trk row read 1.265 ns at ff_hot on the extracted
-   blocks but 1.190 ns on the schematic, under its 1.2 ns. The margin came only from wiring. The
+   blocks but 1.190 ns on the schematic, under its 1.2 ns (section 7 of the block figures had
+   already recorded 1.18 ns at ff_hot on commit f38bc7c). The margin came only from wiring. The
    delay resistor R1 was lengthened from 18 to 20 um, which gives 1.33 ns at the worst corner on
    the extracted blocks and shortens the track window at ss_cold from about 3.74 to 3.63 ns.
 

@@ -40,7 +40,7 @@ xfront ain clk {thermometer} vref vin dvdd vss fogtiq_front
 .control
 set num_threads=1
 save xfront.sae {nodes}
-tran 50p {stop:g}
+tran 50p {stop:g}{ceiling}
 wrdata centres.txt v(xfront.sae) {differences}
 .endc
 .end
@@ -56,13 +56,13 @@ def run(deck, folder, name):
     return log
 
 
-def window_deck(windows):
+def window_deck(windows, settle=SETTLE):
     """Parameter lines and the ain corners of one or more ramp windows.
 
     Window w ramps from low to high over its samples; the next window starts
     GAP samples later, its level stepping 0.3 period after the last sample.
     """
-    parameters, corners, first = [], [], f"start + {SETTLE} * period"
+    parameters, corners, first = [], [], f"start + {settle} * period"
     for index, (low, high, samples) in enumerate(windows):
         name = "ramp" if len(windows) == 1 else f"ramp{index + 1}"
         parameters.append(f".param {name}_start = {{{first}}}")
@@ -79,13 +79,17 @@ def window_deck(windows):
     return "\n".join(parameters), " ".join(corners)
 
 
-def clocked_transitions(folder, header, netlist, top, period, windows, columns=range(1, COUNT + 1)):
-    """Clocked transition k of each listed column, found inside one window."""
+def clocked_transitions(folder, header, netlist, top, period, windows, columns=range(1, COUNT + 1),
+                        settle=SETTLE, ceiling=None):
+    """Clocked transition k of each listed column, found inside one window.
+
+    ceiling is the largest time step, ngspice's tran tmax; None leaves ngspice's own.
+    """
     thermometer = " ".join(f"t{k:02d}" for k in range(1, COUNT + 1))
     nodes = " ".join(f"xfront.q{k:02d} xfront.g{k:02d}" for k in columns)
     differences = " ".join(f"v(xfront.g{k:02d})-v(xfront.q{k:02d})" for k in columns)
-    parameters, ain = window_deck(windows)
-    first = START + SETTLE * period
+    parameters, ain = window_deck(windows, settle)
+    first = START + settle * period
     taken, levels, window_of = [], [], []
     for index, (low, high, samples) in enumerate(windows):
         taken.append(first + np.arange(samples) * period)
@@ -96,7 +100,8 @@ def clocked_transitions(folder, header, netlist, top, period, windows, columns=r
     stop = taken[-1] + 2 * period
 
     run(DECK.format(header=header, netlist=netlist, top=top, period=period, parameters=parameters,
-                    ain=ain, thermometer=thermometer, nodes=nodes, differences=differences, stop=stop),
+                    ain=ain, thermometer=thermometer, nodes=nodes, differences=differences, stop=stop,
+                    ceiling="" if ceiling is None else f" 0 {ceiling}"),
         folder, "centres")
     time, values = read_wrdata(folder / "centres.txt", len(columns) + 1)
     instants = rising_instants(time, values[:, 0], 0.5)

@@ -150,7 +150,7 @@ The project needs these tools on the machine:
 | xschem | netlists the leaf cells |
 | Icarus Verilog | the encoder for co-simulation, the model, the encoder testbench and reset test |
 | OpenROAD-flow-scripts with OpenROAD and Yosys | the encoder's flow for sg13g2_stdcell (`$FLOW_HOME`, default `/opt/orfs/flow`) |
-| Magic | draws the TIQ array from its Tcl script |
+| Magic | draws the array, T/H, SAFF bank and clock generator from their Tcl scripts |
 | Python 3 with numpy, pytest, matplotlib and klayout | measurement scripts, the kit-rule script and their tests (installed by `make`) |
 | ihp-sg13g2 under `$PDK_ROOT` | models, xschem symbols and Magic's technology |
 
@@ -161,11 +161,11 @@ The two commands are:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the array's GDS and the encoder and runs the 100 MS/s ramp at the typical corner, printing its figures |
+| `make` | builds the netlists, the four drawn blocks' GDS and the encoder and runs the 100 MS/s ramp at the typical corner, printing its figures |
 | `make test` | builds everything from source, runs the unit tests, prints the two kit rules measured on the array, and runs `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs what is missing and calls `make test`. `make sizing` reruns the quantizer sizing,
-`make layout` redraws the array and its picture, `make blocks` runs each block's short bench at tt and
+`make layout` redraws every drawn block and its picture, `make blocks` runs each block's short bench at tt and
 ss_cold, `make crossings` runs them at the crossings of the specification's ranges,
 `make datasheet-benches` runs the VIN rejection and noise benches, `make flow` runs the encoder's flow
 by hand, and `make plots RUN=...` redraws the datasheet's plots from the last sign-off run. None of
@@ -189,7 +189,7 @@ former 40-minute time-out, so the time-outs of the long benches were raised (fai
 | `tb/` | the encoder testbench, the reset test and the model's stimulus harness |
 | `flow/` | the encoder's OpenROAD flow script, configuration and constraints |
 | `benches/` | ngspice decks, their post-processing scripts and the steps command |
-| `layout/` | the Magic script of the drawn array, its picture script and the kit-rule script |
+| `layout/` | the Magic scripts of the drawn blocks, their shared painting procs, the picture script and the kit-rule script |
 | `python/fogtiq/` | measurement code and the sizing script, tests in `tests/` |
 | `signoff/` | the configurations, the locked limits and the pending list; the crossings configuration in `signoff/crossings/` |
 | `tests/faults/` | the planted faults, each a patch |
