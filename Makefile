@@ -19,7 +19,7 @@ CONFIGS    := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
 BLOCK_BENCHES := clk th th_vin ldo_dc ldo_loop ldo_startup
 CROSSINGS     := signoff/crossings/fogtiq_crossings.toml
-CROSS_BENCHES := tiq_dc clk th saff ldo_dc ldo_loop ldo_startup
+CROSS_BENCHES := tiq_dc clk th saff saff_decision ldo_dc ldo_loop ldo_startup
 
 .PHONY: setup blocks crossings flow all build netlists rtl sizing test unit rules signoff clean
 .DELETE_ON_ERROR:

@@ -312,11 +312,11 @@ def table(title, rows):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--block-samples", type=int, default=150, help="ramp samples at 1.2 V")
-    parser.add_argument("--sensitivity-samples", type=int, default=75, help="ramp samples at 1.17 and 1.23 V")
+    parser.add_argument("--sensitivity-samples", type=int, default=50, help="ramp samples at 1.17 V")
     parser.add_argument("--block-low", type=float, default=0.32)
     parser.add_argument("--block-high", type=float, default=0.92)
     parser.add_argument("--settle", type=int, default=3, help="cycles before a block run's ramp")
-    parser.add_argument("--rail-cycles", type=int, default=50, help="cycles of the rail run")
+    parser.add_argument("--rail-cycles", type=int, default=30, help="cycles of the rail run")
     parser.add_argument("--rail-averaged", type=int, default=20, help="last cycles that are averaged")
     parser.add_argument("--ramp-samples", type=int, default=320, help="grid points of the agreement ramp")
     parser.add_argument("--reach", type=int, default=2, help="grid points taken each side of a transition")
@@ -333,8 +333,10 @@ def main():
     program = compile_model(folder)
 
     # ---------------------------------------------------------------- transistor runs
-    # The runs off 1.2 V only set the rail sensitivities, so a coarser ramp serves.
-    rails = (VREG_NOMINAL, VREG_NOMINAL - RAIL_STEP, VREG_NOMINAL + RAIL_STEP)
+    # The run off 1.2 V only sets the rail sensitivities, so a coarser ramp serves.
+    # The clocked rail sits within a millivolt below 1.2 V, where s_k only moves T_k
+    # by a fraction of a millivolt, so one run below the rail sets the slope.
+    rails = (VREG_NOMINAL, VREG_NOMINAL - RAIL_STEP)
     counts = {rail: arguments.sensitivity_samples for rail in rails}
     counts[VREG_NOMINAL] = arguments.block_samples
     block_ramps = {rail: np.linspace(arguments.block_low, arguments.block_high, counts[rail]) for rail in rails}
@@ -350,7 +352,7 @@ def main():
     for rail in rails:
         tables[rail], delay = block_results(folder, rail, block_ramps[rail], arguments.settle, threshold)
         delays.append(delay)
-    sensitivities = rail_sensitivities(tables[rails[1]], tables[rails[2]], rails[1], rails[2])
+    sensitivities = rail_sensitivities(tables[rails[1]], tables[rails[0]], rails[1], rails[0])
     delay_ns = 1e9 * max(delays)
     if delay_ns >= 1e9 * PERIOD:
         raise MeasurementError(f"the array delay of {delay_ns:.2f} ns is not shorter than a period")

@@ -609,10 +609,13 @@ code edge is as sharp as the ramp benches can resolve.
 holds ain at the clk fall, compares it against the transition table T_k + s_k (vreg - 1.2 V), gives
 the thermometer code one array delay later, and registers the code on the next clk fall, as the
 circuit does. The model bench writes its parameters at each corner from clocked block runs: T_k from
-the track-and-hold, the extracted array and the sense amplifiers on an ideal 1.2 V rail, s_k from
-the same runs at 1.17 and 1.23 V, the rail from the whole front end under the clocked array (its
-mean while the pairs resolve), and the delay from the sampling edge to the latest t_k edge. The
-parameters at each corner are given below.
+the track-and-hold, the extracted array and the sense amplifiers on an ideal 1.2 V rail (150
+samples), s_k from the same blocks at 1.17 V against 1.2 V (50 samples), the rail from 30 cycles of
+the whole front end under the clocked array (its mean while the pairs resolve, over the last 20),
+and the delay from the sampling edge to the latest t_k edge. The model's agreement comes from a
+clocked run of the whole front end that the table is not taken from, on the grid points of a
+320-point ramp from 0.30 to 0.90 V within two points of each model transition. The parameters at
+each corner are given below.
 
 .. list-table::
    :header-rows: 1
