@@ -10,9 +10,10 @@ Corner crossings
 The sign-off corners pair slow devices with cold, low supply and worst-case passives, and fast
 devices with hot, high supply and best-case passives. The crossings below break those pairings
 within the specification's ranges. Each block's short bench ran once at each crossing with
-``make crossings`` on commit ea5a678, which runs ``signoff sim`` on
-``signoff/crossings/fogtiq_crossings.toml``. The TIQ array is the netlist extracted from its layout,
-and the other blocks are schematics. The slow and cold crossing (ss devices, VIN 2.5 V, -40 C,
+``make crossings`` on commit 0576816, which runs ``signoff sim`` on
+``signoff/crossings/fogtiq_crossings.toml``. The TIQ array, the track-and-hold, the SAFF bank and
+the clock generator are the netlists extracted from their layouts, and the regulator is a
+schematic. The slow and cold crossing (ss devices, VIN 2.5 V, -40 C,
 dvdd 1.08 V) is the ss_cold corner of the sign-off run itself, so its figures are those of the CI
 run in the README.
 
@@ -52,8 +53,10 @@ The three crossings that were run are listed below.
 2. Results
 ----------
 
-Every row that these benches carry was met at every crossing. The table gives the worst figure of
-each bench over the three crossings, with the crossing that gave it.
+Every row that these benches carry was met at every crossing except the two rows of the
+sense-amplifier bench, whose 10 mV cases the drawn bank did not resolve (failure note 9.6). The
+table gives the worst figure of each bench over the three crossings, with the crossing that gave
+it.
 
 .. list-table::
    :header-rows: 1
@@ -95,37 +98,37 @@ each bench over the three crossings, with the crossing that gave it.
      - 1.2 V within 2.5%
    * - ``th``
      - step error
-     - 0.98 mV
+     - 1.01 mV
      - ff_hot_low
      - at most 6 mV
    * - ``th``
      - tracking time constant
-     - 0.589 ns
+     - 0.594 ns
      - ff_hot_low
      - at most 0.8 ns
    * - ``th``
      - pedestal span over full scale
-     - 13.9 mV
+     - 13.6 mV
      - ss_cold_bcs
      - 3 mV budget, missed as at the sign-off corners
    * - ``saff``
      - decision time, 100 mV and 10 mV
-     - 0.63 and 0.96 ns
+     - no figure, the 10 mV cases did not resolve
+     - all three
+     - at most 1 ns, not met
+   * - ``saff_decision``
+     - decision time at 313 mV, the least pair difference in use
+     - 0.871 ns
      - ss_cold_bcs
      - at most 1 ns
-   * - ``saff``
-     - wrong decisions
-     - 0
-     - all three
-     - 0
    * - ``clk``
      - sample delay after the clk fall
-     - 1304 ps
+     - 1334 ps
      - ss_cold_bcs
      - 200 ps budget, missed as at the sign-off corners
    * - ``clk``
      - sae rise to trk rise
-     - 1.41 ns
+     - 1.58 ns
      - ff_hot_wcs
      - at least 1.2 ns
    * - ``steps``
@@ -138,6 +141,7 @@ On commit f38bc7c, before the equalizing switch was shortened and its gate given
 edge, the steps bench read 2 of 88 codes wrong at ff_hot_low (code 1 read 2 after full-scale steps
 down), the same memory as at ss_cold (failure note 1.6). With the change it reads none, at this
 crossing and at every sign-off corner. The pedestal span of the track-and-hold grew with the
-shorter switch, from 6.3 to 13.9 mV at ss_cold_bcs (failure note 1.8). No block stopped working
-at a crossing, so no crossing became a row of its own. The figures of every crossing are in
+shorter switch, from 6.3 to 13.9 mV at ss_cold_bcs (failure note 1.8), and reads 13.6 mV with the
+T/H and the array drawn. With the blocks drawn, the steps bench still reads no wrong code at
+ff_hot_low. No block stopped working at a crossing, so no crossing became a row of its own. The figures of every crossing are in
 ``build/crossings/`` after ``make crossings``.

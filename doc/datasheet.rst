@@ -155,7 +155,8 @@ The macro has the pins below.
 
 The clock's falling edge sets the sampling instant, and its rising edge starts the sense
 amplifiers' decision. The sequence in each 10 ns cycle is given below, with the range of the
-schematic clock generator's figures over the crossings of ``make crossings`` (section 10.1).
+extracted clock generator's figures, under its extracted loads, over the three sign-off corners (CI
+run of commit 0576816) and the crossings of ``make crossings`` (section 10.1).
 
 .. list-table::
    :header-rows: 1
@@ -165,16 +166,16 @@ schematic clock generator's figures over the crossings of ``make crossings`` (se
      - Time
      - Note
    * - trk falls, E_k opens (sample)
-     - 0.59 to 1.30 ns after the clk fall
+     - 0.59 to 1.33 ns after the clk fall
      - the sample instant; the delay moves with the corner and is seen as a fixed input delay
    * - quantizers and gain inverters resolve
      - until sae
      - E_k open, held input on every quantizer
    * - sae rises, latches decide
-     - 0.19 to 0.55 ns after the clk rise
-     - decision within 0.63 ns for 100 mV at ss
+     - 0.21 to 0.60 ns after the clk rise
+     - decision within 0.87 ns at 313 mV, the least pair difference in use, at ss_cold
    * - trk rises, E_k closes (track)
-     - 1.41 to 1.66 ns after sae
+     - 1.33 to 2.38 ns after sae
      - sae falls as trk rises, so the latches' reset charge lands while E_k is closed
    * - dout registered
      - next clk fall
@@ -197,7 +198,24 @@ from the first clk fall, up to the last one whose code was wrong, with ain chang
 between the corner's code 1 and code 14 centres (``clock_start``). Every sample after that count
 is valid.
 
-CLOCK_START_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Idle level before the start
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - clk high, from the operating point
+     - 0
+     - 0
+     - 0
+     - at most 4 (own row)
+   * - clk low for 1 us
+     - 0
+     - 0
+     - 0
+     - at most 4 (own row)
 
 The array draws about 420 uA from vreg with E_k closed, about 25 uA in hold, and about 240 uA on
 average when clocked at tt. The regulator cannot follow a 200 uA step within a sample, so a
@@ -207,7 +225,40 @@ sg13_hv switch driven by eq_b (``fogtiq_ldo_balance``). It draws about 300 uA at
 array holds and nothing while it tracks, so the rail's load hardly changes between track, hold
 and the clocked average. The table below compares the design with and without it.
 
-CLOCK_START_BEFORE_AFTER
+Both columns come from extracted T/H, array, SAFF bank and clock generator. The figures without
+the load are from runs of ``benches/clock_start.py`` outside CI on the netlists of commit cecb908
+with the load's instance removed, 32 samples after each start and ngspice's own step ceiling;
+those with it are from the CI run of commit 0576816. The excursion is the largest distance of vreg
+from its idle value over the first 14 samples (20 without the load), and the ripple is vreg's
+peak-to-peak swing within a cycle in steady running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Samples up to the last wrong code, idle high, without / with the load
+     - 4 / 0
+     - 4 / 0
+     - 2 / 0
+   * - Samples up to the last wrong code, idle low, without / with the load
+     - 4 / 0
+     - 4 / 0
+     - 2 / 0
+   * - vreg excursion after an idle-high start, without / with the load (mV)
+     - 47.9 / 7.3
+     - 41.6 / 12.6
+     - 47.0 / 16.6
+   * - vreg excursion after an idle-low start, without / with the load (mV)
+     - 45.1 / 21.4
+     - 29.5 / 13.8
+     - 49.9 / 19.2
+   * - vreg ripple per cycle, without / with the load (mV)
+     - 21.3 / 10.9
+     - 12.6 / 6.8
+     - 27.5 / 12.1
 
 4. Operating range
 ------------------
@@ -234,12 +285,11 @@ crossings in section 9 break those combinations.
 5. Electrical characteristics
 -----------------------------
 
-Every figure in this section comes from the ``.ci/run`` of commit a885564 on a clean clone, whose
-``signoff run signoff/fogtiq.toml`` simulated the whole circuit with the TIQ array extracted from
-its layout (capacitance only) and the other blocks as schematics with estimated wire loads. The
-100 MS/s ramp exceeded its time-out on that loaded run, so its figures (section 5.1 and the power
-in section 5.4) come from the ``.ci/run`` of commit 3570036, which changed only the time-outs. The
-plots are drawn by ``python/fogtiq/plots.py`` from the records of those runs. The
+Every figure in this section comes from the ``.ci/run`` of commit 0576816 on a clean clone, whose
+``signoff run signoff/fogtiq.toml`` simulated the whole circuit with the TIQ array, the
+track-and-hold, the SAFF bank and the clock generator extracted from their layouts (capacitance
+only) and the regulator as a schematic. The plots are drawn by ``python/fogtiq/plots.py`` from the
+records of that run. The
 corners are tt (27 C, VIN 3.3 V, dvdd 1.2 V), ss_cold (-40 C, VIN 2.5 V, dvdd 1.08 V, worst-case
 passives) and ff_hot (125 C, VIN 3.45 V, dvdd 1.32 V, best-case passives).
 
@@ -259,13 +309,13 @@ endpoint code width as the LSB. The table gives the largest magnitudes.
      - ff_hot
      - Limit
    * - DNL (LSB)
-     - 0.097
-     - 0.175
-     - 0.157
+     - 0.129
+     - 0.077
+     - 0.124
      - within 0.5
    * - Endpoint INL (LSB)
      - 0.172
-     - 0.119
+     - 0.112
      - 0.197
      - within 0.75
    * - Missing codes
@@ -276,7 +326,7 @@ endpoint code width as the LSB. The table gives the largest magnitudes.
 
 .. figure:: plots/fogtiq_linearity.png
 
-   DNL and INL of the whole circuit at the three corners, CI run of 3570036, extracted array.
+   DNL and INL of the whole circuit at the three corners, CI run of 0576816, four blocks extracted.
 
 5.2 Transitions
 ...............
@@ -296,73 +346,73 @@ The table gives each transition in mV at the rail that the LDO gives at that cor
      - ss_cold (mV)
      - ff_hot (mV)
    * - 1
-     - 419.5
-     - 445.8
-     - 395.1
+     - 420.6
+     - 446.9
+     - 396.7
    * - 2
-     - 442.1
-     - 463.6
-     - 424.6
+     - 443.3
+     - 464.9
+     - 426.3
    * - 3
-     - 468.4
-     - 484.8
-     - 461.3
+     - 469.7
+     - 486.0
+     - 463.1
    * - 4
-     - 493.6
-     - 504.6
-     - 496.1
+     - 494.9
+     - 505.7
+     - 497.9
    * - 5
-     - 519.5
-     - 523.5
-     - 533.4
+     - 520.7
+     - 524.5
+     - 535.2
    * - 6
-     - 542.9
-     - 542.3
-     - 563.5
+     - 544.2
+     - 543.4
+     - 565.5
    * - 7
-     - 565.8
-     - 561.0
-     - 592.6
+     - 567.3
+     - 562.2
+     - 594.8
    * - 8
-     - 589.8
-     - 579.9
-     - 623.6
+     - 591.5
+     - 581.3
+     - 625.9
    * - 9
-     - 615.2
-     - 599.1
-     - 658.0
+     - 616.9
+     - 600.5
+     - 660.3
    * - 10
-     - 641.2
-     - 618.5
-     - 692.4
+     - 642.9
+     - 619.8
+     - 694.8
    * - 11
-     - 666.8
-     - 637.6
-     - 726.4
+     - 668.4
+     - 638.9
+     - 729.0
    * - 12
-     - 693.6
-     - 657.2
-     - 762.8
+     - 695.4
+     - 658.5
+     - 765.4
    * - 13
-     - 719.0
-     - 676.1
-     - 796.9
+     - 720.8
+     - 677.5
+     - 799.4
    * - 14
-     - 744.0
-     - 694.2
-     - 830.2
+     - 745.9
+     - 695.8
+     - 832.9
    * - 15
-     - 769.8
-     - 713.3
-     - 864.4
+     - 771.7
+     - 714.9
+     - 867.0
    * - LSB (mV)
-     - 25.02
-     - 19.10
-     - 33.52
+     - 25.08
+     - 19.14
+     - 33.59
    * - Full scale (mV)
-     - 394 to 795
-     - 427 to 732
-     - 362 to 898
+     - 396 to 797
+     - 428 to 734
+     - 363 to 901
    * - Largest distance from the front end (mV)
      - 1.9
      - 1.9
@@ -373,7 +423,7 @@ The array's DC transfer on an ideal 1.2 V rail with E_k open is shown below. Its
 
 .. figure:: plots/fogtiq_tiq_transfer.png
 
-   q01 to q15 of the extracted array against the hold node, tt, CI run of a885564.
+   q01 to q15 of the extracted array against the hold node, tt, CI run of 0576816.
 
 5.3 Transition shifts and matching
 ..................................
@@ -391,7 +441,7 @@ at tt.
      - ff_hot
      - Limit
    * - Mid-scale shift, VIN 2.5 to 3.45 V (mV)
-     - 1.35
+     - 2.70
      - 4.04
      - 0.00
      - at most 8
@@ -424,14 +474,14 @@ The regulator's figures are below. The draw from VIN and dvdd is the mean over t
      - ff_hot
      - Limit
    * - Power from VIN over the ramp (mW)
-     - 2.84
-     - 1.42
-     - 4.11
+     - 3.49
+     - 1.71
+     - 5.05
      - at most 4, at tt
    * - Power from dvdd over the ramp (mW)
-     - 0.13
-     - 0.10
-     - 0.17
+     - 0.14
+     - 0.11
+     - 0.18
      -
    * - Phase margin, least and greatest draw (degrees)
      - 67.0, 83.1
@@ -469,11 +519,11 @@ quiescent currents grow with the supply and the array's draw grows with the fast
 
 .. figure:: plots/fogtiq_ldo_loop.png
 
-   Loop gain of the regulator at least and greatest array draw, three corners, CI run of a885564.
+   Loop gain of the regulator at least and greatest array draw, three corners, CI run of 0576816.
 
 .. figure:: plots/fogtiq_ldo_startup.png
 
-   vreg during a 10 us VIN ramp from 0 V, three corners, CI run of a885564.
+   vreg during a 10 us VIN ramp from 0 V, three corners, CI run of 0576816.
 
 5.5 Dynamic performance
 .......................
@@ -495,23 +545,23 @@ full scale and by one LSB about mid-scale, in both directions.
      - Source
    * - SNDR, 1 MHz sine (dB)
      - 25.68
-     - 25.81
-     - 25.62
+     - 25.82
+     - 25.63
      - model
    * - ENOB, 1 MHz sine (bit)
      - 3.97
-     - 3.99
+     - 4.00
      - 3.96
      - model
    * - Wrong codes of the steps run, 88 scored samples
      - 0
      - 0
      - 0
-     - whole circuit, extracted array
+     - whole circuit, extracted T/H, array, SAFF bank and clock generator
 
 An ideal 4-bit quantizer gives 25.9 dB for the same sine. At 200 MS/s, a stretch goal judged at
-ss_cold only, the whole circuit gave no missing code on the ramp but a DNL of 0.57 LSB, and the
-steps run read 20 of 88 codes wrong, because the equalizing switches have less than half of the
+ss_cold only, the whole circuit gave no missing code on the ramp but a DNL of 0.81 LSB, and the
+steps run read 31 of 88 codes wrong, because the equalizing switches have less than half of the
 time to balance the pairs that they have at 100 MS/s.
 
 
@@ -628,130 +678,130 @@ each corner are given below.
      - T_k, ff_hot (mV)
      - s_k, ff_hot
    * - 1
-     - 420.6
-     - 0.357
-     - 446.8
-     - 0.380
-     - 396.5
-     - 0.367
+     - 420.8
+     - 0.33
+     - 447.1
+     - 0.36
+     - 396.8
+     - 0.33
    * - 2
-     - 443.3
-     - 0.397
-     - 464.6
-     - 0.416
-     - 426.1
-     - 0.407
+     - 443.5
+     - 0.35
+     - 465.2
+     - 0.36
+     - 426.4
+     - 0.39
    * - 3
-     - 469.8
-     - 0.426
-     - 485.9
-     - 0.440
-     - 463.0
-     - 0.444
+     - 469.9
+     - 0.38
+     - 486.4
+     - 0.42
+     - 463.2
+     - 0.43
    * - 4
-     - 495.0
-     - 0.459
-     - 505.7
-     - 0.457
+     - 495.1
+     - 0.41
+     - 506.1
+     - 0.44
      - 497.9
-     - 0.471
+     - 0.44
    * - 5
      - 520.9
-     - 0.470
-     - 524.7
-     - 0.485
+     - 0.44
+     - 524.8
+     - 0.48
      - 535.3
-     - 0.511
+     - 0.46
    * - 6
-     - 544.4
-     - 0.516
-     - 543.6
-     - 0.512
-     - 565.6
-     - 0.544
+     - 544.5
+     - 0.48
+     - 543.8
+     - 0.51
+     - 565.5
+     - 0.54
    * - 7
-     - 567.5
-     - 0.556
-     - 562.4
-     - 0.560
-     - 594.8
-     - 0.588
+     - 567.6
+     - 0.54
+     - 562.7
+     - 0.55
+     - 594.9
+     - 0.55
    * - 8
-     - 591.6
-     - 0.590
-     - 581.4
-     - 0.587
-     - 625.9
-     - 0.622
+     - 591.7
+     - 0.58
+     - 581.8
+     - 0.58
+     - 626.0
+     - 0.59
    * - 9
      - 617.2
-     - 0.633
-     - 600.7
-     - 0.634
-     - 660.5
-     - 0.660
+     - 0.62
+     - 601.0
+     - 0.62
+     - 660.4
+     - 0.61
    * - 10
-     - 643.3
-     - 0.667
-     - 620.1
-     - 0.655
-     - 695.0
-     - 0.689
+     - 643.2
+     - 0.67
+     - 620.4
+     - 0.66
+     - 694.9
+     - 0.68
    * - 11
-     - 668.9
-     - 0.695
-     - 639.3
-     - 0.692
-     - 729.2
-     - 0.733
+     - 668.8
+     - 0.71
+     - 639.4
+     - 0.68
+     - 729.1
+     - 0.72
    * - 12
-     - 695.9
-     - 0.739
-     - 659.0
-     - 0.727
-     - 765.6
-     - 0.746
+     - 695.8
+     - 0.76
+     - 659.1
+     - 0.76
+     - 765.5
+     - 0.73
    * - 13
-     - 721.3
-     - 0.779
-     - 678.0
-     - 0.755
-     - 799.9
-     - 0.785
+     - 721.2
+     - 0.80
+     - 678.1
+     - 0.74
+     - 799.5
+     - 0.73
    * - 14
-     - 746.5
-     - 0.803
-     - 696.2
-     - 0.799
-     - 833.3
-     - 0.819
+     - 746.3
+     - 0.85
+     - 696.4
+     - 0.84
+     - 833.0
+     - 0.85
    * - 15
-     - 772.3
-     - 0.825
-     - 715.3
-     - 0.818
-     - 867.5
-     - 0.832
+     - 772.1
+     - 0.88
+     - 715.5
+     - 0.77
+     - 867.1
+     - 0.84
    * - rail (V)
-     - 1.1970
+     - 1.1995
      -
-     - 1.1975
+     - 1.1992
      -
-     - 1.1962
+     - 1.1999
      -
    * - delay (ns)
-     - 5.68
+     - 5.74
      -
-     - 6.25
+     - 6.46
      -
-     - 5.44
+     - 5.49
      -
 
 s_k grows from about 0.36 at the first transition to 0.83 at the last, as the switching-point
 equation of section 1.1 predicts for a ratio r that falls with k. The rail is the mean of vreg while
-the pairs resolve. The LDO's ripple under the clocked array is 18 mV peak to peak at tt, 10 mV at
-ss_cold and 23 mV at ff_hot, and vreg at the sampling instants lies 3 to 4 mV higher than that mean
-(failure note 8.1). The model's SNDR and ENOB are given in section 5.5.
+the pairs resolve. The LDO's ripple under the clocked array is 8 mV peak to peak at tt, 5 mV at
+ss_cold and 9 mV at ff_hot with the hold-phase load of section 3.1, and vreg at the
+sampling instants lies 2 to 5 mV higher than that mean (failure note 8.1). The model's SNDR and ENOB are given in section 5.5.
 
 The quantizer-width planted fault (section 10) also moves the model. With it applied, a run of the
 model bench outside CI (``signoff sim signoff/fogtiq.toml model --corner tt`` on commit d44c653 with
@@ -859,7 +909,53 @@ labelled on metal at the cell's edge. The regulator is still a schematic.
 Each block has its own configuration in ``signoff/``, whose run gave the figures below in the
 CI run named in section 5.
 
-LAYOUT_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 10 24 10 10 10 10
+
+   * - Block
+     - Size (um)
+     - Wiring (fF)
+     - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - fogtiq_tiq
+     - 198.2 by 14.1, 2,798 um2
+     - 188
+     - DC DNL on an ideal 1.2 V rail, E_k open (LSB)
+     - 0.053
+     - 0.153
+     - 0.069
+     - at most 0.5
+   * - fogtiq_th
+     - 55.9 by 53.8, 3,007 um2
+     - 47
+     - Held-value error after a 0.36 V step, with the extracted array (mV)
+     - 0.071
+     - 0.290
+     - 0.129
+     - at most 6
+   * - fogtiq_saff
+     - 175.1 by 19.2, 3,370 um2
+     - 297
+     - Decision time at 313 mV, the least pair difference of an input 0.5 mV from a transition (ns)
+     - 0.556
+     - 0.871
+     - 0.417
+     - at most 1
+   * - fogtiq_clk
+     - 76.6 by 23.3, 1,785 um2
+     - 110
+     - sae rise to trk rise, with the extracted T/H, array and SAFF bank (ns)
+     - 1.634
+     - 2.379
+     - 1.333
+     - at least 1.2
+
+Every block had zero DRC errors in the kit's KLayout deck (density and antenna rules not run on
+the blocks), matched its schematic in LVS, and caught its planted faults (section 10.2).
 
 The array's two kit rules were measured on its GDS by ``layout/kit_rules.py``: the largest
 distance from N+ outside a well to a substrate tie is 4.7 um (LU.b, at most 20 um), and the
@@ -891,9 +987,12 @@ TopMetal2 is wide enough for the wide-line rules.
 Each block's shortest bench also ran once, outside CI, at the crossings of the specification's
 ranges: fast and hot at VIN 2.5 V and dvdd 1.08 V, and slow devices with best-case passives and
 fast devices with worst-case passives. The slow and cold crossing is the ss_cold corner itself.
-Every row that those benches carry was met, and the steps bench read no wrong code at the fast
-and hot crossing with low supply. The track-and-hold's pedestal span reached 13.9 mV, a smooth
-function of ain that appears as gain error. The results are in ``doc/crossings.rst``.
+The run of commit 0576816, with four blocks extracted, met every row that those benches carry
+except the 10 mV cases of the sense-amplifier bench, which the drawn bank did not resolve (an
+offset above 10 mV, against the 313 mV that the converter gives it, failure note 9.6). The steps
+bench read no wrong code at the fast and hot crossing with low supply. The track-and-hold's
+pedestal span reached 13.6 mV, a smooth function of ain that appears as gain error. The results
+are in ``doc/crossings.rst``.
 
 10.2 Planted faults
 ...................
@@ -933,8 +1032,8 @@ project by the sign-off run, which must then fail the check named below.
        and layout
      - the sae-to-trk row of ``signoff/fogtiq_clk.toml``
 
-In the CI run of commit a885564 the sign-off run of each configuration planted its two faults and
-caught each of them (the faults check of both configurations passed).
+In the CI run of commit 0576816 the sign-off run of each of the five configurations planted its
+faults and caught each of them (the faults check of every configuration passed).
 
 10.3 Logic
 ..........
@@ -978,11 +1077,15 @@ assumptions about the host, which must meet them.
 10.4 Rows not met
 .................
 
-Every binding row of the specification was met in the CI runs named in section 5, and
-``signoff/pending`` lists no unmet figure. Two stretch rows, which gate nothing, were missed at
-200 MS/s and ss_cold: the ramp's DNL (0.57 LSB against 0.5) and the steps run (20 wrong codes
-against 0). Four budgets of the design plan are missed, as recorded in the design failure notes:
-the track-and-hold's pedestal span over full scale (14.7 mV at tt against 3 mV), the sample delay
-after the clk fall (up to 1.3 ns against 0.2 ns, a fixed input delay to the user), the array's peak
-DC draw (58 uA at tt against 25 uA) and the hold capacitor (4 pF against 1 pF). None of them
+Every binding row of the specification was met in the CI run named in section 5, with four blocks
+extracted. ``signoff/pending`` lists one item of the project's own, the CI time budget (215 CPU
+minutes against 200, failure note 6.10), which no figure of the macro depends on. Two stretch rows,
+which gate nothing, were missed at 200 MS/s and ss_cold: the ramp's DNL (0.81 LSB against 0.5) and
+the steps run (31 wrong codes against 0), both worse than the 0.57 LSB and 20 codes before the
+blocks were drawn (failure note 9.7). The sense-amplifier bench's 10 mV cases were not resolved by
+the drawn bank at the crossings (failure note 9.6). Four budgets of the design plan are missed, as
+recorded in the design failure notes: the track-and-hold's pedestal span over full scale (14.7 mV
+at tt against 3 mV), the sample delay after the clk fall (up to 1.3 ns against 0.2 ns, a fixed
+input delay to the user), the array's peak DC draw (58 uA at tt against 25 uA) and the hold
+capacitor (4 pF against 1 pF). None of them
 moves a row of the specification out of its limit.

@@ -167,11 +167,11 @@ test or run that covers it. The status column says what the runs named in it hav
        driven through rppd as in the macro.
      - rows ``th_step`` and ``th_tau`` of ``signoff/fogtiq_th.toml`` at every corner, and its
        planted fault (a slipped decimal point in the switch's length)
-     - RESULT_M4
+     - met, step error 0.07, 0.29 and 0.13 mV at tt, ss_cold and ff_hot, extracted T/H and array, CI run of 0576816; the planted width slip is caught by the row
    * - M6
      - A host's clock-gating cell stops clk low, so a clock-start row that idles high does not
        cover it.
      - moderate
      - The clock-start row idles high in one run and low for 1 us in another.
      - own rows ``clock_start_high`` and ``clock_start_low`` at every corner
-     - RESULT_M6
+     - met, 0 samples at every corner for both idle levels, CI run of 0576816; the power-down half of M6 comes with the en pin

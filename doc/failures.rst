@@ -324,6 +324,19 @@ are schematic runs at the corner given.
    ramp window at 0.84 V. The corner's code width is larger at ff_hot. The windows now run from
    0.34 to 0.54 V and from 0.68 to 0.92 V.
 
+6.10 CI time above its budget
+   With the T/H, the SAFF bank and the clock generator extracted in every bench and the clock-start
+   bench added, the clean-clone ``.ci/run`` of commit cecb908 took 221 minutes of CPU time, against
+   the 200 that let a 2-core machine finish within CI's 120 minutes. Two rounds of cuts followed,
+   each in runs that no row fixes: the clock-start bench on a 1 ns step ceiling with shorter runs,
+   and the model bench's agreement run on the ramp's grid points near each model transition
+   (84a81b6, 211 minutes), then the model's rail sensitivity from one run at 1.17 V, a 30-cycle rail
+   run and the T/H rows on the T/H's configuration alone (0576816, 215 minutes). The model bench fell
+   from about 48 to 39 minutes between those runs, but every fixed bench took 5 to 8% longer in the
+   last, so run-to-run spread on this machine is of the same size as the last cut. The budget stays
+   unmet in ``signoff/pending``. About 135 minutes lie in the 100 MS/s ramp, the steps runs, the
+   mid-scale VIN sweep and the 200 MS/s ramp, whose stimuli their rows fix.
+
 7. Drawn array
 --------------
 
@@ -425,3 +438,23 @@ are schematic runs at the corner given.
    length raised the extracted tracking time constant only to 0.64 to 0.87 ns, and the step error
    stayed at 0.9 to 3.7 mV. This suggests that much of the thick-oxide switch's resistance lies
    outside its channel, which was not looked into further.
+
+9.6 Offset of the drawn sense amplifiers
+   In ``make crossings`` on commit 0576816, the first run of the drawn SAFF bank through the
+   sense-amplifier bench, latch 3 never resolved its 10 mV input (0.6 V common level) against the
+   sign it was given, and latch 4 resolved it once in three, at all three crossings. The extracted
+   latches therefore carry an offset above 10 mV, which the schematic latch did not show. A likely
+   cause is the unequal wiring of the two cross-coupled nodes (about 5.0 against 4.6 fF a latch),
+   which was not confirmed. In the converter the latch sees at least 313 mV of g_k - q_k, the
+   least that an input 0.5 mV from a transition gives, so an offset of 30 mV would refer to about
+   0.05 mV at the input, and the bank's own decision row at that difference is met. The layout has not been balanced yet, and the bench's 10 mV cases stay
+   unmet at the crossings.
+
+9.7 The 200 MS/s stretch rows moved further off
+   With the blocks drawn and the hold-phase load added, the 200 MS/s ramp at ss_cold gave a DNL of
+   0.81 LSB and the 200 MS/s steps run 31 wrong codes (CI run of commit 0576816), against 0.57 LSB
+   and 20 codes on commit 3570036. Both rows are stretch goals and gate nothing. One run of the
+   200 MS/s ramp outside CI on commit 0576816 with the delay resistor back at 18 um gave 0.77 LSB,
+   so the longer sae-to-trk delay explains only a small part. The extracted wiring on the E_k
+   lines and the hold node, and the load's effect on the rail at 200 MS/s, were not separated.
+

@@ -53,30 +53,31 @@ The macro has the pins below.
 ## 2 Results
 
 The table below is `spec/table.md` of the `signoff run signoff/fogtiq.toml` that `.ci/run` made on a
-clean clone of commit 3570036 with an empty HOME. The TIQ array in every bench is the netlist that
-signoff extracted from the drawn layout (capacitance only). The regulator, clock generator,
-track-and-hold and SAFF bank are schematics with the estimated wire loads that their netlists carry,
-which is why most statuses read "on the schematic". The mismatch rows simulate the extracted array
-alone. The phase-margin row reads plainly "met" because its bench includes the regulator's netlist
-by path, so signoff does not count it among the schematic blocks, but that regulator is the
-schematic too. The model rows come from the real-number model, whose parameters the model bench
-takes from the transistor blocks at each corner, and the encoder rows from logic simulation and the
-OpenROAD flow. The run's verdict was `SIGNOFF PASS`. `signoff/pending` then held only the datasheet,
-which has been written since, and it is now empty.
+clean clone of commit 0576816 with an empty HOME. The TIQ array, the track-and-hold, the SAFF bank
+and the clock generator are simulated in every bench from the netlists that signoff extracted from
+their layouts (capacitance only). The regulator is still a schematic, which is why most statuses
+read "on the schematic". The mismatch rows simulate the extracted array alone, and the held-value
+and tracking rows the extracted T/H with the extracted array. The phase-margin row reads plainly
+"met" because its bench includes the regulator's netlist by path, so signoff does not count it
+among the schematic blocks, but that regulator is the schematic too. The model rows come from the
+real-number model, whose parameters the model bench takes from the transistor blocks at each
+corner, and the encoder rows from logic simulation and the OpenROAD flow. The run's verdict was
+`SIGNOFF PASS` on every configuration. `signoff/pending` holds one row of the project's own, the CI
+time budget of section 3, which this run missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.5 | 0.0968 | LSB | tt | 0.0968 | 0.0968 | met on the schematic |
+| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.5 | 0.129 | LSB | tt | 0.129 | 0.129 | met on the schematic |
 | Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.75 | 0.172 | LSB | tt | 0.172 | 0.172 | met on the schematic |
 | Missing codes of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.5 | 0.1748 | LSB | ss_cold | 0.0968 | 0.1748 | met on the schematic |
-| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.75 | 0.1968 | LSB | ff_hot | 0.1189 | 0.1968 | met on the schematic |
+| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.5 | 0.129 | LSB | tt | 0.0769 | 0.129 | met on the schematic |
+| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.75 | 0.1968 | LSB | ff_hot | 0.1119 | 0.1968 | met on the schematic |
 | Missing codes of the whole circuit on the 100 MS/s ramp | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Draw from VIN over the ramp at 100 MS/s | at most 4 | 2.8356 | mW | tt | 2.8356 | 2.8356 | met on the schematic |
+| Draw from VIN over the ramp at 100 MS/s | at most 4 | 3.4877 | mW | tt | 3.4877 | 3.4877 | met on the schematic |
 | Mid-scale transition shift as VIN sweeps from 2.5 to 3.45 V | at most 8 | 4.04 | mV | ss_cold | 0 | 4.04 | met on the schematic |
 | Mid-scale transition shift from -40 to 125 C | at most 64 | 28.31 | mV | tt | 28.31 | 28.31 | met on the schematic |
 | LDO phase margin at the array's least and greatest draw and capacitance | at least 45 | 64.445 | deg | ff_hot | 64.445 | 87.555 | met |
-| Time from the start of a 10 us VIN ramp until the rail stays within 1.17 to 1.23 V | at most 20 | 7.3412 | us | ss_cold | 4.6025 | 7.3412 | met on the schematic |
+| Time from the start of a 10 us VIN ramp until the rail stays within 1.17 to 1.23 V | at most 20 | 7.3411 | us | ss_cold | 4.6053 | 7.3411 | met on the schematic |
 | Highest rail voltage during start-up from the VIN ramp | at most 1.32 | 1.2098 | V | tt | 1.2069 | 1.2098 | met on the schematic |
 | Transition 1 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.1291 | mV | tt, sigma of 30 samples | 2.1291 | 2.1291 | met |
 | Transition 2 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.166 | mV | tt, sigma of 30 samples | 3.166 | 3.166 | met |
@@ -94,10 +95,10 @@ which has been written since, and it is now empty.
 | Transition 14 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.454 | mV | tt, sigma of 30 samples | 1.454 | 1.454 | met |
 | Transition 15 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.7103 | mV | tt, sigma of 30 samples | 1.7103 | 1.7103 | met |
 | Largest distance between a model transition and the extracted array's at the same corner | at most 6 | 1.881 | mV | tt | 1.881 | 1.881 | met on the schematic |
-| ENOB of the model for a 1 MHz sine | at least 3.5 | 3.964 | bit | ff_hot | 3.964 | 3.994 | met on the schematic (stretch) |
-| SNDR of the model for a 1 MHz sine | no limit | 25.676 | dB | tt | 25.621 | 25.805 | measured on the schematic (stretch) |
+| ENOB of the model for a 1 MHz sine | at least 3.5 | 3.965 | bit | ff_hot | 3.965 | 3.997 | met on the schematic (stretch) |
+| SNDR of the model for a 1 MHz sine | no limit | 25.682 | dB | tt | 25.629 | 25.824 | measured on the schematic (stretch) |
 | Missing codes of the whole circuit on the ramp at 200 MS/s | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic (stretch) |
-| Largest DNL magnitude of the whole circuit on the ramp at 200 MS/s | at most 0.5 | 0.5652 | LSB | ss_cold | 0.5652 | 0.5652 | missed on the schematic (stretch) |
+| Largest DNL magnitude of the whole circuit on the ramp at 200 MS/s | at most 0.5 | 0.809 | LSB | ss_cold | 0.809 | 0.809 | missed on the schematic (stretch) |
 | Failed checks of the self-checking encoder bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs still unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Clock period that the encoder is timed at | at most 10 | 10 | ns | tt | 10 | 10 | met |
@@ -107,34 +108,43 @@ which has been written since, and it is now empty.
 | Worst setup slack at the fast corner | at least 0 | 2.443 | ns | tt | 2.443 | 2.443 | met |
 | Worst hold slack at the fast corner | at least 0 | 0.151 | ns | tt | 0.151 | 0.151 | met |
 | Routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Held-value error on the first hold after a 0.36 V step, either direction | at most 6 | 0.2773 | mV | ss_cold | 0.0676 | 0.2773 | met on the schematic |
-| Tracking time constant with the array on the hold node | at most 0.8 | 0.5264 | ns | ss_cold | 0.4448 | 0.5264 | met on the schematic |
+| Samples from the first clk fall up to the last wrong code, after clk idled high | at most 4 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Samples from the first clk fall up to the last wrong code, after clk stood low for 1 us | at most 4 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Samples of the 100 MS/s steps whose code differs from the code of the same level held | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Samples of the 200 MS/s steps whose code differs from the code of the same level held | at most 0 | 20 |  | ss_cold | 20 | 20 | missed on the schematic (stretch) |
+| Samples of the 200 MS/s steps whose code differs from the code of the same level held | at most 0 | 31 |  | ss_cold | 31 | 31 | missed on the schematic (stretch) |
 
-The steps rows are the project's own. They count the samples whose code differs from the code that
-the same level gives when it is held, with levels at the corner's code centres that change every
-sample by up to full scale and by one LSB about mid-scale, in both directions. The held-value
-and tracking rows hold the track-and-hold's first held value after a 0.36 V step and its tracking
-time constant. Rows marked stretch gate nothing.
+The steps and clock-start rows are the project's own. The steps rows count the samples whose code
+differs from the code that the same level gives when it is held, with levels at the corner's code
+centres that change every sample by up to full scale and by one LSB about mid-scale, in both
+directions. The clock-start rows count the samples from the first clk fall up to the last wrong
+code after clk has idled high, and after it has stood low for 1 us, with ain alternating every
+sample between the corner's code 1 and code 14 centres. The held-value and tracking rows hold the
+track-and-hold's first held value after a 0.36 V step and its tracking time constant. Rows marked
+stretch gate nothing.
 
-The drawn array, `signoff run signoff/fogtiq_tiq.toml` of the same CI run, ended `SIGNOFF PASS`. Its
-figures are below.
+Each drawn block has a configuration of its own, and in the same CI run each of them,
+`signoff run signoff/BLOCK.toml`, ended `SIGNOFF PASS` with zero DRC errors in the kit's deck, an
+LVS match and its planted faults caught. Their rows are below, each on the extracted block with its
+real load at the three corners.
 
-| Item | Result |
-|---|---|
-| DRC, kit deck | zero errors |
-| LVS | match |
-| Area | 2,798 um2 (198.2 by 14.1 um), slot pitch 11.59 um |
-| Wiring capacitance | 188 fF in all |
-| DC DNL on an ideal 1.2 V rail, E_k open | at most 0.153 LSB (ss_cold) |
-| Planted faults | both caught (PMOS width slip by the DC DNL row, swapped quantizers by LVS) |
-| Largest distance from N+ to a substrate tie | 4.7 um (LU.b: 20 um), from `layout/kit_rules.py` |
-| Smallest space beside a wide Metal1 line | 0.85 um (0.22 um), no wider lines on Metal2 to TopMetal2 |
+| Block | Area (um2) | Wiring (fF) | Row | Limit | Worst |
+|---|---|---|---|---|---|
+| fogtiq_tiq | 2,798 | 188 | DC DNL on an ideal 1.2 V rail, E_k open (LSB) | at most 0.5 | 0.153 (ss_cold) |
+| fogtiq_th | 3,007 | 47 | Held-value error after a 0.36 V step, with the extracted array (mV) | at most 6 | 0.290 (ss_cold) |
+| fogtiq_saff | 3,370 | 297 | Decision time at 313 mV, the least pair difference of an input 0.5 mV from a transition (ns) | at most 1 | 0.871 (ss_cold) |
+| fogtiq_clk | 1,785 | 110 | sae rise to trk rise, with the extracted T/H, array and SAFF bank (ns) | at least 1.2 | 1.333 (ff_hot) |
 
-The layout is shown below, drawn by `layout/fogtiq_tiq.tcl` from the sizes in the array netlist.
+The array's two kit rules, measured on its GDS by `layout/kit_rules.py`, are 4.7 um from N+ to a
+substrate tie (LU.b: 20 um) and 0.85 um beside a wide Metal1 line (0.22 um). The layouts are below,
+each drawn by its script in `layout/` from the sizes in the block's netlist.
 
 ![fogtiq_tiq layout](doc/plots/fogtiq_tiq_layout.png)
+
+![fogtiq_th layout](doc/plots/fogtiq_th_layout.png)
+
+![fogtiq_saff layout](doc/plots/fogtiq_saff_layout.png)
+
+![fogtiq_clk layout](doc/plots/fogtiq_clk_layout.png)
 
 The datasheet gives the figures of every corner, and the crossings of the specification's ranges
 are in `doc/crossings.rst`.
@@ -171,12 +181,47 @@ ss_cold, `make crossings` runs them at the crossings of the specification's rang
 by hand, and `make plots RUN=...` redraws the datasheet's plots from the last sign-off run. None of
 these is part of CI.
 
-The whole `.ci/run` of commit 3570036, from a clean clone with an empty HOME, took 60 min 10 s of wall
-time and 394 min of CPU time on the 8-core machine, and no whole-circuit log printed a time-reversal
-error. The model bench and the 100 MS/s ramp are the long poles: each model run holds a 320-cycle
-run of the whole front end, and on the loaded machine a ramp or a model run takes 35 to 45 minutes
-of wall time. The run before it, of commit a885564, failed only because the ramps exceeded their
-former 40-minute time-out, so the time-outs of the long benches were raised (failure note 6.7).
+The whole `.ci/run` of commit 0576816, from a clean clone with an empty HOME, took 33 min 45 s of
+wall time on the 8-core machine and 214 min 27 s of user plus 1 min 1 s of system CPU time by `time`.
+That is over the budget of 200 minutes that would let a 2-core machine finish within CI's 120 minutes, so
+the budget stands unmet in `signoff/pending`. The two runs before it, of commits cecb908 and
+84a81b6, took 221 and 211 minutes, and the same benches took up to 8% more or less CPU from one run
+to the next on this machine. No whole-circuit log of the three printed a time-reversal error. The
+table below gives the CPU minutes of each configuration's benches (configuration and bench) and of
+its checks (configuration alone), read from `/proc` every 2 s during that run by
+`python3 -m fogtiq.cputime build/signoff` (in `python/`). A process's last reading can miss up to 2 s, and the build, the unit tests and the kit-rule script are not in the
+table; its total is 211 minutes.
+
+| Configuration and bench | CPU minutes |
+|---|---|
+| fogtiq ramp | 62.6 |
+| fogtiq model | 38.9 |
+| fogtiq steps | 34.5 |
+| fogtiq midscale_vin | 22.1 |
+| fogtiq ramp200 | 15.5 |
+| fogtiq clock_start | 11.7 |
+| fogtiq steps200 | 7.6 |
+| fogtiq midscale_temp | 7.5 |
+| fogtiq_th | 2.2 |
+| fogtiq_th th | 2.0 |
+| fogtiq_clk | 1.3 |
+| fogtiq_clk clk | 1.1 |
+| fogtiq_saff | 1.0 |
+| fogtiq encoder_flow | 0.9 |
+| fogtiq_saff saff_decision | 0.9 |
+| fogtiq tiq_mismatch | 0.7 |
+| fogtiq_tiq | 0.3 |
+| fogtiq | 0.2 |
+| fogtiq ldo_loop | 0.2 |
+| fogtiq ldo_startup | 0.1 |
+| fogtiq_tiq tiq_dc | 0.1 |
+
+The model bench's front-end agreement run takes only the grid points of the ramp within two points
+of each model transition (79 cycles instead of 320), its rail run takes 30 cycles, and its rail
+sensitivity comes from one run at 1.17 V. The clock-start bench runs with a 1 ns step ceiling, since
+its clock stands still for 1 us. No row's stimulus changed for these cuts. What remains lies
+mostly in runs whose rows fix their stimulus: the 100 MS/s ramp, the steps runs with their
+code-centre ramps, the mid-scale VIN sweep and the 200 MS/s ramp.
 
 ## 4 Files
 
