@@ -76,15 +76,7 @@ proc via2 {x y} { pads $x $y {m2 0.2 m3 0.15 via2 0.1} }
 proc mos {diff contact left y1 y2 l nf head} {
     set pitch [expr {$l + 0.38}]
     set right [expr {$left + $nf * $pitch}]
-    rect $diff {$left - 0.15} $y1 {$right + 0.15} $y2
-
-    set columns {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$left + $k * $pitch}]
-        lappend columns $x
-        rect m1 {$x - 0.08} {$y1 + 0.02} {$x + 0.08} {$y2 - 0.02}
-        rect $contact {$x - 0.08} {$y1 + 0.07} {$x + 0.08} {$y2 - 0.07}
-    }
+    set columns [diffusion $diff $contact $left $y1 $y2 $pitch $nf]
 
     set edge [expr {$head > 0 ? $y2 : $y1}]
     set near [expr {$edge + $head * 0.2}]
@@ -373,12 +365,7 @@ pin vss m1 0.3 [expr {$y_vss + 0.4}]
 pin dvdd m1 0.3 [expr {$y_rail + 0.4}]
 pin vin m1 [expr {$x_end - 0.3}] [expr {$y_rail + 0.4}]
 
-file mkdir [file dirname $gds]
-gds write $gds
-if {[feedback count] > 0} {
-    puts stderr "fogtiq_clk: [feedback count] problems writing $gds, first: [feedback find 1]"
-    exit 1
-}
+write_gds fogtiq_clk $gds
 
 # Magic writes no EXTBlock (111/0) for rppd, and without it the resistors are
 # plain poly to the kit's rules and to extraction, so it is added here over

@@ -46,15 +46,7 @@ proc mos {diff contact xc y1 y2 l nf head {reach 0}} {
     set pitch [expr {$l + 0.38}]
     set left [snap [expr {$xc - $nf * $pitch / 2.0}]]
     set right [expr {$left + $nf * $pitch}]
-    rect $diff {$left - 0.15} $y1 {$right + 0.15} $y2
-
-    set columns {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$left + $k * $pitch}]
-        lappend columns $x
-        rect m1 {$x - 0.08} {$y1 + 0.02} {$x + 0.08} {$y2 - 0.02}
-        rect $contact {$x - 0.08} {$y1 + 0.07} {$x + 0.08} {$y2 - 0.07}
-    }
+    set columns [diffusion $diff $contact $left $y1 $y2 $pitch $nf]
 
     set edge [expr {$head > 0 ? $y2 : $y1}]
     set near [expr {$edge + $head * 0.2}]
@@ -318,11 +310,6 @@ foreach {net layer y} [list vss m1 [expr {$y_vss_bottom + 0.4}] dvdd m1 [expr {$
     pin $net $layer 0.3 $y
 }
 
-file mkdir [file dirname $gds]
-gds write $gds
-if {[feedback count] > 0} {
-    puts stderr "fogtiq_saff: [feedback count] problems writing $gds, first: [feedback find 1]"
-    exit 1
-}
+write_gds fogtiq_saff $gds
 puts "fogtiq_saff: pitch [snap $pitch] um, [snap $length] x [snap $y_top] um"
 quit -noprompt

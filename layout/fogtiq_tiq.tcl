@@ -256,11 +256,6 @@ foreach {net layer y} [list vss m1 [expr {$y_vss + 0.4}] vreg m1 [expr {$y_vreg 
     pin $net $layer 0.3 $y
 }
 
-file mkdir [file dirname $gds]
-gds write $gds
-if {[feedback count] > 0} {
-    puts stderr "fogtiq_tiq: [feedback count] problems writing $gds, first: [feedback find 1]"
-    exit 1
-}
+write_gds fogtiq_tiq $gds
 puts "fogtiq_tiq: pitch [snap $pitch] um, [snap $length] x [snap $y_top] um"
 quit -noprompt

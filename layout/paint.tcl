@@ -75,3 +75,31 @@ proc pick {columns start} {
     }
     return $picked
 }
+
+# Diffusion of nf fingers from left at the given pitch, with a contact column
+# at each end and between every two gates. Returns the columns' centres.
+proc diffusion {diff contact left y1 y2 pitch nf} {
+    set right [expr {$left + $nf * $pitch}]
+    rect $diff {$left - 0.15} $y1 {$right + 0.15} $y2
+
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$left + $k * $pitch}]
+        lappend columns $x
+        rect m1 {$x - 0.08} {$y1 + 0.02} {$x + 0.08} {$y2 - 0.02}
+        rect $contact {$x - 0.08} {$y1 + 0.07} {$x + 0.08} {$y2 - 0.07}
+    }
+    return $columns
+}
+
+# Magic exits with 0 after an error, so any problem it reports while writing
+# the GDS stops the script before its closing line.
+proc write_gds {cell gds} {
+    file mkdir [file dirname $gds]
+    gds write $gds
+    if {[feedback count] > 0} {
+        puts stderr "$cell: [feedback count] problems writing $gds, first: [feedback find 1]"
+        exit 1
+    }
+}
+
