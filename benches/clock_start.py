@@ -48,7 +48,8 @@ vrst   rst_src  0 pwl(0 0 5n 0 5.1n {{dvdd}})
 rrst   rst_src  rst_n 50
 vain   ain_src  0 pwl({ain})
 rain   ain_src  ain 50
-xadc   ain clk rst_n dout0 dout1 dout2 dout3 vref vin dvdd vss fogtiq
+ven    en 0 {{dvdd}}
+xadc   ain clk en rst_n dout0 dout1 dout2 dout3 vref vin dvdd vss fogtiq
 vvss   vss 0 0
 cout0  dout0 0 5f
 cout1  dout1 0 5f

@@ -15,7 +15,8 @@ rref    refsrc   vref   1k
 
 * ---------------------------------------------------------------- regulator
 * eq_b low leaves the hold-phase load off, as while the array tracks
-xldo    vin  vref  vreg  vss  vss  fogtiq_ldo
+ven     en   0      {dvdd}
+xldo    vin  vref  vreg  vss  en  vss  fogtiq_ldo
 
 * ---------------------------------------------------------------- array load
 vdraw   vreg     vtiq   0

@@ -60,7 +60,7 @@ vclk   clk_src  0 pulse({{dvdd}} 0 {{start - 50p}} 100p 100p {{period / 2 - 100p
 rclk   clk_src  clk 50
 vain   ain_src  0 pwl({staircase})
 rain   ain_src  ain 50
-xclk   clk sae trk trk_b eq eq_b dvdd vin vss fogtiq_clk
+xclk   clk dvdd sae trk trk_b eq eq_b clk_enc dvdd vin vss fogtiq_clk
 xth    ain hold trk trk_b vin vss fogtiq_th
 xarray hold eq eq_b vreg vss {quantizers} {gains} fogtiq_tiq
 xsaff  sae {quantizers} {gains} {thermometer} dvdd vss fogtiq_saff
@@ -91,7 +91,8 @@ vclk   clk_src  0 pulse({{dvdd}} 0 {{start - 50p}} 100p 100p {{period / 2 - 100p
 rclk   clk_src  clk 50
 vain   ain_src  0 {level}
 rain   ain_src  ain 50
-xfront ain clk {thermometer} vref vin dvdd vss fogtiq_front
+ven    en       0 {{dvdd}}
+xfront ain clk en {thermometer} clk_enc vref vin dvdd vss fogtiq_front
 {loads}
 .control
 set num_threads=1
@@ -121,7 +122,8 @@ vclk   clk_src  0 pulse({{dvdd}} 0 {{start - 50p}} 100p 100p {{period / 2 - 100p
 rclk   clk_src  clk 50
 vain   ain_src  0 pwl({staircase})
 rain   ain_src  ain 50
-xfront ain clk {thermometer} vref vin dvdd vss fogtiq_front
+ven    en       0 {{dvdd}}
+xfront ain clk en {thermometer} clk_enc vref vin dvdd vss fogtiq_front
 {loads}
 .control
 set num_threads=1

@@ -30,7 +30,8 @@ vain   ain_src 0 pwl(0 0.30 {start} 0.30 {finish} 0.90 {finish + 3 * period} 0.9
 rain   ain_src ain 50
 
 * ---------------------------------------------------------------- macro and output load
-xadc   ain clk rst_n dout0 dout1 dout2 dout3 vref vin dvdd vss fogtiq
+ven    en 0 {dvdd}
+xadc   ain clk en rst_n dout0 dout1 dout2 dout3 vref vin dvdd vss fogtiq
 vvss   vss 0 0
 cout0  dout0 0 5f
 cout1  dout1 0 5f

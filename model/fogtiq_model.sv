@@ -7,6 +7,7 @@
 
 module fogtiq_model (
     input  logic       clk,
+    input  logic       en,
     input  logic       rst_n,
     input  real        ain,
     input  real        vreg,
@@ -56,14 +57,21 @@ module fogtiq_model (
             $fatal(1, "fogtiq_model: %s holds %0d transitions and delay %g", path, found, delay_ns);
     end
 
+    // ---------------------------------------------------------------- power-down
+    // en low stands the clock high, as if clk idled high, and clears dout.
+
+    logic clk_gated;
+
+    assign clk_gated = clk | ~en;
+
     // ---------------------------------------------------------------- track and hold, array and sense amplifiers
-    // ain is held at the falling clk edge, and
+    // ain is held at the falling edge of the gated clock, and
     // t_k = held > T_k + s_k (vreg - 1.2 V), valid one array delay later.
 
     real            held;
     logic [COUNT:1] t;
 
-    always @(negedge clk) begin
+    always @(negedge clk_gated) begin
         held = ain;
         for (int k = 1; k <= COUNT; k++)
             t[k] <= #(delay_ns) (held > transition[k] + sensitivity[k] * (vreg - VREG_NOM));
@@ -72,8 +80,9 @@ module fogtiq_model (
     // ---------------------------------------------------------------- encoder
 
     fogtiq_encoder encoder (
-        .clk   (clk),
+        .clk   (clk_gated),
         .rst_n (rst_n),
+        .en    (en),
         .t     (t),
         .dout  (dout)
     );

@@ -8,6 +8,7 @@
 module fogtiq_encoder (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        en,
     input  logic [15:1] t,
     output logic [3:0]  dout
 );
@@ -37,10 +38,16 @@ module fogtiq_encoder (
 
     // ---------------------------------------------------------------- output register
     // Captured on the falling clk edge, when t has been stable since the
-    // sense amplifiers decided and stays so until the next decision.
+    // sense amplifiers decided and stays so until the next decision. clk is
+    // the clock generator's gated clock, which stands high while en is low,
+    // and en low clears the register as rst_n does, so dout reads 0 in power-down.
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    logic clear_n;
+
+    assign clear_n = rst_n & en;
+
+    always_ff @(negedge clk or negedge clear_n) begin
+        if (!clear_n) begin
             dout <= 4'd0;
         end else begin
             dout <= code;

@@ -6,15 +6,16 @@
 `timescale 1ns / 1ps
 
 // ngspice's co-simulation maps ports by position, so the encoder is seen
-// through one input vector {rst_n, clk, t15 .. t01} and one output vector.
+// through one input vector {en, rst_n, clk, t15 .. t01} and one output vector.
 module fogtiq_encoder_cosim (
-    input  logic [16:0] inputs,
+    input  logic [17:0] inputs,
     output logic [3:0]  outputs
 );
 
     fogtiq_encoder encoder (
         .clk   (inputs[15]),
         .rst_n (inputs[16]),
+        .en    (inputs[17]),
         .t     (inputs[14:0]),
         .dout  (outputs)
     );

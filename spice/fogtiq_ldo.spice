@@ -3,15 +3,21 @@
 * Regulator for the 1.2 V quantizer rail
 * ----------------------------------------------------------------
 
-.subckt fogtiq_ldo vin vref vreg eq_b vss
+.subckt fogtiq_ldo vin vref vreg eq_b en vss
+
+* ---------------------------------------------------------------- enable
+* en (dvdd level, high to regulate) reaches the VIN domain as en_v and en_vb.
+* While en_v is low the bias, soft start and pass device are held off and the
+* rail is emptied, through devices of their own, never through su.
+xen     vin  en   en_v  en_vb vss                         fogtiq_ldo_enable
 
 * ---------------------------------------------------------------- bias and soft start
-xbias   vin  vbp  vcn   su     rdy    vss                 fogtiq_ldo_bias
-xsoft   vin  vbp  su    vramp  vss                        fogtiq_ldo_soft
+xbias   vin  vbp  vcn   su     rdy    vss   en_v          fogtiq_ldo_bias
+xsoft   vin  vbp  su    vramp  vss    en_vb               fogtiq_ldo_soft
 
 * ---------------------------------------------------------------- loop
 xamp    vin  vbp  vcn   vref   vramp  vfb   gate  vss     fogtiq_ldo_amp
-xpower  vin  rdy  gate  vreg   vfb    vss                 fogtiq_ldo_power
+xpower  vin  rdy  gate  vreg   vfb    vss   en_v  en_vb   fogtiq_ldo_power
 
 * ---------------------------------------------------------------- load
 xbal    vreg eq_b  vss                                    fogtiq_ldo_balance

@@ -48,6 +48,7 @@ module fogtiq_encoder_tb;
 
     fogtiq_model dut (
         .clk   (clk),
+        .en    (1'b1),
         .rst_n (rst_n),
         .ain   (ain),
         .vreg  (vreg),

@@ -17,6 +17,7 @@ module fogtiq_model_record;
 
     fogtiq_model model (
         .clk   (clk),
+        .en    (1'b1),
         .rst_n (rst_n),
         .ain   (ain),
         .vreg  (vreg),

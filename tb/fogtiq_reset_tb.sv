@@ -25,6 +25,7 @@ module fogtiq_reset_tb;
     fogtiq_encoder dut (
         .clk   (clk),
         .rst_n (rst_n),
+        .en    (1'b1),
         .t     (t),
         .dout  (dout)
     );

@@ -5,10 +5,11 @@ V {}
 S {}
 E {}
 T {fogtiq_clk: sae on dvdd, trk and trk_b on vin} 0 -500 0 0 0.4 0.4 {}
-T {input buffer, light load on the clk pin} 0 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input stage: NOR of clk and en_b, so en low reads as clk idling high (tracking, sae low)} 0 -420 0 0 0.2 0.2 {}
+T {M1, M31: 2/0.13 in series, the pull-up of one 1 um device on the sample edge} 0 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -300 0 0 {name=l101 lab=clk}
-C {lab_pin.sym} 120 -330 0 0 {name=l102 lab=dvdd}
+C {lab_pin.sym} 120 -330 0 0 {name=l102 lab=nor_mid}
 C {lab_pin.sym} 120 -300 0 0 {name=l103 lab=dvdd}
 C {lab_pin.sym} 120 -270 0 0 {name=l104 lab=clk_b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -191,9 +192,44 @@ C {lab_pin.sym} 1520 1360 0 0 {name=l408 lab=eq}
 C {opin.sym} 1500 850 0 0 {name=p8 lab=eq}
 C {opin.sym} 1500 900 0 0 {name=p9 lab=eq_b}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=clk}
+C {ipin.sym} -200 -250 0 0 {name=p10 lab=en}
+C {opin.sym} 1500 -250 0 0 {name=p11 lab=clk_enc}
 C {opin.sym} 1500 -300 0 0 {name=p2 lab=sae}
 C {opin.sym} 1500 700 0 0 {name=p3 lab=trk}
 C {opin.sym} 1500 800 0 0 {name=p4 lab=trk_b}
 C {iopin.sym} -200 -500 0 0 {name=p5 lab=dvdd}
 C {iopin.sym} -200 600 0 0 {name=p6 lab=vin}
 C {iopin.sym} -200 1000 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -700 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -670 0 0 {name=l409 lab=nor_mid}
+C {lab_pin.sym} 80 -700 0 0 {name=l410 lab=en_b}
+C {lab_pin.sym} 120 -730 0 0 {name=l411 lab=dvdd}
+C {lab_pin.sym} 120 -700 0 0 {name=l412 lab=dvdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -700 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 -730 0 0 {name=l413 lab=clk_b}
+C {lab_pin.sym} 230 -700 0 0 {name=l414 lab=en_b}
+C {lab_pin.sym} 270 -670 0 0 {name=l415 lab=vss}
+C {lab_pin.sym} 270 -700 0 0 {name=l416 lab=vss}
+T {M33: 0.5/0.13, holds clk_b low while en is low} 210 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -700 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -670 0 0 {name=l417 lab=en_b}
+C {lab_pin.sym} 380 -700 0 0 {name=l418 lab=en}
+C {lab_pin.sym} 420 -730 0 0 {name=l419 lab=dvdd}
+C {lab_pin.sym} 420 -700 0 0 {name=l420 lab=dvdd}
+T {M34, M35: en_b, a static line} 360 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 -700 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 570 -730 0 0 {name=l421 lab=en_b}
+C {lab_pin.sym} 530 -700 0 0 {name=l422 lab=en}
+C {lab_pin.sym} 570 -670 0 0 {name=l423 lab=vss}
+C {lab_pin.sym} 570 -700 0 0 {name=l424 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -700 0 0 {name=M36 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -670 0 0 {name=l425 lab=clk_enc}
+C {lab_pin.sym} 680 -700 0 0 {name=l426 lab=clk_b}
+C {lab_pin.sym} 720 -730 0 0 {name=l427 lab=dvdd}
+C {lab_pin.sym} 720 -700 0 0 {name=l428 lab=dvdd}
+T {M36, M37: the encoder's gated clock, high while en is low, so no flop toggles} 660 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -700 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 -730 0 0 {name=l429 lab=clk_enc}
+C {lab_pin.sym} 830 -700 0 0 {name=l430 lab=clk_b}
+C {lab_pin.sym} 870 -670 0 0 {name=l431 lab=vss}
+C {lab_pin.sym} 870 -700 0 0 {name=l432 lab=vss}

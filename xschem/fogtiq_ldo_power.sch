@@ -73,3 +73,17 @@ C {ipin.sym} -300 -120 0 0 {name=p3 lab=gate}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=vreg}
 C {opin.sym} -300 -40 0 0 {name=p5 lab=vfb}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 990 0 0 {name=l37 lab=gate}
+C {lab_pin.sym} -20 960 0 0 {name=l38 lab=en_v}
+C {lab_pin.sym} 20 930 0 0 {name=l39 lab=vin}
+C {lab_pin.sym} 20 960 0 0 {name=l40 lab=vin}
+T {M7: 4/0.5, turns the pass device off within a few ns of en_v falling} -40 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 960 0 0 {name=M8 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 930 0 0 {name=l41 lab=vreg}
+C {lab_pin.sym} 460 960 0 0 {name=l42 lab=en_vb}
+C {lab_pin.sym} 500 990 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 500 960 0 0 {name=l44 lab=vss}
+T {M8: 2/1, empties the 40 pF rail in about a microsecond, slower than vramp} 440 1020 0 0 0.2 0.2 {}
+C {ipin.sym} -300 40 0 0 {name=p7 lab=en_v}
+C {ipin.sym} -300 80 0 0 {name=p8 lab=en_vb}

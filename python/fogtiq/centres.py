@@ -36,7 +36,8 @@ rclk   clk_src  clk 50
 vain   ain_src  0 pwl({ain})
 rain   ain_src  ain 50
 vvss   vss      0 0
-xfront ain clk {thermometer} vref vin dvdd vss fogtiq_front
+ven    en       0 {{dvdd}}
+xfront ain clk en {thermometer} clk_enc vref vin dvdd vss fogtiq_front
 .control
 set num_threads=1
 save xfront.sae {nodes}

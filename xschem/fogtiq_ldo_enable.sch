@@ -1,0 +1,51 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {fogtiq_ldo_enable.sch} -100 -300 0 0 0.4 0.4 {}
+T {Enable level shifter, dvdd-level en to the VIN domain} -100 -270 0 0 0.3 0.3 {}
+T {A ratioed stage: en_v is high only while M1 conducts, so it is low whenever en or dvdd is low,} -100 -240 0 0 0.2 0.2 {}
+T {and it draws nothing from VIN while disabled. en_v and en_vb swing 0 to VIN.} -100 -220 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -200 0 0 {name=p1 lab=vin}
+C {ipin.sym} -300 -160 0 0 {name=p2 lab=en}
+C {opin.sym} -300 -120 0 0 {name=p3 lab=en_v}
+C {opin.sym} -300 -80 0 0 {name=p4 lab=en_vb}
+C {iopin.sym} -300 -40 0 0 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=x}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {M1: 4/0.5, outruns M2 with a 1.08 V gate at ss_cold} -40 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=M2 l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 30 0 0 {name=l5 lab=x}
+C {lab_pin.sym} 460 0 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 500 -30 0 0 {name=l7 lab=vin}
+C {lab_pin.sym} 500 0 0 0 {name=l8 lab=vin}
+T {M2: 0.3/6, weak load, a few uA while enabled, none while disabled} 440 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 30 0 0 {name=l9 lab=en_v}
+C {lab_pin.sym} 940 0 0 0 {name=l10 lab=x}
+C {lab_pin.sym} 980 -30 0 0 {name=l11 lab=vin}
+C {lab_pin.sym} 980 0 0 0 {name=l12 lab=vin}
+T {M3: 2/0.5, inverter to en_v} 920 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=M4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 0 {name=l13 lab=en_v}
+C {lab_pin.sym} 1420 0 0 0 {name=l14 lab=x}
+C {lab_pin.sym} 1460 30 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 1460 0 0 0 {name=l16 lab=vss}
+T {M4: 1/0.5} 1400 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 320 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 350 0 0 {name=l17 lab=en_vb}
+C {lab_pin.sym} -20 320 0 0 {name=l18 lab=en_v}
+C {lab_pin.sym} 20 290 0 0 {name=l19 lab=vin}
+C {lab_pin.sym} 20 320 0 0 {name=l20 lab=vin}
+T {M5: 2/0.5, inverter to en_vb} -40 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 320 0 0 {name=M6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 290 0 0 {name=l21 lab=en_vb}
+C {lab_pin.sym} 460 320 0 0 {name=l22 lab=en_v}
+C {lab_pin.sym} 500 350 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 500 320 0 0 {name=l24 lab=vss}
+T {M6: 1/0.5} 440 380 0 0 0.2 0.2 {}
