@@ -14,16 +14,12 @@ vvref   refsrc   0      0.600
 rref    refsrc   vref   1k
 
 * ---------------------------------------------------------------- regulator
-* The leaves are placed here so that the probe can sit between the divider
-* tap and the amplifier's feedback input. The gate capacitance there is not
-* small against the 30 kohm tap above a few MHz, so the return ratio is taken
-* by Tian's method from one voltage and one current injection.
+* The regulator's divider tap and feedback input are pins of their own, so
+* the probe sits between them on the block itself. The gate capacitance at
+* vfb is not small against the 30 kohm tap above a few MHz, so the return
+* ratio is taken by Tian's method from one voltage and one current injection.
 ven     en   0      {dvdd}
-xen     vin  en   en_v  en_vb vss                         fogtiq_ldo_enable
-xbias   vin  vbp  vcn   su     rdy    vss   en_v          fogtiq_ldo_bias
-xsoft   vin  vbp  su    vramp  vss    en_vb               fogtiq_ldo_soft
-xamp    vin  vbp  vcn   vref   vramp  fbamp  gate  vss    fogtiq_ldo_amp
-xpower  vin  rdy  gate  vreg   fbtap  vss   en_v  en_vb   fogtiq_ldo_power
+xldo    vin  vref  vreg  vss  en  fbtap  fbamp  vss  fogtiq_ldo
 vinj    fbamp    fbtap  dc 0 ac 1
 iinj    0        fbamp  dc 0 ac 0
 

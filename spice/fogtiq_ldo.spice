@@ -3,7 +3,7 @@
 * Regulator for the 1.2 V quantizer rail
 * ----------------------------------------------------------------
 
-.subckt fogtiq_ldo vin vref vreg eq_b en vss
+.subckt fogtiq_ldo vin vref vreg eq_b en vtap vfb vss
 
 * ---------------------------------------------------------------- enable
 * en (dvdd level, high to regulate) reaches the VIN domain as en_v and en_vb.
@@ -17,7 +17,9 @@ xsoft   vin  vbp  su    vramp  vss    en_vb               fogtiq_ldo_soft
 
 * ---------------------------------------------------------------- loop
 xamp    vin  vbp  vcn   vref   vramp  vfb   gate  vss     fogtiq_ldo_amp
-xpower  vin  rdy  gate  vreg   vfb    vss   en_v  en_vb   fogtiq_ldo_power
+* The divider tap and the amplifier's feedback input are pins of their own,
+* joined one level up, so that the loop bench can break the loop between them.
+xpower  vin  rdy  gate  vreg   vtap   vss   en_v  en_vb   fogtiq_ldo_power
 
 * ---------------------------------------------------------------- load
 xbal    vreg eq_b  vss                                    fogtiq_ldo_balance

@@ -57,9 +57,9 @@ C {lab_pin.sym} 1440 290 0 0 {name=l27 lab=nz}
 C {lab_pin.sym} 1440 350 0 0 {name=l28 lab=vreg}
 C {sg13g2_pr/rhigh.sym} 0 640 0 0 {name=R2 w=1e-6 l=40.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 610 0 0 {name=l29 lab=vreg}
-C {lab_pin.sym} 0 670 0 0 {name=l30 lab=vfb}
+C {lab_pin.sym} 0 670 0 0 {name=l30 lab=vtap}
 C {sg13g2_pr/rhigh.sym} 480 640 0 0 {name=R3 w=1e-6 l=40.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 610 0 0 {name=l31 lab=vfb}
+C {lab_pin.sym} 480 610 0 0 {name=l31 lab=vtap}
 C {lab_pin.sym} 480 670 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/rhigh.sym} 960 640 0 0 {name=R4 w=10e-6 l=28e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 610 0 0 {name=l33 lab=vreg}
@@ -71,7 +71,7 @@ C {iopin.sym} -300 -200 0 0 {name=p1 lab=vin}
 C {ipin.sym} -300 -160 0 0 {name=p2 lab=rdy}
 C {ipin.sym} -300 -120 0 0 {name=p3 lab=gate}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=vreg}
-C {opin.sym} -300 -40 0 0 {name=p5 lab=vfb}
+C {opin.sym} -300 -40 0 0 {name=p5 lab=vtap}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 990 0 0 {name=l37 lab=gate}

@@ -24,8 +24,8 @@ L 4 60 -50 80 -50 {}
 B 5 77.5 -52.5 82.5 -47.5 {name=vreg dir=inout}
 T {vreg} 55 -56 0 1 0.2 0.2 {}
 L 4 60 -30 80 -30 {}
-B 5 77.5 -32.5 82.5 -27.5 {name=vfb dir=out}
-T {vfb} 55 -36 0 1 0.2 0.2 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=vtap dir=out}
+T {vtap} 55 -36 0 1 0.2 0.2 {}
 L 4 60 -10 80 -10 {}
 B 5 77.5 -12.5 82.5 -7.5 {name=vss dir=inout}
 T {vss} 55 -16 0 1 0.2 0.2 {}
