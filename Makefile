@@ -121,6 +121,16 @@ datasheet-benches: build
 	@set -o pipefail; signoff sim signoff/fogtiq.toml $(DATASHEET_BENCHES) --corner tt,ss_cold,ff_hot -j 2 \
 	  --out $(BUILD)/datasheet/runs 2>&1 | tee $(BUILD)/datasheet/benches.log
 
+# ---------------------------------------------------------------- whole-circuit wake-up
+# One whole-circuit run from en rising with clk running, at tt, for the
+# datasheet's wake-up figure; not part of CI.
+
+.PHONY: wake-whole
+wake-whole: build
+	@mkdir -p $(BUILD)/datasheet
+	@set -o pipefail; signoff sim signoff/datasheet/fogtiq_wake.toml wake_whole --corner tt \
+	  --out $(BUILD)/datasheet/wake 2>&1 | tee $(BUILD)/datasheet/wake.log
+
 # ---------------------------------------------------------------- datasheet plots
 # Redraws the datasheet's plots from the records of the last sign-off runs in
 # build/signoff; RUN names that run at the foot of each plot. Not part of CI.

@@ -35,10 +35,10 @@ set fast [mean_clock_arrival clk fast]
 set_input_delay -clock clk -clock_fall -max [expr {6.5 + $slow}] [get_ports {t[*]}]
 set_input_delay -clock clk -clock_fall -min [expr {5.0 + $fast}] [get_ports {t[*]}]
 
-# rst_n is released by a host register on the clk rise, half a cycle clear of
-# the capturing fall.
-set_input_delay -clock clk -max [expr {2.0 + $slow}] [get_ports rst_n]
-set_input_delay -clock clk -min [expr {0.0 + $fast}] [get_ports rst_n]
+# rst_n and en are released by a host register on the clk rise, half a cycle
+# clear of the capturing fall.
+set_input_delay -clock clk -max [expr {2.0 + $slow}] [get_ports {rst_n en}]
+set_input_delay -clock clk -min [expr {0.0 + $fast}] [get_ports {rst_n en}]
 
 # The host captures dout on the next clk fall and is left half a cycle for
 # its wiring and setup.

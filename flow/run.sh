@@ -36,6 +36,7 @@ fi
 
 logs=$work/logs/$design/base
 results=$work/results/$design/base
+reports=$work/reports/$design/base
 
 # ---------------------------------------------------------------- figures
 
@@ -81,6 +82,12 @@ derate=$(awk '$1 == "set_timing_derate" && $NF ~ /^[0-9.]+$/ {
 drc=$(metric "$logs/5_2_route.json" detailedroute__route__drc_errors)
 antenna=$(metric "$logs/5_2_route.json" detailedroute__antenna__violating__nets)
 
+# The clocked-off draw is the leakage column of the stock power report, since
+# no net toggles with the clock stopped: the larger corner, at the lowest dvdd.
+off_ua=$(awk '$1 == "Total" && NF >= 5 { found++; if ($4 > worst) worst = $4 }
+    END { if (found != 2) exit 1; printf "%.4f", 1e6 * worst / 1.08 }' "$reports/6_finish.rpt") \
+    || fail "no power report of two corners in $reports/6_finish.rpt"
+
 setup_slow=$(slack setup slow)
 hold_slow=$(slack hold slow)
 setup_fast=$(slack setup fast)
@@ -93,3 +100,4 @@ echo "hold_slack_slow_ns = $hold_slow"
 echo "setup_slack_fast_ns = $setup_fast"
 echo "hold_slack_fast_ns = $hold_fast"
 echo "route_violations = $((drc + antenna))"
+echo "off_ua = $off_ua"

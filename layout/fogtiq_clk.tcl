@@ -44,8 +44,8 @@ close $handle
 # Columns from west to east, each a PMOS over an NMOS ("-" for none) or one
 # rppd. The LV columns sit on dvdd, the HV columns on vin in their own well.
 set lv_columns {
-    {R R1} {M1 M2} {M3 M4} {M9 M10} {M29 M30} {M5 M6} {M27 M28} {M7 M8}
-    {M11 M13} {M12 M14} {M15 M16}
+    {R R1} {M34 M35} {M31 M33} {- M38} {M1 M2} {M36 M37} {M3 M4} {M9 M10} {M29 M30}
+    {M5 M6} {M27 M28} {M7 M8} {M11 M13} {M12 M14} {M15 M16}
 }
 set hv_columns {
     {M19 M17} {M20 M18} {M21 M22} {M32 -} {M23 M24} {M25 M26} {R R2} {R R3}
@@ -57,9 +57,9 @@ set tracks {
     clk 0 sae_mid 0 nand_mid 0 shift 0 eq_b 0
     delay_rc 1 track_req 1 eq 1
     clk_b 2 clk_2 2 hold_req 2 trk_1 2
-    clk_1 3 shift_b 3 trk 3
-    clk_late 4 trk_b 4
-    clk_late_b 5 sae 5
+    en 3 nor_mid 3 clk_1 3 shift_b 3 trk 3
+    en_b 4 clk_late 4 trk_b 4
+    clk_enc 5 clk_late_b 5 sae 5
 }
 
 set expected [lsort -unique [regexp -all -inline {M\d+|R\d+} "$lv_columns $hv_columns"]]
@@ -245,10 +245,17 @@ proc column {x0 p_name n_name} {
         set inward [expr {$row eq "n" ? 1 : -1}]
         set outer [expr {$row eq "n" ? $y1 : $y2}]
         set y_drain [expr {$outer + $inward * $finger * ($floating ? 0.7 : 0.5)}]
+        # a gate capacitor's drain ties to its rail like a source
         set drains [pick $columns 1]
-        foreach x $drains { via1 $x $y_drain }
-        wire m2 [lindex $drains 0] $y_drain [lindex $drains end] $y_drain
-        riser [lindex $columns [last_drain $device]] $y_drain [dict get $device drain]
+        if {[rail_net [dict get $device drain]]} {
+            foreach x $drains {
+                rect m1 {$x - 0.08} $y_tie {$x + 0.08} {$outer + $inward * 0.1}
+            }
+        } else {
+            foreach x $drains { via1 $x $y_drain }
+            wire m2 [lindex $drains 0] $y_drain [lindex $drains end] $y_drain
+            riser [lindex $columns [last_drain $device]] $y_drain [dict get $device drain]
+        }
 
         set sources [pick $columns 0]
         if {$floating} {
@@ -332,9 +339,10 @@ pads $x_island $y_delay {m3 0.15 m4 0.2 m5 0.31 via3 0.1 via4 0.1 via5 0.31}
 connect [dict get $c1 plate] $x_island
 
 # ---------------------------------------------------------------- tracks and ports
-# clk enters on the west edge, the T/H and array lines leave on the east edge,
-# and sae drops on Metal4 to the south edge, which faces the SAFF bank.
-connect clk 0.15
+# clk and en enter and clk_enc leaves on the west edge, the T/H and array
+# lines leave on the east edge, and sae drops on Metal4 to the south edge,
+# which faces the SAFF bank.
+foreach net {clk en clk_enc} { connect $net 0.15 }
 foreach net {trk trk_b eq eq_b} { connect $net [expr {$x_end - 0.15}] }
 set x_sae [lindex [dict get $joins sae] 0]
 pads $x_sae [track_y sae] {m3 0.2 m4 0.2 via3 0.1}
@@ -356,7 +364,9 @@ dict for {net xs} $joins {
     wire m3 $x1 [track_y $net] $x2 [track_y $net]
 }
 
-pin clk m3 0.2 [track_y clk]
+foreach net {clk en clk_enc} {
+    pin $net m3 0.2 [track_y $net]
+}
 foreach net {trk trk_b eq eq_b} {
     pin $net m3 [expr {$x_end - 0.2}] [track_y $net]
 }

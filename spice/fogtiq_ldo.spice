@@ -12,7 +12,7 @@
 xen     vin  en   en_v  en_vb vss                         fogtiq_ldo_enable
 
 * ---------------------------------------------------------------- bias and soft start
-xbias   vin  vbp  vcn   su     rdy    vss   en_v          fogtiq_ldo_bias
+xbias   vin  vbp  vcn   su     rdy    vss   en_v  en_vb   fogtiq_ldo_bias
 xsoft   vin  vbp  su    vramp  vss    en_vb               fogtiq_ldo_soft
 
 * ---------------------------------------------------------------- loop

@@ -73,7 +73,7 @@ def test_a_table_given_is_used(tmp_path):
 
 def test_a_synchronous_reset_leaves_unknown_outputs(tmp_path):
     source = (ROOT / "rtl/fogtiq_encoder.sv").read_text()
-    synchronous = source.replace("@(negedge clk or negedge rst_n)", "@(negedge clk)")
+    synchronous = source.replace("@(negedge clk or negedge clear_n)", "@(negedge clk)")
     assert synchronous != source
     (tmp_path / "fogtiq_encoder.sv").write_text(synchronous)
     result = bench(tmp_path / "run", "--rtl", str(tmp_path / "fogtiq_encoder.sv"))

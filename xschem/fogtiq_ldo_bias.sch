@@ -102,3 +102,10 @@ C {lab_pin.sym} 980 930 0 0 {name=l57 lab=vin}
 C {lab_pin.sym} 980 960 0 0 {name=l58 lab=vin}
 T {M14: 2/0.5, holds vbp at VIN while disabled: every mirror off} 920 1020 0 0 0.2 0.2 {}
 C {ipin.sym} -300 40 0 0 {name=p7 lab=en_v}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 960 0 0 {name=M15 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 930 0 0 {name=l59 lab=rdy}
+C {lab_pin.sym} 1420 960 0 0 {name=l60 lab=en_vb}
+C {lab_pin.sym} 1460 990 0 0 {name=l61 lab=vss}
+C {lab_pin.sym} 1460 960 0 0 {name=l62 lab=vss}
+T {M15: 2/0.5, holds rdy low while disabled; left floating it was pushed above VIN as the pass gate rose} 1400 1020 0 0 0.2 0.2 {}
+C {ipin.sym} -300 80 0 0 {name=p8 lab=en_vb}

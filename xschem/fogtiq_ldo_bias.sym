@@ -32,5 +32,8 @@ T {vss} 55 -16 0 1 0.2 0.2 {}
 L 4 -80 10 -60 10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=en_v dir=in}
 T {en_v} -55 4 0 0 0.2 0.2 {}
+L 4 -80 30 -60 30 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=en_vb dir=in}
+T {en_vb} -55 24 0 0 0.2 0.2 {}
 T {@symname} -55 -90 0 0 0.2 0.2 {}
 T {@name} -55 75 0 0 0.2 0.2 {}

@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------
+# wake_post.py
+# Rail settling time and peaks of the wake-up run
+# ----------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from fogtiq.records import read_wrdata, rising_instants   # noqa: E402
+from fogtiq.transitions import MeasurementError           # noqa: E402
+
+
+def settling(time, vreg, start, end, tolerance):
+    """Time from start until vreg stays within tolerance of its mean over the last microsecond before end."""
+    final = vreg[(time >= end - 1e-6) & (time <= end)].mean()
+    window = (time >= start) & (time <= end)
+    outside = np.flatnonzero(window & (np.abs(vreg - final) > tolerance))
+    if outside.size == 0:
+        return 0.0, final
+    last = time[outside[-1]]
+    if last > end - 1e-6:
+        raise MeasurementError(f"vreg is still more than {1e3 * tolerance:g} mV from {final:.4f} V "
+                               f"in the last microsecond before {1e6 * end:g} us")
+    return last - start, final
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record")
+    parser.add_argument("--clocked", type=float, required=True, help="clk start in s")
+    parser.add_argument("--short", type=float, required=True, help="start of the 20 ns en-low pulse in s")
+    parser.add_argument("--long", type=float, required=True, help="start of the 200 ns en-low pulse in s")
+    parser.add_argument("--tolerance", type=float, default=4e-3, help="settling band in V")
+    arguments = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    threshold = float(os.environ.get("SIGNOFF_DVDD", "1.2")) / 2
+    time, values = read_wrdata(folder / arguments.record, 2)
+    vreg, enable = values[:, 0], values[:, 1]
+
+    rises = rising_instants(time, enable, threshold)
+    if rises.size != 3:
+        raise MeasurementError(f"en rises {rises.size} times, expected 3")
+    settle, final = settling(time, vreg, rises[0], arguments.clocked, arguments.tolerance)
+
+    segments = {"wake": (0.0, arguments.short), "short": (arguments.short, arguments.long),
+                "long": (arguments.long, time[-1])}
+    for name, (start, end) in segments.items():
+        print(f"{name}_peak_v = {vreg[(time >= start) & (time <= end)].max():.4f}")
+    print(f"settled_v = {final:.4f}")
+    print(f"settle_us = {1e6 * settle:.3f}")
+    print(f"peak_v = {vreg.max():.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"wake_post: {error}", file=sys.stderr)
+        sys.exit(1)
