@@ -18,10 +18,12 @@ sys.path.insert(0, str(ROOT / "python"))
 from fogtiq.centres import run                                  # noqa: E402
 from fogtiq.records import read_wrdata                          # noqa: E402
 from fogtiq.spice import top_netlist                            # noqa: E402
+from fogtiq.supply import mean_draw                             # noqa: E402
 from fogtiq.transitions import MeasurementError                 # noqa: E402
 
 # en stays low from the operating point on while clk runs and ain changes
-# every sample, so the draw is read over whole clock cycles.
+# every sample, so the draw is read over whole clock cycles. The flow's figure
+# is the same at every corner, since it takes the worse of its own two.
 DECK = """* power-down draw with clk running
 .include {header}
 .include {netlist}
@@ -54,12 +56,6 @@ wrdata power_record.txt v(dout0) v(dout1) v(dout2) v(dout3) i(vvin) i(vdvdd) v(x
 """
 
 
-def mean_draw(time, current, start, end):
-    """Time-weighted mean of a supply's draw (the source current negated) from start to end."""
-    inside = (time >= start) & (time <= end)
-    return -np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
-
 def encoder_off_ua(folder):
     """The encoder's clocked-off draw from the flow's power report."""
     result = subprocess.run(["bash", str(ROOT / "flow/run.sh"), str(folder / "flow")],
@@ -77,7 +73,6 @@ def main():
     parser.add_argument("--cycles", type=int, default=150)
     parser.add_argument("--averaged", type=int, default=100, help="last cycles over which the draw is read")
     parser.add_argument("--high", type=float, default=1.2, help="output high level in V")
-    parser.add_argument("--flow-corner", default="tt", help="corner at which the flow's figure is added")
     arguments = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -102,10 +97,9 @@ def main():
     print(f"vreg_max_mv = {1e3 * np.max(np.abs(vreg)):.3f}")
     print(f"vin_ua = {vin_ua:.4f}")
     print(f"dvdd_ua = {dvdd_ua:.4f}")
-    if os.environ.get("SIGNOFF_CORNER") == arguments.flow_corner:
-        off_ua = encoder_off_ua(folder)
-        print(f"encoder_off_ua = {off_ua:.4f}")
-        print(f"dvdd_total_ua = {dvdd_ua + off_ua:.4f}")
+    off_ua = encoder_off_ua(folder)
+    print(f"encoder_off_ua = {off_ua:.4f}")
+    print(f"dvdd_total_ua = {dvdd_ua + off_ua:.4f}")
     print(f"dout_samples = {raised.size}")
 
 

@@ -13,21 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from fogtiq.records import read_wrdata, rising_instants   # noqa: E402
+from fogtiq.supply import settling                         # noqa: E402
 from fogtiq.transitions import MeasurementError           # noqa: E402
-
-
-def settling(time, vreg, start, end, tolerance):
-    """Time from start until vreg stays within tolerance of its mean over the last microsecond before end."""
-    final = vreg[(time >= end - 1e-6) & (time <= end)].mean()
-    window = (time >= start) & (time <= end)
-    outside = np.flatnonzero(window & (np.abs(vreg - final) > tolerance))
-    if outside.size == 0:
-        return 0.0, final
-    last = time[outside[-1]]
-    if last > end - 1e-6:
-        raise MeasurementError(f"vreg is still more than {1e3 * tolerance:g} mV from {final:.4f} V "
-                               f"in the last microsecond before {1e6 * end:g} us")
-    return last - start, final
 
 
 def main():

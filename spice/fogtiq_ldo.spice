@@ -16,7 +16,7 @@ xbias   vin  vbp  vcn   su     rdy    vss   en_v  en_vb   fogtiq_ldo_bias
 xsoft   vin  vbp  su    vramp  vss    en_vb               fogtiq_ldo_soft
 
 * ---------------------------------------------------------------- loop
-xamp    vin  vbp  vcn   vref   vramp  vfb   gate  vss     fogtiq_ldo_amp
+xamp    vin  vbp  vcn   vref   vramp  vfb   gate  vss   en_vb   fogtiq_ldo_amp
 * The divider tap and the amplifier's feedback input are pins of their own,
 * joined one level up, so that the loop bench can break the loop between them.
 xpower  vin  rdy  gate  vreg   vtap   vss   en_v  en_vb   fogtiq_ldo_power

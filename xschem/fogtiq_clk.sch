@@ -233,9 +233,9 @@ C {lab_pin.sym} 870 -730 0 0 {name=l429 lab=clk_enc}
 C {lab_pin.sym} 830 -700 0 0 {name=l430 lab=clk_b}
 C {lab_pin.sym} 870 -670 0 0 {name=l431 lab=vss}
 C {lab_pin.sym} 870 -700 0 0 {name=l432 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -700 0 0 {name=M38 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -700 0 0 {name=M38 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -730 0 0 {name=l433 lab=vss}
 C {lab_pin.sym} 980 -700 0 0 {name=l434 lab=nor_mid}
 C {lab_pin.sym} 1020 -670 0 0 {name=l435 lab=vss}
 C {lab_pin.sym} 1020 -700 0 0 {name=l436 lab=vss}
-T {M38: 1/1 gate capacitor on nor_mid, which absorbs M31's channel charge when en falls with clk high} 960 -640 0 0 0.2 0.2 {}
+T {M38: 2/2 gate capacitor on nor_mid, which absorbs M31's channel charge when en falls with clk high} 960 -640 0 0 0.2 0.2 {}

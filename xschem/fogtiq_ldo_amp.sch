@@ -69,3 +69,10 @@ C {ipin.sym} -300 -40 0 0 {name=p5 lab=vramp}
 C {ipin.sym} -300 0 0 0 {name=p6 lab=vfb}
 C {opin.sym} -300 40 0 0 {name=p7 lab=gate}
 C {iopin.sym} -300 80 0 0 {name=p8 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 960 0 0 {name=M10 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 0 {name=l37 lab=ntail}
+C {lab_pin.sym} -20 960 0 0 {name=l38 lab=en_vb}
+C {lab_pin.sym} 20 990 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 20 960 0 0 {name=l40 lab=vss}
+T {M10: 4/0.5, holds the tail at vss while disabled; left floating, the input pair's gates pulled it below vss as vramp emptied} -40 1020 0 0 0.2 0.2 {}
+C {ipin.sym} -300 120 0 0 {name=p9 lab=en_vb}

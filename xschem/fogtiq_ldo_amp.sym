@@ -35,5 +35,8 @@ T {gate} 55 -36 0 1 0.2 0.2 {}
 L 4 60 -10 80 -10 {}
 B 5 77.5 -12.5 82.5 -7.5 {name=vss dir=inout}
 T {vss} 55 -16 0 1 0.2 0.2 {}
+L 4 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=en_vb dir=in}
+T {en_vb} -55 4 0 0 0.2 0.2 {}
 T {@symname} -55 -110 0 0 0.2 0.2 {}
 T {@name} -55 95 0 0 0.2 0.2 {}

@@ -54,9 +54,9 @@ C {lab_pin.sym} 940 320 0 0 {name=l24 lab=vbn}
 C {lab_pin.sym} 980 350 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 980 320 0 0 {name=l26 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 320 0 0 {name=M7 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 290 0 0 {name=l27 lab=vbp}
+C {lab_pin.sym} 1460 290 0 0 {name=l27 lab=kick}
 C {lab_pin.sym} 1420 320 0 0 {name=l28 lab=su}
-C {lab_pin.sym} 1460 350 0 0 {name=l29 lab=kick}
+C {lab_pin.sym} 1460 350 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 1460 320 0 0 {name=l30 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=M8 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l31 lab=rdy}
@@ -90,11 +90,11 @@ C {opin.sym} -300 -80 0 0 {name=p4 lab=su}
 C {opin.sym} -300 -40 0 0 {name=p5 lab=rdy}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 960 0 0 {name=M13 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 930 0 0 {name=l51 lab=kick}
+C {lab_pin.sym} 500 930 0 0 {name=l51 lab=vbp}
 C {lab_pin.sym} 460 960 0 0 {name=l52 lab=en_v}
-C {lab_pin.sym} 500 990 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 500 990 0 0 {name=l53 lab=kick}
 C {lab_pin.sym} 500 960 0 0 {name=l54 lab=vss}
-T {M13: 1/0.5, in series with the kick; off while disabled, so M7 cannot fight M14} 440 1020 0 0 0.2 0.2 {}
+T {M13: 1/0.5, between vbp and the kick, off while disabled so M7 cannot fight M14; above M7, so its channel charge never lifts vbp - kick past VIN} 440 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 960 0 0 {name=M14 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 990 0 0 {name=l55 lab=vbp}
 C {lab_pin.sym} 940 960 0 0 {name=l56 lab=en_v}
@@ -109,3 +109,9 @@ C {lab_pin.sym} 1460 990 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 1460 960 0 0 {name=l62 lab=vss}
 T {M15: 2/0.5, holds rdy low while disabled; left floating it was pushed above VIN as the pass gate rose} 1400 1020 0 0 0.2 0.2 {}
 C {ipin.sym} -300 80 0 0 {name=p8 lab=en_vb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1280 0 0 {name=M16 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1250 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} -20 1280 0 0 {name=l64 lab=su}
+C {lab_pin.sym} 20 1310 0 0 {name=l65 lab=vss}
+C {lab_pin.sym} 20 1280 0 0 {name=l66 lab=vss}
+T {M16: 4/2 gate capacitor on su, so the kick's first swing at wake-up moves su less} -40 1340 0 0 0.2 0.2 {}

@@ -18,7 +18,7 @@ T {C1: 1.7 pF Miller, UGF near 6 MHz at tt} 1400 380 0 0 0.2 0.2 {}
 T {R2: 60 kohm divider leg} -40 700 0 0 0.2 0.2 {}
 T {R3: 60 kohm divider leg} 440 700 0 0 0.2 0.2 {}
 T {R4: bleeder 4 kohm, 300 uA at tt} 920 700 0 0 0.2 0.2 {}
-T {C2: 40 pF decoupling} 1400 700 0 0 0.2 0.2 {}
+T {C2: 40 pF decoupling, 16 units, each under the kit's 5625 um2 MIM limit} 1400 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=vreg}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gate}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 480 670 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/rhigh.sym} 960 640 0 0 {name=R4 w=10e-6 l=28e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 610 0 0 {name=l33 lab=vreg}
 C {lab_pin.sym} 960 670 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1440 640 0 0 {name=C2 model=cap_cmim w=82u l=82u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 640 0 0 {name=C2 model=cap_cmim w=41u l=41u m=16 spiceprefix=X}
 C {lab_pin.sym} 1440 610 0 0 {name=l35 lab=vreg}
 C {lab_pin.sym} 1440 670 0 0 {name=l36 lab=vss}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vin}

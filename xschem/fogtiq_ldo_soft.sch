@@ -27,10 +27,10 @@ C {ipin.sym} -300 -160 0 0 {name=p2 lab=vbp}
 C {ipin.sym} -300 -120 0 0 {name=p3 lab=su}
 C {opin.sym} -300 -80 0 0 {name=p4 lab=vramp}
 C {iopin.sym} -300 -40 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=M3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l11 lab=vramp}
 C {lab_pin.sym} 1420 0 0 0 {name=l12 lab=en_vb}
 C {lab_pin.sym} 1460 30 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 1460 0 0 0 {name=l14 lab=vss}
-T {M3: 2/0.5, empties C1 in a few ns, so every start begins from zero} 1400 60 0 0 0.2 0.2 {}
+T {M3: 1/1, empties C1 within 20 ns, so every start begins from zero, slowly enough that the input pair's tail follows} 1400 60 0 0 0.2 0.2 {}
 C {ipin.sym} -300 0 0 0 {name=p6 lab=en_vb}

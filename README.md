@@ -21,20 +21,21 @@ part.
 ## 1 Block diagram
 
 The signal path is shown below. Every block is transistors except the encoder, which is
-synthesizable SystemVerilog. Blocks marked drawn have a Magic layout in `layout/`, and every
-whole-circuit bench simulates their extracted netlists. The LDO is still a schematic.
+synthesizable SystemVerilog. Every analog block is drawn, with a Magic layout in `layout/`, and
+every whole-circuit bench simulates the five extracted netlists.
 
 ```
  ain --[fogtiq_th, drawn: sg13_hv gate, 4 pF cap_cmim]--hold--> fogtiq_tiq, drawn: 15 quantizers q01..q15
                 ^ trk, trk_b (0 to vin)                           + 15 gain inverters g01..g15
                 |                                                 + 15 equalizing switches E_k
                 |        eq, eq_b (trk, trk_b, slow opening edge) --^        | (q_k, g_k)
- clk --[fogtiq_clk, drawn]--- sae pulse ---------------------> fogtiq_saff, drawn: 15 StrongARM latches
-                                                                             | t01..t15
- rst_n ----------------------------------------------------------> fogtiq_encoder --> dout[3:0]
+ clk --[fogtiq_clk, drawn,]---- sae pulse ---------------------> fogtiq_saff, drawn: 15 StrongARM latches
+ en ---[ clk gated by en  ]---- clk_enc -------------------+                 | t01..t15
+ rst_n ----------------------------------------------------+----> fogtiq_encoder --> dout[3:0]
+ en ---------------------------------------------------------------^ (clears dout)
 
- vin, vref --[fogtiq_ldo: bias, soft start, two-stage amplifier, PMOS pass,
-              hold-phase load switched by eq_b]--> vreg (1.2 V)
+ vin, vref, en --[fogtiq_ldo, drawn: enable level shifter, bias, soft start, two-stage amplifier,
+                  PMOS pass, 40 pF cap_cmim, hold-phase load switched by eq_b]--> vreg (1.2 V)
 ```
 
 The macro has the pins below.
@@ -47,6 +48,7 @@ The macro has the pins below.
 | vref | input | 0.600 V | LDO reference |
 | ain | input | 0.30 to 0.90 V | analog input, about 4 pF when tracking |
 | clk | input | dvdd | sample clock, 100 MHz, sampled on the falling edge |
+| en | input | dvdd | high to convert, low for power-down: the LDO stops, the T/H tracks, the clock is gated and dout reads 0 |
 | rst_n | input | dvdd | asynchronous active-low reset of the output register |
 | dout[3:0] | output | dvdd | output code, registered on the clk fall one cycle after its sample |
 
