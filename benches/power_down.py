@@ -70,8 +70,8 @@ def encoder_off_ua(folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--period", type=float, default=10e-9, help="clock period in s")
-    parser.add_argument("--cycles", type=int, default=150)
-    parser.add_argument("--averaged", type=int, default=100, help="last cycles over which the draw is read")
+    parser.add_argument("--cycles", type=int, default=60)
+    parser.add_argument("--averaged", type=int, default=40, help="last cycles over which the draw is read")
     parser.add_argument("--high", type=float, default=1.2, help="output high level in V")
     arguments = parser.parse_args()
 

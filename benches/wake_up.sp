@@ -9,15 +9,15 @@ fogtiq wake-up from en and en-low pulses
 .include ../build/spice/fogtiq_th.spice
 .include ../build/spice/fogtiq_tiq.spice
 
-* The rail settles for 5 us with the clock idle, so a 1 ns ceiling keeps
+* The rail settles for 4 us with the clock idle, so a 1 ns ceiling keeps
 * the run short; it serves the clocked part too, as in the clock-start bench.
 .option reltol=1e-3 klu
 
 .param wake    = 1u
-.param clocked = 6.4u
-.param short   = 6.5u
-.param long    = 8.7u
-.param finish  = 10.9u
+.param clocked = 5u
+.param short   = 5.1u
+.param long    = 6.8u
+.param finish  = 8.6u
 .csparam finish = {finish}
 
 * ---------------------------------------------------------------- supplies and reference
@@ -29,7 +29,8 @@ rref    refsrc   vref   1k
 
 * ---------------------------------------------------------------- enable, clock and input
 * en rises from power-down with clk idle high (tracking). The clock then
-* runs, and en drops for 20 ns and later for 200 ns. ain changes every sample.
+* runs, and en drops for 20 ns and later for 200 ns, each followed by a whole
+* soft start at ss_cold. ain changes every sample.
 ven     ensrc    0      pwl(0 0 {wake} 0 {wake + 100p} {dvdd}
 +                           {short} {dvdd} {short + 100p} 0 {short + 20n} 0 {short + 20.1n} {dvdd}
 +                           {long} {dvdd} {long + 100p} 0 {long + 200n} 0 {long + 200.1n} {dvdd})

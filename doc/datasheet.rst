@@ -77,18 +77,19 @@ The macro is built from the blocks below. Every block is transistors except the 
      - View
      - Contents
    * - fogtiq_ldo
-     - SPICE over xschem leaves
-     - constant-gm bias with start-up, soft start, two-stage error amplifier, 200/0.5 um PMOS
-       pass device with gate clamp, 1.7 pF Miller capacitor with nulling resistor, rhigh divider,
-       bleeder, cap_cmim decoupling, and a hold-phase load switched by eq_b (section 3.1)
+     - SPICE over xschem leaves, drawn in Magic, extracted
+     - enable level shifter and power-down devices (section 3.2), constant-gm bias with start-up,
+       soft start, two-stage error amplifier, 200/0.5 um PMOS pass device with gate clamp, 1.7 pF
+       Miller capacitor with nulling resistor, rhigh divider, bleeder, 40 pF cap_cmim decoupling,
+       and a hold-phase load switched by eq_b (section 3.1)
    * - fogtiq_th
      - xschem, drawn in Magic, extracted
      - sg13_hv transmission gate driven between vss and VIN, charge-cancelling dummy, 4 pF
        cap_cmim hold capacitor
    * - fogtiq_clk
      - xschem, drawn in Magic, extracted
-     - clock input buffer and sae pulse on dvdd, sae-to-trk delay, level shifter and trk drivers
-       on VIN, E_k gate lines
+     - clock input stage gated by en, the encoder's gated clock and the sae pulse on dvdd,
+       sae-to-trk delay, level shifter and trk drivers on VIN, E_k gate lines
    * - fogtiq_tiq
      - SPICE over xschem leaves, drawn in Magic, extracted
      - 15 slots in threshold order, each a quantizer, a gain inverter and E_k, with a dummy slot
@@ -98,7 +99,8 @@ The macro is built from the blocks below. Every block is transistors except the 
      - 15 StrongARM latches with NAND SR latches on dvdd
    * - fogtiq_encoder
      - SystemVerilog
-     - majority-of-three bubble correction, XOR encoder, output register on the clk fall
+     - majority-of-three bubble correction, XOR encoder, output register on the fall of the
+       gated clock, cleared by rst_n or en low
 
 The encoder forms c_k = maj(t_(k-1), t_k, t_(k+1)) with t_00 = 1 and t_16 = 0, then
 B3 = c8, B2 = c4 ^ c8 ^ c12, B1 = B2 ^ c2 ^ c6 ^ c10 ^ c14 and
@@ -141,6 +143,11 @@ The macro has the pins below.
      - input
      - dvdd
      - sample clock, 100 MHz, 50% duty
+   * - en
+     - input
+     - dvdd
+     - high to convert; low for power-down, in which the LDO stops, the T/H tracks, the clock is
+       gated off and dout reads 0
    * - rst_n
      - input
      - dvdd
@@ -259,6 +266,32 @@ peak-to-peak swing within a cycle in steady running.
      - 21.3 / 10.9
      - 12.6 / 6.8
      - 27.5 / 12.1
+
+3.2 Power-down and wake-up
+..........................
+
+While en is low the macro draws leakage only, with VIN and dvdd present and clk running or
+stopped. An enable level shifter in the regulator (``fogtiq_ldo_enable``) brings en to the VIN
+domain; its output is low whenever en or dvdd is low, and it draws nothing from VIN while
+disabled. Its two phases hold vbp at VIN, so that every mirror of the bias is off, open the
+start-up kick through a series device, empty the soft-start capacitor, lift the pass gate to VIN,
+pull vreg, rdy and the amplifier's tail to vss, and leave the start-up node su to the bias. The
+clock generator's input stage reads en low as clk idling high, so the T/H tracks with every E_k
+closed and sae stays low, and the encoder's gated clock (clk_enc) stands high. en low also clears
+the output register, so dout reads 0. en is asynchronous to clk. A host should raise it on a clk
+rise, as the encoder's constraints assume for rst_n and en alike.
+
+When en rises, the soft start begins from zero every time, also after an en-low pulse of a few
+nanoseconds, and vreg settles from it. The wake-up time that the datasheet gives is the rail's
+settling time plus the clock-start count of section 3.1. The figures below are from the CI run
+named in section 5, on the five extracted analog blocks. The rail figures come from the
+``wake_up`` bench (regulator, clock generator, T/H and array, with en rising while clk idles high,
+then en-low pulses of 20 and 200 ns with clk running), and the draws from the ``power_down`` bench
+(the whole macro with en low, clk running and ain changing every sample).
+
+@TABLE32@
+
+@WHOLE32@
 
 4. Operating range
 ------------------

@@ -174,4 +174,39 @@ test or run that covers it. The status column says what the runs named in it hav
      - moderate
      - The clock-start row idles high in one run and low for 1 us in another.
      - own rows ``clock_start_high`` and ``clock_start_low`` at every corner
-     - met, 0 samples at every corner for both idle levels, CI run of 0576816; the power-down half of M6 comes with the en pin
+     - met, 0 samples at every corner for both idle levels, CI run of 0576816; the power-down
+       half (trk and eq held high while en is low) is held by the wake-up bench, whose front end
+       tracks from en rising, @M6@
+   * - M1
+     - Stopping the regulator through its start-up node restarts the bias or skips the soft
+       start, so a short en-low pulse could overshoot the rail.
+     - serious
+     - sg13_hv power-down devices driven from the VIN-level en: one in series with the kick, one
+       from vramp to vss, the pass gate pulled to VIN and vreg to vss; su stays the bias's own.
+     - own rows ``power_down_vin`` at tt and ``wake_peak`` at every corner (en-low pulses of 20
+       and 200 ns with clk running), and the planted fault ``ldo_sleep_phase``
+     - @M1@
+   * - M2
+     - The encoder keeps clocking in power-down, which the co-simulation does not show.
+     - serious
+     - The clock generator's input stage gates clk with en and clocks the encoder through a new
+       output, en low clears dout, and the row adds the flow's clocked-off draw.
+     - own rows ``power_down_dvdd`` at tt and ``power_down_dout`` at every corner
+     - @M2@
+   * - M3
+     - The drawn regulator's phase margin would still run on its schematic leaves.
+     - serious
+     - fogtiq_ldo has pins for its divider tap and its feedback input, joined one level up, and
+       ``ldo_loop`` instantiates the block; the Miller fault rebuilds the LDO's GDS.
+     - row ``ldo_pm`` on the extracted regulator, ``ldo_pm_block`` of ``signoff/fogtiq_ldo.toml``,
+       and the Miller fault caught on both
+     - @M3@
+   * - M5
+     - A clocked whole-circuit wake-up row would break the CI budget.
+     - serious
+     - The wake-up figure is the rail's settling time from en, on a short bench without the SAFF
+       bank or co-simulation, plus the clock-start count; one whole-circuit run is made outside
+       CI.
+     - own row ``wake_settle`` at every corner, ``make wake-whole`` at tt, the CPU table of the
+       README
+     - @M5@

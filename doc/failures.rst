@@ -458,3 +458,39 @@ are schematic runs at the corner given.
    so the longer sae-to-trk delay explains only a small part. The extracted wiring on the E_k
    lines and the hold node, and the load's effect on the rail at 200 MS/s, were not separated.
 
+
+10. Power-down and the drawn regulator
+--------------------------------------
+
+10.1 rdy lifted above VIN as the regulator stopped
+   The first device-voltage run at tt showed 3.62 V across M9 of the bias, 0.32 V above VIN. With
+   en low, M14 turns the bias's mirrors off, so M8 no longer holds rdy, while M7 of the power stage
+   lifts the pass gate to VIN and couples it into rdy through M2's gate. M15 now holds rdy at vss
+   while en is low, which also turns M2 on. The same run showed the start-up kick's source 0.24 V
+   below vss when M13 opened under it, so M13 now sits between vbp and the kick, above M7.
+
+10.2 The clock generator's input stack
+   The clock generator's first stage became a NOR of clk and en_b, so that en low reads as clk
+   idling high and leaves trk and eq high. A NAND of clk and en, as first planned, would read as
+   clk standing low, which leaves the T/H in hold with the hold node floating. When en falls with
+   clk high, M31 opens over a floating nor_mid and lifted it 0.15 V above dvdd at tt. A gate
+   capacitor on nor_mid (M38, 2/2 um) brought that to 17 mV at ff_hot.
+
+10.3 Device ratings at ff_hot
+   The device-voltage rows are met at tt and ss_cold. At ff_hot dvdd and VIN sit at the LV and HV
+   ratings themselves, so any excursion of a node held at a rail exceeds the rating by its own
+   size. Five runs of the device-voltage bench were recorded while the power-down devices were
+   mended. Largest LV and HV figures in order: 1.352 and 3.623 V at tt (the first cut), 1.250 and
+   3.542 V at tt (M15 and the first M38), 1.346 and 3.770 V at ff_hot (the amplifier's tail,
+   floating as vramp emptied, went 0.32 V below vss), 1.337 and 3.543 V at ff_hot (a pull-down on
+   the tail, M10, and a holder on su, whose own gate edge lifted su further and was removed), and
+   1.337 and 3.500 V at ff_hot (a gate capacitor on su, a slower vramp pull-down and a wider M10).
+   What is left at ff_hot is 17 mV on nor_mid as en falls, 48 mV on su above VIN and 39 mV of the
+   tail below vss at wake-up, 7 mV of vreg below vss, and 0.4 mV on the latch inputs as vreg
+   empties. Each is a coupling edge of a few nanoseconds. Both rows stay open in
+   ``signoff/pending`` with these figures.
+
+10.4 The decoupling capacitor over the kit's MIM limit
+   The kit's DRC deck allows at most 5625 um2 in one MIM device (MIM.g), and the four 82 um squares
+   of the 40 pF decoupling failed it when first drawn. The capacitor is now sixteen 41 um squares,
+   the same area, which adds about 0.05 pF of edge capacitance.

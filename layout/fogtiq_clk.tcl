@@ -348,21 +348,7 @@ set x_sae [lindex [dict get $joins sae] 0]
 pads $x_sae [track_y sae] {m3 0.2 m4 0.2 via3 0.1}
 wire m4 $x_sae 0.2 $x_sae [track_y sae] 0.2
 
-set spans {}
-dict for {net xs} $joins {
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
-    set k [dict get $tracks $net]
-    if {[dict exists $spans $k]} {
-        foreach {other o1 o2} [dict get $spans $k] {
-            if {$x1 < $o2 + 0.6 && $o1 < $x2 + 0.6} {
-                error "nets $net and $other overlap on track $k"
-            }
-        }
-    }
-    dict lappend spans $k $net $x1 $x2
-    wire m3 $x1 [track_y $net] $x2 [track_y $net]
-}
+draw_tracks $joins $tracks
 
 foreach net {clk en clk_enc} {
     pin $net m3 0.2 [track_y $net]

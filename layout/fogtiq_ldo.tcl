@@ -805,21 +805,7 @@ foreach net {en vref} { connect $net [half_of $net] }
 foreach net {vreg vtap vfb eq_b} { connect $net [expr {$width - [half_of $net]}] }
 
 # tracks
-set spans {}
-dict for {net xs} $joins {
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
-    set k [dict get $tracks $net]
-    if {[dict exists $spans $k]} {
-        foreach {other o1 o2} [dict get $spans $k] {
-            if {$x1 < $o2 + 0.6 && $o1 < $x2 + 0.6} {
-                error "nets $net and $other overlap on track $k"
-            }
-        }
-    }
-    dict lappend spans $k $net $x1 $x2
-    wire m3 $x1 [track_y $net] $x2 [track_y $net] [half_of $net]
-}
+draw_tracks $joins $tracks $wide
 
 # lane clearances
 set count [llength $lanes]

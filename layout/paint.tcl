@@ -103,3 +103,23 @@ proc write_gds {cell gds} {
     }
 }
 
+# Each net's Metal3 track over the span of its joins. Two nets on one track
+# must stay 0.6 um apart; width gives a net's half width (0.15 um if unnamed).
+proc draw_tracks {joins tracks {width {}}} {
+    set spans {}
+    dict for {net xs} $joins {
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        set k [dict get $tracks $net]
+        if {[dict exists $spans $k]} {
+            foreach {other o1 o2} [dict get $spans $k] {
+                if {$x1 < $o2 + 0.6 && $o1 < $x2 + 0.6} {
+                    error "nets $net and $other overlap on track $k"
+                }
+            }
+        }
+        dict lappend spans $k $net $x1 $x2
+        set half [expr {[dict exists $width $net] ? [dict get $width $net] : 0.15}]
+        wire m3 $x1 [track_y $net] $x2 [track_y $net] $half
+    }
+}

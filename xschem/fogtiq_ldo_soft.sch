@@ -7,14 +7,14 @@ E {}
 T {fogtiq_ldo_soft.sch} -100 -300 0 0 0.4 0.4 {}
 T {Soft-start ramp for the error amplifier} -100 -270 0 0 0.3 0.3 {}
 T {M1: 3/2, about 1 uA at tt} -40 60 0 0 0.2 0.2 {}
-T {C1: 2.5 pF, 0.6 V in 1.6 us at tt} 440 60 0 0 0.2 0.2 {}
+T {C1: 1.3 pF, 0.6 V in 0.8 us at tt, which keeps the wake-up after an en-low pulse short} 440 60 0 0 0.2 0.2 {}
 T {M2: 2/1, reset until the bias runs} 920 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=vramp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vin}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vin}
-C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C1 model=cap_cmim w=41u l=41u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C1 model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=vramp}
 C {lab_pin.sym} 480 30 0 0 {name=l6 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 0 0 0 {name=M2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

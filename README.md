@@ -162,7 +162,7 @@ The project needs these tools on the machine:
 | xschem | netlists the leaf cells |
 | Icarus Verilog | the encoder for co-simulation, the model, the encoder testbench and reset test |
 | OpenROAD-flow-scripts with OpenROAD and Yosys | the encoder's flow for sg13g2_stdcell (`$FLOW_HOME`, default `/opt/orfs/flow`) |
-| Magic | draws the array, T/H, SAFF bank and clock generator from their Tcl scripts |
+| Magic | draws the five analog blocks from their Tcl scripts |
 | Python 3 with numpy, pytest, matplotlib and klayout | measurement scripts, the kit-rule script and their tests (installed by `make`) |
 | ihp-sg13g2 under `$PDK_ROOT` | models, xschem symbols and Magic's technology |
 
@@ -173,15 +173,21 @@ The two commands are:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlists, the four drawn blocks' GDS and the encoder and runs the 100 MS/s ramp at the typical corner, printing its figures |
+| `make` | builds the netlists, the five drawn blocks' GDS and the encoder and runs the 100 MS/s ramp at the typical corner, printing its figures |
 | `make test` | builds everything from source, runs the unit tests, prints the two kit rules measured on the array, and runs `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs what is missing and calls `make test`. `make sizing` reruns the quantizer sizing,
 `make layout` redraws every drawn block and its picture, `make blocks` runs each block's short bench at tt and
 ss_cold, `make crossings` runs them at the crossings of the specification's ranges,
-`make datasheet-benches` runs the VIN rejection and noise benches, `make flow` runs the encoder's flow
+`make datasheet-benches` runs the VIN rejection and noise benches, `make wake-whole` runs the
+whole circuit once from en rising with clk running at tt, `make flow` runs the encoder's flow
 by hand, and `make plots RUN=...` redraws the datasheet's plots from the last sign-off run. None of
 these is part of CI.
+
+The power-down work added three benches to the whole-macro configuration. Run on their own at
+the three corners before they were added (`signoff sim`, CPU read from `/proc` every 2 s), they
+took 17.3 CPU minutes for `wake_up`, 7.5 for `power_down`, which runs the encoder's flow once a
+corner for its clocked-off draw, and about 3 for `device_voltage`.
 
 The whole `.ci/run` of commit 0576816, from a clean clone with an empty HOME, took 33 min 45 s of
 wall time on the 8-core machine and 214 min 27 s of user plus 1 min 1 s of system CPU time by `time`.
