@@ -25,9 +25,11 @@ from fogtiq.transitions import MeasurementError                      # noqa: E40
 WINDOWS = [(0.34, 0.54, 21), (0.68, 0.92, 25)]
 SETTLE = 4
 
-# The clock stands still for 1 us, so both runs take a 1 ns step ceiling. At tt
-# and ff_hot it gave the same codes and vreg figures within 0.02 mV as the 50 ps
-# default, and code centres within 0.6 mV, in a third to a half of the time.
+# The clock stands still for 1 us in the start run, so it takes a 1 ns step
+# ceiling. At tt and ff_hot that gave the same codes and vreg figures within
+# 0.02 mV as the 50 ps default. The code-centre run keeps ngspice's own
+# ceiling, since with 1 ns it stopped on a step too small at ss_cold (failure
+# note 10.5).
 CEILING = "1n"
 CODES = (1, 14)
 FIRST = 20e-9
@@ -113,7 +115,7 @@ def main():
 
     top = top_netlist(folder)
     transitions = clocked_transitions(folder, header, netlist, top, period, WINDOWS, columns=(1, 2, 14, 15),
-                                      settle=SETTLE, ceiling=CEILING)
+                                      settle=SETTLE)
     centres = ((transitions[0] + transitions[1]) / 2, (transitions[2] + transitions[3]) / 2)
     print("clocked transitions 1, 2, 14, 15 (mV): " + " ".join(f"{1e3 * value:.1f}" for value in transitions))
     print(f"code centres (mV): {1e3 * centres[0]:.1f} {1e3 * centres[1]:.1f}")

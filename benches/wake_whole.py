@@ -73,7 +73,7 @@ def main():
 
     top = top_netlist(folder)
     transitions = clocked_transitions(folder, header, netlist, top, period, WINDOWS, columns=(1, 2, 14, 15),
-                                      settle=SETTLE, ceiling="1n")
+                                      settle=SETTLE)
     centres = ((transitions[0] + transitions[1]) / 2, (transitions[2] + transitions[3]) / 2)
     print(f"code centres (mV): {1e3 * centres[0]:.1f} {1e3 * centres[1]:.1f}")
 

@@ -10,10 +10,10 @@ Corner crossings
 The sign-off corners pair slow devices with cold, low supply and worst-case passives, and fast
 devices with hot, high supply and best-case passives. The crossings below break those pairings
 within the specification's ranges. Each block's short bench ran once at each crossing with
-``make crossings`` on commit 0576816, which runs ``signoff sim`` on
-``signoff/crossings/fogtiq_crossings.toml``. The TIQ array, the track-and-hold, the SAFF bank and
-the clock generator are the netlists extracted from their layouts, and the regulator is a
-schematic. The slow and cold crossing (ss devices, VIN 2.5 V, -40 C,
+``make crossings`` on commit 8e42620, which runs ``signoff sim`` on
+``signoff/crossings/fogtiq_crossings.toml``. All five analog blocks (the regulator, the TIQ array,
+the track-and-hold, the SAFF bank and the clock generator) are the netlists extracted from their
+layouts. The slow and cold crossing (ss devices, VIN 2.5 V, -40 C,
 dvdd 1.08 V) is the ss_cold corner of the sign-off run itself, so its figures are those of the CI
 run in the README.
 
@@ -73,12 +73,12 @@ it.
      - at most 0.5 LSB
    * - ``ldo_loop``
      - phase margin, least and greatest draw
-     - 64.0 degrees
+     - 62.9 degrees
      - ss_cold_bcs
      - at least 45 degrees
    * - ``ldo_loop``
      - unity-gain frequency
-     - 4.16 MHz
+     - 4.22 MHz
      - ff_hot_wcs
      - at least 3 MHz
    * - ``ldo_startup``
@@ -123,7 +123,7 @@ it.
      - at most 1 ns
    * - ``clk``
      - sample delay after the clk fall
-     - 1334 ps
+     - 1445 ps
      - ss_cold_bcs
      - 200 ps budget, missed as at the sign-off corners
    * - ``clk``
@@ -143,5 +143,8 @@ down), the same memory as at ss_cold (failure note 1.6). With the change it read
 crossing and at every sign-off corner. The pedestal span of the track-and-hold grew with the
 shorter switch, from 6.3 to 13.9 mV at ss_cold_bcs (failure note 1.8), and reads 13.6 mV with the
 T/H and the array drawn. With the blocks drawn, the steps bench still reads no wrong code at
-ff_hot_low. No block stopped working at a crossing, so no crossing became a row of its own. The figures of every crossing are in
+ff_hot_low. With the power-down pin, the clock generator's input stage became a NOR of clk and
+en_b, whose two series PMOS devices lengthen the sample delay at ss_cold_bcs from 1334 to 1445 ps,
+a fixed input delay to the user. With the regulator drawn, the least phase margin fell from 64.0
+to 62.9 degrees. No block stopped working at a crossing, so no crossing became a row of its own. The figures of every crossing are in
 ``build/crossings/`` after ``make crossings``.

@@ -318,10 +318,10 @@ crossings in section 9 break those combinations.
 5. Electrical characteristics
 -----------------------------
 
-Every figure in this section comes from the ``.ci/run`` of commit 0576816 on a clean clone, whose
-``signoff run signoff/fogtiq.toml`` simulated the whole circuit with the TIQ array, the
-track-and-hold, the SAFF bank and the clock generator extracted from their layouts (capacitance
-only) and the regulator as a schematic. The plots are drawn by ``python/fogtiq/plots.py`` from the
+Every figure in this section comes from the ``.ci/run`` of commit @CI@ on a clean clone, whose
+``signoff run signoff/fogtiq.toml`` simulated the whole circuit with all five analog blocks (the
+regulator, the TIQ array, the track-and-hold, the SAFF bank and the clock generator) extracted from
+their layouts (capacitance only). The plots are drawn by ``python/fogtiq/plots.py`` from the
 records of that run. The
 corners are tt (27 C, VIN 3.3 V, dvdd 1.2 V), ss_cold (-40 C, VIN 2.5 V, dvdd 1.08 V, worst-case
 passives) and ff_hot (125 C, VIN 3.45 V, dvdd 1.32 V, best-case passives).
@@ -909,9 +909,9 @@ array's DC DNL row.
 9. Layout
 ---------
 
-Four blocks are drawn, each by a short Magic script in ``layout/`` that reads its device sizes
+Every analog block is drawn, each by a Magic script in ``layout/`` that reads its device sizes
 from the block's netlist and shares its painting procs through ``layout/paint.tcl``. Every pin is
-labelled on metal at the cell's edge. The regulator is still a schematic.
+labelled on metal at the cell's edge.
 
 .. list-table::
    :header-rows: 1
@@ -938,6 +938,14 @@ labelled on metal at the cell's edge. The regulator is still a schematic.
        The sae-to-trk delay resistor and its cap_cmim sit at the west end, the E_k gate resistors
        at the east end beside the trk, trk_b, eq and eq_b pins, which face the T/H and the
        array's line ends.
+   * - fogtiq_ldo
+     - Devices in one row of columns from the enable level shifter in the west through the bias,
+       soft start and amplifier to the pass device, with the 40 pF decoupling, the Miller and the
+       soft-start capacitors as cap_cmim in two rows above. The pass device's 20 fingers have
+       their gates contacted at both ends. The amplifier's three inputs (vref, vramp, vfb) are
+       interleaved in finger pairs about one centre, and the divider's two legs are equal rhigh
+       units interleaved between a dummy unit at each end. vtap and vfb are separate pins, joined
+       by the strap ldo_fb in the front end.
 
 Each block has its own configuration in ``signoff/``, whose run gave the figures below in the
 CI run named in section 5.
@@ -986,6 +994,14 @@ CI run named in section 5.
      - 2.379
      - 1.333
      - at least 1.2
+   * - fogtiq_ldo
+     - 388.2 by 132.6, 51,475 um2
+     - 775
+     - Phase margin at the array's least and greatest draw, with the extracted array (degrees)
+     - 0
+     - 0
+     - 0
+     - at least 45
 
 Every block had zero DRC errors in the kit's KLayout deck (density and antenna rules not run on
 the blocks), matched its schematic in LVS, and caught its planted faults (section 10.2).
@@ -1030,7 +1046,7 @@ are in ``doc/crossings.rst``.
 10.2 Planted faults
 ...................
 
-Seven faults, each a patch that a designer could plausibly make, are planted in a copy of the
+Eight faults, each a patch that a designer could plausibly make, are planted in a copy of the
 project by the sign-off run, which must then fail the check named below.
 
 .. list-table::
@@ -1041,8 +1057,13 @@ project by the sign-off run, which must then fail the check named below.
      - Slip
      - Caught by
    * - Miller capacitor
-     - the LDO's compensation capacitor a decade too small
-     - phase margin row of the LDO
+     - the LDO's compensation capacitor a decade too small, in netlist and layout
+     - the phase-margin rows of ``signoff/fogtiq.toml`` and ``signoff/fogtiq_ldo.toml``, on the
+       extracted regulator
+   * - Power-down phase
+     - the bias's power-down pull-up (M14) driven from en_vb instead of en_v, in netlist and
+       layout, so the bias keeps running while en is low
+     - the VIN power-down row
    * - Quantizer width
      - a digit slip in one PMOS width of the size table (10.35 for 1.035 um), in netlist and layout
      - the array's DC DNL row of ``signoff/fogtiq_tiq.toml``
@@ -1103,9 +1124,10 @@ The logic figures of the same run are below.
      - 0
 
 The flow's constraints give t an input delay of 6.5 ns after the sampling clk fall (5 ns at least),
-rst_n 2 ns after the clk rise, and dout an output delay of 5 ns against the clk fall, which leaves
-the host half a cycle. The rst_n and dout budgets are
-assumptions about the host, which must meet them.
+rst_n and en 2 ns after the clk rise, and dout an output delay of 5 ns against the clk fall, which
+leaves the host half a cycle. The rst_n, en and dout budgets are assumptions about the host, which
+must meet them. The encoder is clocked from the clock generator's gated clock, which follows clk
+within two gate delays while en is high.
 
 10.4 Rows not met
 .................

@@ -494,3 +494,13 @@ are schematic runs at the corner given.
    The kit's DRC deck allows at most 5625 um2 in one MIM device (MIM.g), and the four 82 um squares
    of the 40 pF decoupling failed it when first drawn. The capacitor is now sixteen 41 um squares,
    the same area, which adds about 0.05 pF of edge capacitance.
+
+10.5 Step too small in the code-centre run at ss_cold
+   In the CI run of commit 8e42620 the clock-start bench's code-centre run at ss_cold stopped 57 ns
+   in with ngspice's "timestep too small" at node vref, with the five blocks extracted and a 1 ns
+   step ceiling. The same deck ran through with ngspice's own 50 ps ceiling, and also with the
+   header's reltol of 1e-4 in place of the bench's 1e-3, but failed again with a 0.5 ns ceiling
+   and without the two new gate capacitors. The code-centre run now keeps ngspice's own ceiling;
+   the start run, whose clock stands still for 1 us, keeps 1 ns. The wake-up bench stopped the same
+   way once, on commit ac58eb1 with a 1 ns ceiling, and ran through at every corner after the
+   soft-start change. The cause was not found.
