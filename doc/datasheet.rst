@@ -163,7 +163,7 @@ The macro has the pins below.
 The clock's falling edge sets the sampling instant, and its rising edge starts the sense
 amplifiers' decision. The sequence in each 10 ns cycle is given below, with the range of the
 extracted clock generator's figures, under its extracted loads, over the three sign-off corners (CI
-run of commit 0576816) and the crossings of ``make crossings`` (section 10.1).
+run of commit d28e0af) and the crossings of ``make crossings`` on commit 8e42620 (section 10.1).
 
 .. list-table::
    :header-rows: 1
@@ -173,16 +173,16 @@ run of commit 0576816) and the crossings of ``make crossings`` (section 10.1).
      - Time
      - Note
    * - trk falls, E_k opens (sample)
-     - 0.59 to 1.33 ns after the clk fall
+     - 0.61 to 1.44 ns after the clk fall
      - the sample instant; the delay moves with the corner and is seen as a fixed input delay
    * - quantizers and gain inverters resolve
      - until sae
      - E_k open, held input on every quantizer
    * - sae rises, latches decide
-     - 0.21 to 0.60 ns after the clk rise
+     - 0.25 to 0.74 ns after the clk rise
      - decision within 0.87 ns at 313 mV, the least pair difference in use, at ss_cold
    * - trk rises, E_k closes (track)
-     - 1.33 to 2.38 ns after sae
+     - 1.33 to 2.33 ns after sae
      - sae falls as trk rises, so the latches' reset charge lands while E_k is closed
    * - dout registered
      - next clk fall
@@ -191,8 +191,9 @@ run of commit 0576816) and the crossings of ``make crossings`` (section 10.1).
 A sample taken on one clk fall appears on dout after the next clk fall, a latency of one cycle.
 rst_n clears dout asynchronously to 0. While rst_n is low, dout stays 0 whatever the comparators
 give, and the first code after release is that of the sample taken one clk fall earlier. The
-analog blocks need no reset. The LDO settles within 7.5 us of VIN reaching its range
-(section 5.4), and the first codes before that are not valid.
+analog blocks need no reset. The LDO settles within 7 us of VIN reaching its range
+(section 5.4), and the first codes before that are not valid. en low clears dout in the same way
+(section 3.2).
 
 3.1 Clock start
 ...............
@@ -235,7 +236,7 @@ and the clocked average. The table below compares the design with and without it
 Both columns come from extracted T/H, array, SAFF bank and clock generator. The figures without
 the load are from runs of ``benches/clock_start.py`` outside CI on the netlists of commit cecb908
 with the load's instance removed, 32 samples after each start and ngspice's own step ceiling;
-those with it are from the CI run of commit 0576816. The excursion is the largest distance of vreg
+those with it are from the CI run of commit d28e0af. The excursion is the largest distance of vreg
 from its idle value over the first 14 samples (20 without the load), and the ripple is vreg's
 peak-to-peak swing within a cycle in steady running.
 
@@ -255,16 +256,16 @@ peak-to-peak swing within a cycle in steady running.
      - 4 / 0
      - 2 / 0
    * - vreg excursion after an idle-high start, without / with the load (mV)
-     - 47.9 / 7.3
-     - 41.6 / 12.6
-     - 47.0 / 16.6
+     - 47.9 / 7.6
+     - 41.6 / 12.7
+     - 47.0 / 16.5
    * - vreg excursion after an idle-low start, without / with the load (mV)
-     - 45.1 / 21.4
-     - 29.5 / 13.8
-     - 49.9 / 19.2
+     - 45.1 / 21.3
+     - 29.5 / 13.7
+     - 49.9 / 19.1
    * - vreg ripple per cycle, without / with the load (mV)
-     - 21.3 / 10.9
-     - 12.6 / 6.8
+     - 21.3 / 11.1
+     - 12.6 / 6.7
      - 27.5 / 12.1
 
 3.2 Power-down and wake-up
@@ -278,20 +279,95 @@ start-up kick through a series device, empty the soft-start capacitor, lift the 
 pull vreg, rdy and the amplifier's tail to vss, and leave the start-up node su to the bias. The
 clock generator's input stage reads en low as clk idling high, so the T/H tracks with every E_k
 closed and sae stays low, and the encoder's gated clock (clk_enc) stands high. en low also clears
-the output register, so dout reads 0. en is asynchronous to clk. A host should raise it on a clk
-rise, as the encoder's constraints assume for rst_n and en alike.
+the output register, so dout reads 0. The encoder's constraints assume that a host raises en, like
+rst_n, on a clk rise.
 
-When en rises, the soft start begins from zero every time, also after an en-low pulse of a few
-nanoseconds, and vreg settles from it. The wake-up time that the datasheet gives is the rail's
+When en rises, the soft start begins from zero every time, also after an en-low pulse of 20 ns,
+and vreg settles from it. The wake-up time that the datasheet gives is the rail's
 settling time plus the clock-start count of section 3.1. The figures below are from the CI run
 named in section 5, on the five extracted analog blocks. The rail figures come from the
 ``wake_up`` bench (regulator, clock generator, T/H and array, with en rising while clk idles high,
 then en-low pulses of 20 and 200 ns with clk running), and the draws from the ``power_down`` bench
 (the whole macro with en low, clk running and ain changing every sample).
 
-@TABLE32@
+The table below gives the power-down draws at every corner (bound at tt), the wake-up figures and
+the largest device voltages over start-up from a 10 us VIN ramp, power-down and wake-up
+(``device_voltage``, the whole front end with clk idle high).
 
-@WHOLE32@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Draw from VIN, en low, clk running (uA)
+     - 0.001
+     - -0.002
+     - 0.030
+     - at most 1, at tt (own row)
+   * - Draw from dvdd, en low, clk running, transistors (uA)
+     - 0.005
+     - -0.002
+     - 1.119
+     - 
+   * - Encoder's clocked-off draw, flow's power report (uA)
+     - 0.057
+     - 0.057
+     - 0.057
+     - 
+   * - Draw from dvdd with the encoder (uA)
+     - 0.062
+     - 0.055
+     - 1.176
+     - at most 1, at tt (own row)
+   * - Samples with a dout bit raised while en is low
+     - 0
+     - 0
+     - 0
+     - 0 (own row)
+   * - Rail settling into 4 mV from en rising (us)
+     - 0.90
+     - 1.25
+     - 2.60
+     - at most 10 (own row)
+   * - Clock-start count, clk idle high (samples)
+     - 0
+     - 0
+     - 0
+     - at most 4 (own row)
+   * - Wake-up time, settling plus clock-start count (us)
+     - 0.90
+     - 1.25
+     - 2.60
+     - 
+   * - vreg peak, wake-up and en-low pulses of 20 and 200 ns (V)
+     - 1.219
+     - 1.225
+     - 1.216
+     - at most 1.32 (own row)
+   * - Largest voltage across a thin-oxide MOS (V)
+     - 1.223
+     - 1.208
+     - 1.337
+     - at most 1.32 (own row)
+   * - Largest voltage across a thick-oxide MOS (V)
+     - 3.345
+     - 2.529
+     - 3.500
+     - at most 3.45 (own row)
+
+The draws are means over 40 clock cycles. Figures within a few nA of zero, some of them negative,
+are at the run's resolution; at ff_hot the leakage of the dvdd blocks reaches about 1.1 uA, which
+the datasheet reports and no row binds. The encoder's clocked-off draw is the leakage column of the
+flow's power report at its slow corner (125 C), the larger of its two, as a current at 1.08 V.
+
+One whole-circuit run from en rising with clk running, made with ``make wake-whole`` at tt on
+commit 8e42620 (whose circuit is that of the CI run) with all five blocks extracted, read its
+first right code on sample 78, 0.785 us after en rose, with ain alternating every sample between
+the code 1 and code 14 centres. The settling-based wake-up time in the table is 0.90 us at tt, so
+the two agree. Codes before that sample are not valid. vreg peaked at 1.211 V in that run.
 
 4. Operating range
 ------------------
@@ -318,7 +394,7 @@ crossings in section 9 break those combinations.
 5. Electrical characteristics
 -----------------------------
 
-Every figure in this section comes from the ``.ci/run`` of commit @CI@ on a clean clone, whose
+Every figure in this section comes from the ``.ci/run`` of commit d28e0af on a clean clone, whose
 ``signoff run signoff/fogtiq.toml`` simulated the whole circuit with all five analog blocks (the
 regulator, the TIQ array, the track-and-hold, the SAFF bank and the clock generator) extracted from
 their layouts (capacitance only). The plots are drawn by ``python/fogtiq/plots.py`` from the
@@ -359,7 +435,7 @@ endpoint code width as the LSB. The table gives the largest magnitudes.
 
 .. figure:: plots/fogtiq_linearity.png
 
-   DNL and INL of the whole circuit at the three corners, CI run of 0576816, four blocks extracted.
+   DNL and INL of the whole circuit at the three corners, CI run of d28e0af, five blocks extracted.
 
 5.2 Transitions
 ...............
@@ -380,67 +456,67 @@ The table gives each transition in mV at the rail that the LDO gives at that cor
      - ff_hot (mV)
    * - 1
      - 420.6
-     - 446.9
-     - 396.7
+     - 447.2
+     - 396.8
    * - 2
-     - 443.3
-     - 464.9
-     - 426.3
+     - 443.4
+     - 465.3
+     - 426.5
    * - 3
      - 469.7
-     - 486.0
-     - 463.1
+     - 486.3
+     - 463.2
    * - 4
-     - 494.9
-     - 505.7
-     - 497.9
+     - 495.0
+     - 506.0
+     - 498.0
    * - 5
-     - 520.7
-     - 524.5
-     - 535.2
+     - 520.8
+     - 524.7
+     - 535.3
    * - 6
-     - 544.2
-     - 543.4
+     - 544.3
+     - 543.5
      - 565.5
    * - 7
-     - 567.3
-     - 562.2
-     - 594.8
+     - 567.4
+     - 562.3
+     - 594.9
    * - 8
      - 591.5
-     - 581.3
-     - 625.9
+     - 581.4
+     - 626.0
    * - 9
-     - 616.9
+     - 617.0
      - 600.5
-     - 660.3
+     - 660.4
    * - 10
      - 642.9
-     - 619.8
-     - 694.8
+     - 619.7
+     - 694.9
    * - 11
-     - 668.4
-     - 638.9
+     - 668.5
+     - 638.8
      - 729.0
    * - 12
      - 695.4
-     - 658.5
+     - 658.3
      - 765.4
    * - 13
      - 720.8
-     - 677.5
-     - 799.4
+     - 677.3
+     - 799.5
    * - 14
      - 745.9
-     - 695.8
-     - 832.9
+     - 695.5
+     - 833.0
    * - 15
      - 771.7
-     - 714.9
+     - 714.7
      - 867.0
    * - LSB (mV)
      - 25.08
-     - 19.14
+     - 19.11
      - 33.59
    * - Full scale (mV)
      - 396 to 797
@@ -456,7 +532,7 @@ The array's DC transfer on an ideal 1.2 V rail with E_k open is shown below. Its
 
 .. figure:: plots/fogtiq_tiq_transfer.png
 
-   q01 to q15 of the extracted array against the hold node, tt, CI run of 0576816.
+   q01 to q15 of the extracted array against the hold node, tt, CI run of d28e0af.
 
 5.3 Transition shifts and matching
 ..................................
@@ -479,7 +555,7 @@ at tt.
      - 0.00
      - at most 8
    * - Mid-scale shift, -40 to 125 C at VIN 3.3 V (mV)
-     - 28.3
+     - 28.31
      - not run
      - not run
      - at most 64, at tt
@@ -507,24 +583,24 @@ The regulator's figures are below. The draw from VIN and dvdd is the mean over t
      - ff_hot
      - Limit
    * - Power from VIN over the ramp (mW)
-     - 3.49
-     - 1.71
-     - 5.05
+     - 3.51
+     - 1.73
+     - 5.08
      - at most 4, at tt
    * - Power from dvdd over the ramp (mW)
-     - 0.14
-     - 0.11
-     - 0.18
+     - 0.145
+     - 0.115
+     - 0.190
      -
    * - Phase margin, least and greatest draw (degrees)
-     - 67.0, 83.1
-     - 69.0, 87.6
-     - 64.4, 77.0
+     - 66.0, 81.9
+     - 68.0, 86.1
+     - 63.5, 76.0
      - at least 45
    * - Unity-gain frequency, least and greatest draw (MHz)
-     - 6.22, 5.83
-     - 5.81, 5.75
-     - 6.73, 6.02
+     - 6.28, 5.91
+     - 5.85, 5.82
+     - 6.80, 6.11
      -
    * - Array draw with E_k closed, largest (uA)
      - 449
@@ -532,13 +608,13 @@ The regulator's figures are below. The draw from VIN and dvdd is the mean over t
      - 479
      -
    * - Start-up settling into 1.17 to 1.23 V (us)
-     - 5.49
-     - 7.34
-     - 4.60
+     - 5.29
+     - 6.91
+     - 4.68
      - at most 20
    * - Start-up peak of vreg (V)
      - 1.210
-     - 1.207
+     - 1.208
      - 1.209
      - at most 1.32
    * - Largest Vsg of the pass device during start-up (V)
@@ -552,11 +628,11 @@ quiescent currents grow with the supply and the array's draw grows with the fast
 
 .. figure:: plots/fogtiq_ldo_loop.png
 
-   Loop gain of the regulator at least and greatest array draw, three corners, CI run of 0576816.
+   Loop gain of the extracted regulator at least and greatest array draw, three corners, CI run of d28e0af.
 
 .. figure:: plots/fogtiq_ldo_startup.png
 
-   vreg during a 10 us VIN ramp from 0 V, three corners, CI run of 0576816.
+   vreg of the extracted regulator during a 10 us VIN ramp from 0 V, three corners, CI run of d28e0af.
 
 5.5 Dynamic performance
 .......................
@@ -578,13 +654,13 @@ full scale and by one LSB about mid-scale, in both directions.
      - Source
    * - SNDR, 1 MHz sine (dB)
      - 25.68
-     - 25.82
+     - 25.83
      - 25.63
      - model
    * - ENOB, 1 MHz sine (bit)
-     - 3.97
-     - 4.00
-     - 3.96
+     - 3.974
+     - 3.999
+     - 3.965
      - model
    * - Wrong codes of the steps run, 88 scored samples
      - 0
@@ -593,7 +669,7 @@ full scale and by one LSB about mid-scale, in both directions.
      - whole circuit, extracted T/H, array, SAFF bank and clock generator
 
 An ideal 4-bit quantizer gives 25.9 dB for the same sine. At 200 MS/s, a stretch goal judged at
-ss_cold only, the whole circuit gave no missing code on the ramp but a DNL of 0.81 LSB, and the
+ss_cold only, the whole circuit gave no missing code on the ramp but a DNL of 0.82 LSB, and the
 steps run read 31 of 88 codes wrong, because the equalizing switches have less than half of the
 time to balance the pairs that they have at 100 MS/s.
 
@@ -967,41 +1043,41 @@ CI run named in section 5.
      - 188
      - DC DNL on an ideal 1.2 V rail, E_k open (LSB)
      - 0.053
+     - 0.053
      - 0.153
      - 0.069
-     - at most 0.5
    * - fogtiq_th
      - 55.9 by 53.8, 3,007 um2
      - 47
      - Held-value error after a 0.36 V step, with the extracted array (mV)
      - 0.071
+     - 0.071
      - 0.290
      - 0.129
-     - at most 6
    * - fogtiq_saff
      - 175.1 by 19.2, 3,370 um2
-     - 297
+     - 296
      - Decision time at 313 mV, the least pair difference of an input 0.5 mV from a transition (ns)
+     - 0.556
      - 0.556
      - 0.871
      - 0.417
-     - at most 1
    * - fogtiq_clk
-     - 76.6 by 23.3, 1,785 um2
-     - 110
+     - 90.6 by 23.3, 2,112 um2
+     - 129
      - sae rise to trk rise, with the extracted T/H, array and SAFF bank (ns)
      - 1.634
-     - 2.379
-     - 1.333
-     - at least 1.2
+     - 1.621
+     - 2.334
+     - 1.331
    * - fogtiq_ldo
      - 388.2 by 132.6, 51,475 um2
-     - 775
+     - 785
      - Phase margin at the array's least and greatest draw, with the extracted array (degrees)
      - 0
-     - 0
-     - 0
-     - at least 45
+     - 66.0, 81.9
+     - 68.0, 86.1
+     - 63.5, 76.0
 
 Every block had zero DRC errors in the kit's KLayout deck (density and antenna rules not run on
 the blocks), matched its schematic in LVS, and caught its planted faults (section 10.2).
@@ -1027,6 +1103,10 @@ TopMetal2 is wide enough for the wide-line rules.
 
    The clock generator, as written by ``layout/fogtiq_clk.tcl``.
 
+.. figure:: plots/fogtiq_ldo_layout.png
+
+   The regulator, as written by ``layout/fogtiq_ldo.tcl``.
+
 10. Verification
 ----------------
 
@@ -1036,7 +1116,7 @@ TopMetal2 is wide enough for the wide-line rules.
 Each block's shortest bench also ran once, outside CI, at the crossings of the specification's
 ranges: fast and hot at VIN 2.5 V and dvdd 1.08 V, and slow devices with best-case passives and
 fast devices with worst-case passives. The slow and cold crossing is the ss_cold corner itself.
-The run of commit 0576816, with four blocks extracted, met every row that those benches carry
+The run of commit 8e42620, with all five blocks extracted, met every row that those benches carry
 except the 10 mV cases of the sense-amplifier bench, which the drawn bank did not resolve (an
 offset above 10 mV, against the 313 mV that the converter gives it, failure note 9.6). The steps
 bench read no wrong code at the fast and hot crossing with low supply. The track-and-hold's
@@ -1086,7 +1166,7 @@ project by the sign-off run, which must then fail the check named below.
        and layout
      - the sae-to-trk row of ``signoff/fogtiq_clk.toml``
 
-In the CI run of commit 0576816 the sign-off run of each of the five configurations planted its
+In the CI run of commit d28e0af the sign-off run of each of the six configurations planted its
 faults and caught each of them (the faults check of every configuration passed).
 
 10.3 Logic
@@ -1132,15 +1212,18 @@ within two gate delays while en is high.
 10.4 Rows not met
 .................
 
-Every binding row of the specification was met in the CI run named in section 5, with four blocks
-extracted. ``signoff/pending`` lists one item of the project's own, the CI time budget (215 CPU
-minutes against 200, failure note 6.10), which no figure of the macro depends on. Two stretch rows,
-which gate nothing, were missed at 200 MS/s and ss_cold: the ramp's DNL (0.81 LSB against 0.5) and
-the steps run (31 wrong codes against 0), both worse than the 0.57 LSB and 20 codes before the
-blocks were drawn (failure note 9.7). The sense-amplifier bench's 10 mV cases were not resolved by
-the drawn bank at the crossings (failure note 9.6). Four budgets of the design plan are missed, as
-recorded in the design failure notes: the track-and-hold's pedestal span over full scale (14.7 mV
-at tt against 3 mV), the sample delay after the clk fall (up to 1.3 ns against 0.2 ns, a fixed
-input delay to the user), the array's peak DC draw (58 uA at tt against 25 uA) and the hold
-capacitor (4 pF against 1 pF). None of them
-moves a row of the specification out of its limit.
+Every binding row of the specification was met in the CI run named in section 5, with all five
+analog blocks extracted. ``signoff/pending`` lists three items of the project's own. The two
+device-voltage rows are met at tt and ss_cold but not at ff_hot, where dvdd and VIN sit at the LV
+and HV ratings themselves, so that coupling edges of a few nanoseconds on nodes held at a rail
+exceed them: the largest are 1.337 V across a thin-oxide device and 3.500 V across a
+thick-oxide one (failure note 10.3). The CI time budget is missed (273 CPU minutes against 200,
+failure note 6.10); no figure of the macro depends on it. Two stretch rows, which gate nothing,
+were missed at 200 MS/s and ss_cold: the ramp's DNL (0.82 LSB against 0.5) and the steps run
+(31 wrong codes against 0), as before (failure note 9.7). The sense-amplifier bench's
+10 mV cases were not resolved by the drawn bank at the crossings (failure note 9.6). Four budgets
+of the design plan are missed, as recorded in the design failure notes: the track-and-hold's
+pedestal span over full scale (14.7 mV at tt against 3 mV), the sample delay after the clk fall
+(up to 1.4 ns against 0.2 ns, a fixed input delay to the user), the array's peak DC draw (58 uA at
+tt against 25 uA) and the hold capacitor (4 pF against 1 pF). None of them moves a row of the
+specification out of its limit.

@@ -12,7 +12,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, and again later from
 the requirements and the plan alone. The first transistor cut was then run again on cases that its
-own benches did not hold, and the plan was reviewed once more (findings H1 to H7). The table below
+own benches did not hold, and the plan was reviewed once more (findings H1 to H7). Its plan for the
+drawn macro and its modes was reviewed last (findings M1 to M6). The table below
 lists each failing case that was shown, how serious it is, the change made to the plan, and the
 test or run that covers it. The status column says what the runs named in it have shown.
 
@@ -176,7 +177,8 @@ test or run that covers it. The status column says what the runs named in it hav
      - own rows ``clock_start_high`` and ``clock_start_low`` at every corner
      - met, 0 samples at every corner for both idle levels, CI run of 0576816; the power-down
        half (trk and eq held high while en is low) is held by the wake-up bench, whose front end
-       tracks from en rising, @M6@
+       tracks from en rising, met, settling from en rising 0.90, 1.25 and 2.60 us at tt, ss_cold and ff_hot, CI run of
+       d28e0af
    * - M1
      - Stopping the regulator through its start-up node restarts the bias or skips the soft
        start, so a short en-low pulse could overshoot the rail.
@@ -185,14 +187,16 @@ test or run that covers it. The status column says what the runs named in it hav
        from vramp to vss, the pass gate pulled to VIN and vreg to vss; su stays the bias's own.
      - own rows ``power_down_vin`` at tt and ``wake_peak`` at every corner (en-low pulses of 20
        and 200 ns with clk running), and the planted fault ``ldo_sleep_phase``
-     - @M1@
+     - met, 0.001 uA from VIN with en low at tt, vreg peak 1.225 V at most (ss_cold) after wake-up
+       and both pulses, and the planted fault caught at 30.8 uA, CI run of d28e0af
    * - M2
      - The encoder keeps clocking in power-down, which the co-simulation does not show.
      - serious
      - The clock generator's input stage gates clk with en and clocks the encoder through a new
        output, en low clears dout, and the row adds the flow's clocked-off draw.
      - own rows ``power_down_dvdd`` at tt and ``power_down_dout`` at every corner
-     - @M2@
+     - met, 0.062 uA from dvdd at tt with the encoder's 0.057 uA from the flow's power report,
+       and no dout bit raised while en is low at any corner, CI run of d28e0af
    * - M3
      - The drawn regulator's phase margin would still run on its schematic leaves.
      - serious
@@ -200,7 +204,8 @@ test or run that covers it. The status column says what the runs named in it hav
        ``ldo_loop`` instantiates the block; the Miller fault rebuilds the LDO's GDS.
      - row ``ldo_pm`` on the extracted regulator, ``ldo_pm_block`` of ``signoff/fogtiq_ldo.toml``,
        and the Miller fault caught on both
-     - @M3@
+     - met, 63.5 to 86.1 degrees on the extracted regulator at the three corners, and the Miller
+       fault caught at 6.6 degrees on both configurations, CI run of d28e0af
    * - M5
      - A clocked whole-circuit wake-up row would break the CI budget.
      - serious
@@ -209,4 +214,6 @@ test or run that covers it. The status column says what the runs named in it hav
        CI.
      - own row ``wake_settle`` at every corner, ``make wake-whole`` at tt, the CPU table of the
        README
-     - @M5@
+     - wake-up met, 2.60 us at most (ff_hot), CI run of d28e0af; the whole-circuit run at tt read its
+       first right code 0.785 us after en rose (commit 8e42620); the CI time budget is missed, 273
+       CPU minutes, and stands in ``signoff/pending``

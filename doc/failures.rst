@@ -336,6 +336,11 @@ are schematic runs at the corner given.
    last, so run-to-run spread on this machine is of the same size as the last cut. The budget stays
    unmet in ``signoff/pending``. About 135 minutes lie in the 100 MS/s ramp, the steps runs, the
    mid-scale VIN sweep and the 200 MS/s ramp, whose stimuli their rows fix.
+   The power-down work then added three benches (about 28 CPU minutes over the three corners, most
+   of it the wake-up bench's clocked recovery after each en-low pulse) and drew the regulator, whose
+   extraction enters every whole-circuit bench. Halving the soft-start capacitor cut the wake-up
+   bench from about 28 to 17 minutes. The clean-clone run of commit 8e42620 took 285 CPU minutes
+   with other runs sharing the machine, and that of commit d28e0af 273 minutes on its own.
 
 7. Drawn array
 --------------

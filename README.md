@@ -55,32 +55,31 @@ The macro has the pins below.
 ## 2 Results
 
 The table below is `spec/table.md` of the `signoff run signoff/fogtiq.toml` that `.ci/run` made on a
-clean clone of commit 0576816 with an empty HOME. The TIQ array, the track-and-hold, the SAFF bank
-and the clock generator are simulated in every bench from the netlists that signoff extracted from
-their layouts (capacitance only). The regulator is still a schematic, which is why most statuses
-read "on the schematic". The mismatch rows simulate the extracted array alone, and the held-value
-and tracking rows the extracted T/H with the extracted array. The phase-margin row reads plainly
-"met" because its bench includes the regulator's netlist by path, so signoff does not count it
-among the schematic blocks, but that regulator is the schematic too. The model rows come from the
-real-number model, whose parameters the model bench takes from the transistor blocks at each
+clean clone of commit @CI@ with an empty HOME. All five analog blocks (the regulator, the TIQ array,
+the track-and-hold, the SAFF bank and the clock generator) are simulated in every bench from the
+netlists that signoff extracted from their layouts (capacitance only), so no status reads "on the
+schematic" any more. The mismatch rows simulate the extracted array alone. The model rows come from the
+real-number model, whose parameters the model bench takes from the extracted blocks at each
 corner, and the encoder rows from logic simulation and the OpenROAD flow. The run's verdict was
-`SIGNOFF PASS` on every configuration. `signoff/pending` holds one row of the project's own, the CI
-time budget of section 3, which this run missed.
+`SIGNOFF OPEN` on `signoff/fogtiq.toml`, since the two device-voltage rows are missed at ff_hot and
+stand in `signoff/pending` with their figures, and `SIGNOFF PASS` on the five block
+configurations. `signoff/pending` also holds the CI time budget of section 3, which this run
+missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.5 | 0.129 | LSB | tt | 0.129 | 0.129 | met on the schematic |
-| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.75 | 0.172 | LSB | tt | 0.172 | 0.172 | met on the schematic |
-| Missing codes of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.5 | 0.129 | LSB | tt | 0.0769 | 0.129 | met on the schematic |
-| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.75 | 0.1968 | LSB | ff_hot | 0.1119 | 0.1968 | met on the schematic |
-| Missing codes of the whole circuit on the 100 MS/s ramp | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Draw from VIN over the ramp at 100 MS/s | at most 4 | 3.4877 | mW | tt | 3.4877 | 3.4877 | met on the schematic |
-| Mid-scale transition shift as VIN sweeps from 2.5 to 3.45 V | at most 8 | 4.04 | mV | ss_cold | 0 | 4.04 | met on the schematic |
-| Mid-scale transition shift from -40 to 125 C | at most 64 | 28.31 | mV | tt | 28.31 | 28.31 | met on the schematic |
-| LDO phase margin at the array's least and greatest draw and capacitance | at least 45 | 64.445 | deg | ff_hot | 64.445 | 87.555 | met |
-| Time from the start of a 10 us VIN ramp until the rail stays within 1.17 to 1.23 V | at most 20 | 7.3411 | us | ss_cold | 4.6053 | 7.3411 | met on the schematic |
-| Highest rail voltage during start-up from the VIN ramp | at most 1.32 | 1.2098 | V | tt | 1.2069 | 1.2098 | met on the schematic |
+| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.5 | 0.129 | LSB | tt | 0.129 | 0.129 | met |
+| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.75 | 0.172 | LSB | tt | 0.172 | 0.172 | met |
+| Missing codes of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.5 | 0.129 | LSB | tt | 0.0769 | 0.129 | met |
+| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.75 | 0.1968 | LSB | ff_hot | 0.1119 | 0.1968 | met |
+| Missing codes of the whole circuit on the 100 MS/s ramp | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Draw from VIN over the ramp at 100 MS/s | at most 4 | 3.5136 | mW | tt | 3.5136 | 3.5136 | met |
+| Mid-scale transition shift as VIN sweeps from 2.5 to 3.45 V | at most 8 | 4.04 | mV | ss_cold | 0 | 4.04 | met |
+| Mid-scale transition shift from -40 to 125 C | at most 64 | 28.31 | mV | tt | 28.31 | 28.31 | met |
+| LDO phase margin at the array's least and greatest draw and capacitance | at least 45 | 63.498 | deg | ff_hot | 63.498 | 86.081 | met |
+| Time from the start of a 10 us VIN ramp until the rail stays within 1.17 to 1.23 V | at most 20 | 6.9124 | us | ss_cold | 4.6801 | 6.9124 | met |
+| Highest rail voltage during start-up from the VIN ramp | at most 1.32 | 1.2097 | V | tt | 1.2077 | 1.2097 | met |
 | Transition 1 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.1291 | mV | tt, sigma of 30 samples | 2.1291 | 2.1291 | met |
 | Transition 2 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.166 | mV | tt, sigma of 30 samples | 3.166 | 3.166 | met |
 | Transition 3 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.0719 | mV | tt, sigma of 30 samples | 3.0719 | 3.0719 | met |
@@ -96,45 +95,58 @@ time budget of section 3, which this run missed.
 | Transition 13 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.6605 | mV | tt, sigma of 30 samples | 1.6605 | 1.6605 | met |
 | Transition 14 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.454 | mV | tt, sigma of 30 samples | 1.454 | 1.454 | met |
 | Transition 15 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.7103 | mV | tt, sigma of 30 samples | 1.7103 | 1.7103 | met |
-| Largest distance between a model transition and the extracted array's at the same corner | at most 6 | 1.881 | mV | tt | 1.881 | 1.881 | met on the schematic |
-| ENOB of the model for a 1 MHz sine | at least 3.5 | 3.965 | bit | ff_hot | 3.965 | 3.997 | met on the schematic (stretch) |
-| SNDR of the model for a 1 MHz sine | no limit | 25.682 | dB | tt | 25.629 | 25.824 | measured on the schematic (stretch) |
-| Missing codes of the whole circuit on the ramp at 200 MS/s | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic (stretch) |
-| Largest DNL magnitude of the whole circuit on the ramp at 200 MS/s | at most 0.5 | 0.809 | LSB | ss_cold | 0.809 | 0.809 | missed on the schematic (stretch) |
+| Largest distance between a model transition and the extracted array's at the same corner | at most 6 | 1.881 | mV | tt | 1.881 | 1.881 | met |
+| ENOB of the model for a 1 MHz sine | at least 3.5 | 3.965 | bit | ff_hot | 3.965 | 3.999 | met (stretch) |
+| SNDR of the model for a 1 MHz sine | no limit | 25.68 | dB | tt | 25.626 | 25.832 | measured (stretch) |
+| Missing codes of the whole circuit on the ramp at 200 MS/s | at most 0 | 0 |  | ss_cold | 0 | 0 | met (stretch) |
+| Largest DNL magnitude of the whole circuit on the ramp at 200 MS/s | at most 0.5 | 0.8192 | LSB | ss_cold | 0.8192 | 0.8192 | missed (stretch) |
 | Failed checks of the self-checking encoder bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs still unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Clock period that the encoder is timed at | at most 10 | 10 | ns | tt | 10 | 10 | met |
 | Timing derate, early and late | at least 5 | 5 | % | tt | 5 | 5 | met |
-| Worst setup slack at the slow corner | at least 0 | 1.793 | ns | tt | 1.793 | 1.793 | met |
-| Worst hold slack at the slow corner | at least 0 | 0.827 | ns | tt | 0.827 | 0.827 | met |
-| Worst setup slack at the fast corner | at least 0 | 2.443 | ns | tt | 2.443 | 2.443 | met |
-| Worst hold slack at the fast corner | at least 0 | 0.151 | ns | tt | 0.151 | 0.151 | met |
+| Worst setup slack at the slow corner | at least 0 | 1.753 | ns | tt | 1.753 | 1.753 | met |
+| Worst hold slack at the slow corner | at least 0 | 0.828 | ns | tt | 0.828 | 0.828 | met |
+| Worst setup slack at the fast corner | at least 0 | 2.384 | ns | tt | 2.384 | 2.384 | met |
+| Worst hold slack at the fast corner | at least 0 | 0.152 | ns | tt | 0.152 | 0.152 | met |
 | Routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Samples from the first clk fall up to the last wrong code, after clk idled high | at most 4 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Samples from the first clk fall up to the last wrong code, after clk stood low for 1 us | at most 4 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Samples of the 100 MS/s steps whose code differs from the code of the same level held | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Samples of the 200 MS/s steps whose code differs from the code of the same level held | at most 0 | 31 |  | ss_cold | 31 | 31 | missed on the schematic (stretch) |
+| Samples from the first clk fall up to the last wrong code, after clk idled high | at most 4 | 0 |  | tt | 0 | 0 | met |
+| Samples from the first clk fall up to the last wrong code, after clk stood low for 1 us | at most 4 | 0 |  | tt | 0 | 0 | met |
+| Draw from VIN with en low and clk running | at most 1 | 0.0009 | uA | tt | 0.0009 | 0.0009 | met |
+| Draw from dvdd with en low and clk running, plus the encoder's clocked-off draw from the flow's power report | at most 1 | 0.0621 | uA | tt | 0.0621 | 0.0621 | met |
+| Samples in which any dout bit rises while en is low | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Time from en rising until vreg stays within 4 mV of its final value, front end tracking | at most 10 | 2.603 | us | ff_hot | 0.895 | 2.603 | met |
+| Highest rail voltage during wake-up and after en-low pulses of 20 ns and 200 ns with clk running | at most 1.32 | 1.2249 | V | ss_cold | 1.2162 | 1.2249 | met |
+| Largest voltage across two terminals of any thin-oxide MOS over start-up, power-down and wake-up | at most 1.32 | 1.3372 | V | ff_hot | 1.2076 | 1.3372 | missed |
+| Largest voltage across two terminals of any thick-oxide MOS over start-up, power-down and wake-up | at most 3.45 | 3.5003 | V | ff_hot | 2.5293 | 3.5003 | missed |
+| Samples of the 100 MS/s steps whose code differs from the code of the same level held | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Samples of the 200 MS/s steps whose code differs from the code of the same level held | at most 0 | 31 |  | ss_cold | 31 | 31 | missed (stretch) |
 
-The steps and clock-start rows are the project's own. The steps rows count the samples whose code
-differs from the code that the same level gives when it is held, with levels at the corner's code
-centres that change every sample by up to full scale and by one LSB about mid-scale, in both
-directions. The clock-start rows count the samples from the first clk fall up to the last wrong
-code after clk has idled high, and after it has stood low for 1 us, with ain alternating every
-sample between the corner's code 1 and code 14 centres. The held-value and tracking rows hold the
-track-and-hold's first held value after a 0.36 V step and its tracking time constant. Rows marked
-stretch gate nothing.
+The steps, clock-start, power-down, wake-up and device-voltage rows are the project's own. The
+steps rows count the samples whose code differs from the code that the same level gives when it
+is held, with levels at the corner's code centres that change every sample by up to full scale and
+by one LSB about mid-scale, in both directions. The clock-start rows count the samples from the
+first clk fall up to the last wrong code after clk has idled high, and after it has stood low for
+1 us, with ain alternating every sample between the corner's code 1 and code 14 centres. The
+power-down rows hold the draws with en low and clk running, the encoder's clocked-off draw from
+the flow's power report included, and dout while en is low. The wake-up rows hold the rail's
+settling from en rising and its peak, also after en-low pulses of 20 and 200 ns with clk running.
+The device-voltage rows hold the largest voltage across any two terminals of every MOS over
+start-up from a VIN ramp, power-down and wake-up. Rows marked stretch gate nothing.
 
 Each drawn block has a configuration of its own, and in the same CI run each of them,
 `signoff run signoff/BLOCK.toml`, ended `SIGNOFF PASS` with zero DRC errors in the kit's deck, an
 LVS match and its planted faults caught. Their rows are below, each on the extracted block with its
-real load at the three corners.
+real load at the three corners. The drawn area of the macro's analog blocks is their sum; the
+encoder is the flow's block and is not in it.
 
 | Block | Area (um2) | Wiring (fF) | Row | Limit | Worst |
 |---|---|---|---|---|---|
 | fogtiq_tiq | 2,798 | 188 | DC DNL on an ideal 1.2 V rail, E_k open (LSB) | at most 0.5 | 0.153 (ss_cold) |
-| fogtiq_th | 3,007 | 47 | Held-value error after a 0.36 V step, with the extracted array (mV) | at most 6 | 0.290 (ss_cold) |
-| fogtiq_saff | 3,370 | 297 | Decision time at 313 mV, the least pair difference of an input 0.5 mV from a transition (ns) | at most 1 | 0.871 (ss_cold) |
-| fogtiq_clk | 1,785 | 110 | sae rise to trk rise, with the extracted T/H, array and SAFF bank (ns) | at least 1.2 | 1.333 (ff_hot) |
+| fogtiq_th | 3,007 | 47 | Held-value error after a 0.36 V step, with the extracted array (mV) | at most 6 | 0.29 (ss_cold) |
+| fogtiq_saff | 3,370 | 296 | Decision time at 313 mV, the least pair difference of an input 0.5 mV from a transition (ns) | at most 1 | 0.871 (ss_cold) |
+| fogtiq_clk | 2,112 | 129 | sae rise to trk rise, with the extracted T/H, array and SAFF bank (ns) | at least 1.2 | 1.33 (ff_hot) |
+| fogtiq_ldo | 51,475 | 785 | Phase margin at the array's least and greatest draw, on the extracted regulator (degrees) | at least 45 | 63.5 (ff_hot) |
+| Sum of the drawn blocks | 62,762 | | | | |
 
 The array's two kit rules, measured on its GDS by `layout/kit_rules.py`, are 4.7 um from N+ to a
 substrate tie (LU.b: 20 um) and 0.85 um beside a wide Metal1 line (0.22 um). The layouts are below,
@@ -147,6 +159,8 @@ each drawn by its script in `layout/` from the sizes in the block's netlist.
 ![fogtiq_saff layout](doc/plots/fogtiq_saff_layout.png)
 
 ![fogtiq_clk layout](doc/plots/fogtiq_clk_layout.png)
+
+![fogtiq_ldo layout](doc/plots/fogtiq_ldo_layout.png)
 
 The datasheet gives the figures of every corner, and the crossings of the specification's ranges
 are in `doc/crossings.rst`.
@@ -189,47 +203,52 @@ the three corners before they were added (`signoff sim`, CPU read from `/proc` e
 took 17.3 CPU minutes for `wake_up`, 7.5 for `power_down`, which runs the encoder's flow once a
 corner for its clocked-off draw, and about 3 for `device_voltage`.
 
-The whole `.ci/run` of commit 0576816, from a clean clone with an empty HOME, took 33 min 45 s of
-wall time on the 8-core machine and 214 min 27 s of user plus 1 min 1 s of system CPU time by `time`.
-That is over the budget of 200 minutes that would let a 2-core machine finish within CI's 120 minutes, so
-the budget stands unmet in `signoff/pending`. The two runs before it, of commits cecb908 and
-84a81b6, took 221 and 211 minutes, and the same benches took up to 8% more or less CPU from one run
-to the next on this machine. No whole-circuit log of the three printed a time-reversal error. The
-table below gives the CPU minutes of each configuration's benches (configuration and bench) and of
-its checks (configuration alone), read from `/proc` every 2 s during that run by
-`python3 -m fogtiq.cputime build/signoff` (in `python/`). A process's last reading can miss up to 2 s, and the build, the unit tests and the kit-rule script are not in the
-table; its total is 211 minutes.
+The whole `.ci/run` of commit d28e0af, from a clean clone with an empty HOME, took 45 min 39 s of
+wall time on the 8-core machine and 271 min 15 s of user plus 1 min 54 s of system CPU time by
+`time`, nothing else running. That is over the budget of 200 minutes that would let a 2-core
+machine finish within CI's 120 minutes, so the budget stands unmet in `signoff/pending`. The three
+runs of the last issue took 221, 211 and 215 minutes; the regulator's extraction in every
+whole-circuit bench, the three power-down benches and the clock-start bench's code-centre run on
+ngspice's own step ceiling (failure note 10.5) add to them. No whole-circuit log of the run printed
+a time-reversal error. The table below gives the CPU minutes of each configuration's benches
+(configuration and bench) and of its checks (configuration alone), read from `/proc` every 2 s
+during that run by `python3 -m fogtiq.cputime build/signoff` (in `python/`). A process's last
+reading can miss up to 2 s, and the build, the unit tests and the kit-rule script are not in the
+table; its total is 266 minutes.
 
 | Configuration and bench | CPU minutes |
 |---|---|
-| fogtiq ramp | 62.6 |
-| fogtiq model | 38.9 |
-| fogtiq steps | 34.5 |
-| fogtiq midscale_vin | 22.1 |
-| fogtiq ramp200 | 15.5 |
-| fogtiq clock_start | 11.7 |
-| fogtiq steps200 | 7.6 |
-| fogtiq midscale_temp | 7.5 |
-| fogtiq_th | 2.2 |
-| fogtiq_th th | 2.0 |
-| fogtiq_clk | 1.3 |
-| fogtiq_clk clk | 1.1 |
-| fogtiq_saff | 1.0 |
-| fogtiq encoder_flow | 0.9 |
-| fogtiq_saff saff_decision | 0.9 |
+| fogtiq ramp | 72.5 |
+| fogtiq model | 38.6 |
+| fogtiq steps | 38.2 |
+| fogtiq midscale_vin | 26.6 |
+| fogtiq ramp200 | 17.1 |
+| fogtiq wake_up | 16.7 |
+| fogtiq clock_start | 15.7 |
+| fogtiq steps200 | 8.7 |
+| fogtiq midscale_temp | 8.7 |
+| fogtiq power_down | 6.4 |
+| fogtiq device_voltage | 2.8 |
+| fogtiq | 2.6 |
+| fogtiq_th | 2.1 |
+| fogtiq_th th | 1.9 |
+| fogtiq_clk | 1.2 |
+| fogtiq_clk clk | 1.0 |
+| fogtiq_saff | 0.9 |
+| fogtiq_saff saff_decision | 0.8 |
+| fogtiq_ldo | 0.7 |
 | fogtiq tiq_mismatch | 0.7 |
+| fogtiq_ldo ldo_loop | 0.6 |
+| fogtiq encoder_flow | 0.5 |
+| fogtiq ldo_loop | 0.5 |
+| fogtiq ldo_startup | 0.3 |
 | fogtiq_tiq | 0.3 |
-| fogtiq | 0.2 |
-| fogtiq ldo_loop | 0.2 |
-| fogtiq ldo_startup | 0.1 |
 | fogtiq_tiq tiq_dc | 0.1 |
 
 The model bench's front-end agreement run takes only the grid points of the ramp within two points
-of each model transition (79 cycles instead of 320), its rail run takes 30 cycles, and its rail
-sensitivity comes from one run at 1.17 V. The clock-start bench runs with a 1 ns step ceiling, since
-its clock stands still for 1 us. No row's stimulus changed for these cuts. What remains lies
-mostly in runs whose rows fix their stimulus: the 100 MS/s ramp, the steps runs with their
-code-centre ramps, the mid-scale VIN sweep and the 200 MS/s ramp.
+of each model transition, its rail run takes 30 cycles, and its rail sensitivity comes from one run
+at 1.17 V. What remains lies mostly in runs whose rows fix their stimulus: the 100 MS/s ramp, the
+steps runs with their code-centre ramps, the mid-scale VIN sweep and the 200 MS/s ramp.
 
 ## 4 Files
 
