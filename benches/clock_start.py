@@ -13,17 +13,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from fogtiq.centres import clocked_transitions, run                   # noqa: E402
+from fogtiq.centres import END_CODES, end_code_centres, run          # noqa: E402
 from fogtiq.linearity import codes_from_bits                         # noqa: E402
 from fogtiq.records import read_wrdata, register_reads               # noqa: E402
 from fogtiq.spice import top_netlist                                 # noqa: E402
+from fogtiq.steps import lost_samples                                # noqa: E402
 from fogtiq.transitions import MeasurementError                      # noqa: E402
-
-# Windows about transitions 1, 2 and 14, 15 give the centres of codes 1 and 14,
-# in 10 mV steps after four settling cycles, since the rail barely moves when
-# the clock starts.
-WINDOWS = [(0.34, 0.54, 21), (0.68, 0.92, 25)]
-SETTLE = 4
 
 # The clock stands still for 1 us in the start run, so it takes a 1 ns step
 # ceiling. At tt and ff_hot that gave the same codes and vreg figures within
@@ -31,7 +26,6 @@ SETTLE = 4
 # ceiling, since with 1 ns it stopped on a step too small at ss_cold (failure
 # note 10.5).
 CEILING = "1n"
-CODES = (1, 14)
 FIRST = 20e-9
 EDGE = 100e-12
 
@@ -75,7 +69,7 @@ def stimulus(first_falls, samples, period, centres):
     """clk and ain corners for runs of samples after each first fall.
 
     clk is high before the first run and low between runs. Sample n of a run
-    takes the centre of code CODES[n % 2], and ain moves to it 0.3 period
+    takes the centre of code END_CODES[n % 2], and ain moves to it 0.3 period
     after the sample before.
     """
     clock = [(0.0, "{dvdd}")]
@@ -95,12 +89,6 @@ def stimulus(first_falls, samples, period, centres):
     return corners(clock), corners(ain)
 
 
-def lost_samples(codes, expected):
-    """Samples from the start up to the last wrong one."""
-    wrong = np.flatnonzero(codes != expected)
-    return 0 if wrong.size == 0 else int(wrong[-1]) + 1, wrong
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--period", type=float, default=10e-9, help="clock period in s")
@@ -114,9 +102,7 @@ def main():
     period, samples = arguments.period, arguments.samples
 
     top = top_netlist(folder)
-    transitions = clocked_transitions(folder, header, netlist, top, period, WINDOWS, columns=(1, 2, 14, 15),
-                                      settle=SETTLE)
-    centres = ((transitions[0] + transitions[1]) / 2, (transitions[2] + transitions[3]) / 2)
+    transitions, centres = end_code_centres(folder, header, netlist, top, period)
     print("clocked transitions 1, 2, 14, 15 (mV): " + " ".join(f"{1e3 * value:.1f}" for value in transitions))
     print(f"code centres (mV): {1e3 * centres[0]:.1f} {1e3 * centres[1]:.1f}")
 
@@ -130,7 +116,7 @@ def main():
 
     # The last sample of a run is registered by the next run's first edge only.
     scored = samples - 1
-    expected = np.array([CODES[n % 2] for n in range(scored)])
+    expected = np.array([END_CODES[n % 2] for n in range(scored)])
     time, values = read_wrdata(folder / "start_record.txt", 5)
     vreg = values[:, 4]
     figures = {}

@@ -8,21 +8,16 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from fogtiq.centres import clocked_transitions, run                   # noqa: E402
+from fogtiq.centres import END_CODES, end_code_centres, run          # noqa: E402
 from fogtiq.linearity import codes_from_bits                         # noqa: E402
 from fogtiq.records import read_wrdata, register_reads               # noqa: E402
 from fogtiq.spice import top_netlist                                 # noqa: E402
+from fogtiq.steps import lost_samples                                # noqa: E402
 from fogtiq.transitions import MeasurementError                      # noqa: E402
 
-# The code 1 and code 14 centres, as in the clock-start bench
-WINDOWS = [(0.34, 0.54, 21), (0.68, 0.92, 25)]
-SETTLE = 4
-CODES = (1, 14)
 FIRST = 20e-9
 
 # en rises half a period before the first scored fall, with clk running from
@@ -72,9 +67,7 @@ def main():
     period, samples = arguments.period, arguments.samples
 
     top = top_netlist(folder)
-    transitions = clocked_transitions(folder, header, netlist, top, period, WINDOWS, columns=(1, 2, 14, 15),
-                                      settle=SETTLE)
-    centres = ((transitions[0] + transitions[1]) / 2, (transitions[2] + transitions[3]) / 2)
+    _, centres = end_code_centres(folder, header, netlist, top, period)
     print(f"code centres (mV): {1e3 * centres[0]:.1f} {1e3 * centres[1]:.1f}")
 
     # sample n is taken at FIRST + n * period; ain moves 0.3 period after each
@@ -92,11 +85,9 @@ def main():
     scored = samples - 1
     read, _ = register_reads(folder / "wake_record.txt", FIRST, period, scored, 5)
     codes = codes_from_bits(read[:, :4] > arguments.high / 2)
-    expected = np.array([CODES[n % 2] for n in range(scored)])
-    wrong = np.flatnonzero(codes != expected)
+    lost, wrong = lost_samples(codes, [END_CODES[n % 2] for n in range(scored)])
     if wrong.size and wrong[-1] > scored - 20:
         raise MeasurementError(f"codes are still wrong near the end of the run, at {wrong[-20:].tolist()}")
-    lost = 0 if wrong.size == 0 else int(wrong[-1]) + 1
     time, values = read_wrdata(folder / "wake_record.txt", 5)
     print("codes: " + " ".join(str(code) for code in codes))
     print(f"vreg_peak_v = {values[:, 4].max():.4f}")

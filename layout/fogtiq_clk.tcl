@@ -70,31 +70,6 @@ if {$expected ne [lsort $found] || [dict size $capacitors] != 1} {
 
 # ---------------------------------------------------------------- painting
 proc via2 {x y} { pads $x $y {m2 0.2 m3 0.15 via2 0.1} }
-# One MOS of nf fingers with its channel from y1 to y2 and its gates joined by
-# a Metal1 bar above (head 1) or below (head -1). Returns the contact columns
-# and the middle of the bar.
-proc mos {diff contact left y1 y2 l nf head} {
-    set pitch [expr {$l + 0.38}]
-    set right [expr {$left + $nf * $pitch}]
-    set columns [diffusion $diff $contact $left $y1 $y2 $pitch $nf]
-
-    set edge [expr {$head > 0 ? $y2 : $y1}]
-    set near [expr {$edge + $head * 0.2}]
-    set far [expr {$edge + $head * 0.36}]
-    set half [expr {$l / 2.0}]
-    # A gate under 0.3 um gets a 0.3 um poly pad for its contact, which starts
-    # 0.12 um out from the diffusion.
-    set reach [expr {max($half, 0.15)}]
-    for {set f 0} {$f < $nf} {incr f} {
-        set gx [expr {$left + ($f + 0.5) * $pitch}]
-        rect poly {$gx - $half} {$y1 - 0.18} {$gx + $half} {$y2 + 0.18}
-        rect poly {$gx - $half} $edge {$gx + $half} {$edge + $head * 0.18}
-        rect poly {$gx - $reach} {$edge + $head * 0.12} {$gx + $reach} {$far + $head * 0.07}
-        rect pc {$gx - $reach + 0.07} $near {$gx + $reach - 0.07} $far
-    }
-    rect m1 {$left + $pitch / 2.0 - $reach + 0.02} $near {$right - $pitch / 2.0 + $reach - 0.02} $far
-    return [list $columns [expr {($near + $far) / 2.0}]]
-}
 
 # ---------------------------------------------------------------- floorplan
 proc finger {device} { return [expr {[dict get $device w] / [dict get $device ng]}] }
@@ -232,7 +207,7 @@ proc column {x0 p_name n_name} {
         }
         set contact [dict get {ndiff ndc pdiff pdc hvndiff hvndc hvpdiff hvpdc} $diff]
         set left [dict get $device left]
-        lassign [mos $diff $contact $left $y1 $y2 [dict get $device l] $ng $head] columns bar
+        lassign [barred_mos $diff $contact $left $y1 $y2 [dict get $device l] $ng $head] columns bar
 
         # gate bar out to the lane
         set lane [expr {$same_gate || $row eq "n" ? $x_gate : $x_gate + 0.7}]

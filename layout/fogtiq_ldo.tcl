@@ -134,38 +134,6 @@ proc lift {x y} { pads $x $y {m3 0.2 m4 0.2 m5 0.5 via3 0.1 via4 0.1} }
 # Metal1 to Metal5, for the capacitors' vss plates
 proc drop {x y} { pads $x $y {m1 0.2 m2 0.2 m3 0.2 m4 0.2 m5 0.5 via1 0.1 via2 0.1 via3 0.1 via4 0.1} }
 
-# One MOS of nf fingers with its channel from y1 to y2 and its gates joined by
-# a Metal1 bar above (head 1) or below (head -1). Returns the contact columns
-# and the middle of the bar.
-proc mos {diff contact left y1 y2 l nf head} {
-    set pitch [expr {$l + 0.38}]
-    set right [expr {$left + $nf * $pitch}]
-    set columns [diffusion $diff $contact $left $y1 $y2 $pitch $nf]
-    set bar [gates $left $y1 $y2 $l $nf $head]
-    rect m1 {$left + $pitch / 2.0 - max($l / 2.0, 0.15) + 0.02} [lindex $bar 1] \
-        {$right - $pitch / 2.0 + max($l / 2.0, 0.15) - 0.02} [lindex $bar 2]
-    return [list $columns [lindex $bar 0]]
-}
-
-# Gate heads of nf fingers on one side, with a 0.3 um poly pad under each
-# contact for gates under 0.3 um. Returns the middle and edges of the bar.
-proc gates {left y1 y2 l nf head} {
-    set pitch [expr {$l + 0.38}]
-    set edge [expr {$head > 0 ? $y2 : $y1}]
-    set near [expr {$edge + $head * 0.2}]
-    set far [expr {$edge + $head * 0.36}]
-    set half [expr {$l / 2.0}]
-    set reach [expr {max($half, 0.15)}]
-    for {set f 0} {$f < $nf} {incr f} {
-        set gx [expr {$left + ($f + 0.5) * $pitch}]
-        rect poly {$gx - $half} {$y1 - 0.18} {$gx + $half} {$y2 + 0.18}
-        rect poly {$gx - $half} $edge {$gx + $half} {$edge + $head * 0.18}
-        rect poly {$gx - $reach} {$edge + $head * 0.12} {$gx + $reach} {$far + $head * 0.07}
-        rect pc {$gx - $reach + 0.07} $near {$gx + $reach - 0.07} $far
-    }
-    return [list [expr {($near + $far) / 2.0}] [expr {min($near, $far)}] [expr {max($near, $far)}]]
-}
-
 # ---------------------------------------------------------------- floorplan
 set p_height 0.0
 set n_height 0.0
@@ -336,7 +304,7 @@ proc column {x0 p_name n_name} {
             set inward -1
         }
         set contact [dict get {ndiff ndc pdiff pdc hvndiff hvndc hvpdiff hvpdc} $diff]
-        lassign [mos $diff $contact $left $y1 $y2 [get $name l] $nf $head] columns bar
+        lassign [barred_mos $diff $contact $left $y1 $y2 [get $name l] $nf $head] columns bar
 
         # gate bar out to the lane
         set x_lane [expr {$same_gate || $row eq "n" ? $x_gate : $x_gate + 0.7}]

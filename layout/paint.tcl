@@ -92,6 +92,38 @@ proc diffusion {diff contact left y1 y2 pitch nf} {
     return $columns
 }
 
+# One MOS of nf fingers with its channel from y1 to y2 and its gates joined by
+# a Metal1 bar above (head 1) or below (head -1). Returns the contact columns
+# and the middle of the bar.
+proc barred_mos {diff contact left y1 y2 l nf head} {
+    set pitch [expr {$l + 0.38}]
+    set right [expr {$left + $nf * $pitch}]
+    set columns [diffusion $diff $contact $left $y1 $y2 $pitch $nf]
+    set bar [gates $left $y1 $y2 $l $nf $head]
+    rect m1 {$left + $pitch / 2.0 - max($l / 2.0, 0.15) + 0.02} [lindex $bar 1] \
+        {$right - $pitch / 2.0 + max($l / 2.0, 0.15) - 0.02} [lindex $bar 2]
+    return [list $columns [lindex $bar 0]]
+}
+
+# Gate heads of nf fingers on one side, with a 0.3 um poly pad under each
+# contact for gates under 0.3 um. Returns the middle and edges of the bar.
+proc gates {left y1 y2 l nf head} {
+    set pitch [expr {$l + 0.38}]
+    set edge [expr {$head > 0 ? $y2 : $y1}]
+    set near [expr {$edge + $head * 0.2}]
+    set far [expr {$edge + $head * 0.36}]
+    set half [expr {$l / 2.0}]
+    set reach [expr {max($half, 0.15)}]
+    for {set f 0} {$f < $nf} {incr f} {
+        set gx [expr {$left + ($f + 0.5) * $pitch}]
+        rect poly {$gx - $half} {$y1 - 0.18} {$gx + $half} {$y2 + 0.18}
+        rect poly {$gx - $half} $edge {$gx + $half} {$edge + $head * 0.18}
+        rect poly {$gx - $reach} {$edge + $head * 0.12} {$gx + $reach} {$far + $head * 0.07}
+        rect pc {$gx - $reach + 0.07} $near {$gx + $reach - 0.07} $far
+    }
+    return [list [expr {($near + $far) / 2.0}] [expr {min($near, $far)}] [expr {max($near, $far)}]]
+}
+
 # Magic exits with 0 after an error, so any problem it reports while writing
 # the GDS stops the script before its closing line.
 proc write_gds {cell gds} {

@@ -6,7 +6,7 @@
 import numpy as np
 import pytest
 
-from fogtiq.steps import code_centres, held_codes, sampled_codes, wrong_codes
+from fogtiq.steps import code_centres, held_codes, lost_samples, sampled_codes, wrong_codes
 from fogtiq.transitions import MeasurementError
 
 SEQUENCE = [0, 15, 1, 14, 7, 8, 7, 8] + [n for n in range(16) for _ in range(3)]
@@ -85,3 +85,11 @@ def test_a_short_or_garbled_record_fails(tmp_path):
         sampled_codes(tmp_path / "garbled.txt", 20e-9, 10e-9, 4, 1.2)
     with pytest.raises(MeasurementError):
         sampled_codes(tmp_path / "missing.txt", 20e-9, 10e-9, 4, 1.2)
+
+
+def test_lost_samples_counts_up_to_the_last_wrong_one():
+    lost, wrong = lost_samples([3, 14, 1, 14, 1, 14], [1, 14, 1, 14, 1, 14])
+    assert lost == 1 and list(wrong) == [0]
+    lost, wrong = lost_samples([1, 14, 2, 14, 1, 14], [1, 14, 1, 14, 1, 14])
+    assert lost == 3 and list(wrong) == [2]
+    assert lost_samples([1, 14], [1, 14])[0] == 0

@@ -120,3 +120,19 @@ def clocked_transitions(folder, header, netlist, top, period, windows, columns=r
             raise MeasurementError(f"centres: transition {k} lies outside every window")
         transitions.append(crossing)
     return np.array(transitions)
+
+
+# ---------------------------------------------------------------- code 1 and code 14 centres
+# Windows about transitions 1, 2 and 14, 15 give the centres of codes 1 and 14,
+# in 10 mV steps after four settling cycles, since the rail barely moves when
+# the clock starts.
+END_WINDOWS = [(0.34, 0.54, 21), (0.68, 0.92, 25)]
+END_SETTLE = 4
+END_CODES = (1, 14)
+
+
+def end_code_centres(folder, header, netlist, top, period):
+    """Clocked transitions 1, 2, 14 and 15, and the centres of codes 1 and 14 between them."""
+    transitions = clocked_transitions(folder, header, netlist, top, period, END_WINDOWS, columns=(1, 2, 14, 15),
+                                      settle=END_SETTLE)
+    return transitions, ((transitions[0] + transitions[1]) / 2, (transitions[2] + transitions[3]) / 2)

@@ -60,3 +60,9 @@ def sampled_codes(path, first, period, samples, high):
     """Code of each sample from the output bits, and its level index when it was taken."""
     read, held = register_reads(path, first, period, samples, 5)
     return codes_from_bits(read[:, :4] > high / 2), held[:, 4]
+
+
+def lost_samples(codes, expected):
+    """Samples from the start up to the last wrong one, and the wrong ones."""
+    wrong = np.flatnonzero(np.asarray(codes) != np.asarray(expected))
+    return 0 if wrong.size == 0 else int(wrong[-1]) + 1, wrong
