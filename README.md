@@ -214,7 +214,10 @@ a time-reversal error. The table below gives the CPU minutes of each configurati
 (configuration and bench) and of its checks (configuration alone), read from `/proc` every 2 s
 during that run by `python3 -m fogtiq.cputime build/signoff` (in `python/`). A process's last
 reading can miss up to 2 s, and the build, the unit tests and the kit-rule script are not in the
-table; its total is 266 minutes.
+table; its total is 266 minutes. A last whole `.ci/run` on a clean clone of commit e92b686, which
+only moves shared layout and bench code into common procedures and functions, exited 0 with the
+same verdicts and a results table identical line for line; it took 47 min 24 s of wall time and
+280 min 19 s of user plus 1 min 59 s of system CPU time.
 
 | Configuration and bench | CPU minutes |
 |---|---|
