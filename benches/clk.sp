@@ -19,7 +19,7 @@ vain  ain_src 0 0.6
 rain  ain_src ain 50
 
 * ---------------------------------------------------------------- clock generator and its loads
-xclk   clk dvdd sae trk trk_b eq eq_b clk_enc dvdd vin vss fogtiq_clk
+xclk   clk dvdd sae trk trk_b eq eq_b clk_enc en_enc dvdd vin vss fogtiq_clk
 xth    ain hold trk trk_b vin vss fogtiq_th
 xarray hold eq eq_b vreg vss q01 q02 q03 q04 q05 q06 q07 q08 q09 q10 q11 q12 q13 q14 q15 g01 g02 g03 g04 g05 g06 g07 g08 g09 g10 g11 g12 g13 g14 g15 fogtiq_tiq
 xsaff  sae q01 q02 q03 q04 q05 q06 q07 q08 q09 q10 q11 q12 q13 q14 q15 g01 g02 g03 g04 g05 g06 g07 g08 g09 g10 g11 g12 g13 g14 g15 t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 dvdd vss fogtiq_saff

@@ -14,16 +14,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from fogtiq.centres import END_CODES, end_code_centres, run          # noqa: E402
-from fogtiq.linearity import codes_from_bits                         # noqa: E402
-from fogtiq.records import read_wrdata, register_reads               # noqa: E402
+from fogtiq.records import read_wrdata                                # noqa: E402
+from fogtiq.replay import LINES, codes_at, replay, saved_lines       # noqa: E402
 from fogtiq.spice import top_netlist                                 # noqa: E402
 from fogtiq.steps import lost_samples                                # noqa: E402
 from fogtiq.transitions import MeasurementError                      # noqa: E402
 
 # The clock stands still for 1 us in the start run, so it takes a 1 ns step
 # ceiling. At tt and ff_hot that gave the same codes and vreg figures within
-# 0.02 mV as the 50 ps default. The code-centre run keeps ngspice's own
-# ceiling, since with 1 ns it stopped on a step too small at ss_cold (failure
+# 0.02 mV as the 50 ps default. The code-centre run takes the centres' own
+# 200 ps, since with 1 ns it stopped on a step too small at ss_cold (failure
 # note 10.5).
 CEILING = "1n"
 FIRST = 20e-9
@@ -45,17 +45,14 @@ rrst   rst_src  rst_n 50
 vain   ain_src  0 pwl({ain})
 rain   ain_src  ain 50
 ven    en 0 {{dvdd}}
-xadc   ain clk en rst_n dout0 dout1 dout2 dout3 vref vin dvdd vss fogtiq
+xfront ain clk en {thermometer} clk_enc en_enc vref vin dvdd vss fogtiq_front
+xload  {thermometer} clk_enc en_enc vss fogtiq_encoder_load
 vvss   vss 0 0
-cout0  dout0 0 5f
-cout1  dout1 0 5f
-cout2  dout2 0 5f
-cout3  dout3 0 5f
 .control
 set num_threads=1
-save dout0 dout1 dout2 dout3 xadc.xfront.vreg
+save en_enc rst_n clk_enc {thermometer} xfront.vreg
 tran 50p {stop:g} 0 {ceiling}
-wrdata start_record.txt v(dout0) v(dout1) v(dout2) v(dout3) v(xadc.xfront.vreg)
+wrdata start_record.txt {lines} v(xfront.vreg)
 .endc
 .end
 """
@@ -94,7 +91,6 @@ def main():
     parser.add_argument("--period", type=float, default=10e-9, help="clock period in s")
     parser.add_argument("--samples", type=int, default=16, help="samples after each start")
     parser.add_argument("--idle", type=float, default=1e-6, help="clk low before its second start in s")
-    parser.add_argument("--high", type=float, default=1.2, help="output high level in V")
     arguments = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -111,18 +107,20 @@ def main():
     first_falls = (FIRST, second)
     clock, ain = stimulus(first_falls, samples, period, centres)
     stop = second + (samples + 1) * period
-    run(DECK.format(header=header, netlist=netlist, top=top, clock=clock, ain=ain, stop=stop, ceiling=CEILING),
+    thermometer = " ".join(f"t{k:02d}" for k in range(1, 16))
+    run(DECK.format(header=header, netlist=netlist, top=top, clock=clock, ain=ain, stop=stop, ceiling=CEILING,
+                    thermometer=thermometer, lines=saved_lines()),
         folder, "start")
 
     # The last sample of a run is registered by the next run's first edge only.
     scored = samples - 1
     expected = np.array([END_CODES[n % 2] for n in range(scored)])
-    time, values = read_wrdata(folder / "start_record.txt", 5)
-    vreg = values[:, 4]
+    time, values = read_wrdata(folder / "start_record.txt", len(LINES) + 1)
+    vreg = values[:, len(LINES)]
+    changes = replay(folder, time, values[:, :len(LINES)])
     figures = {}
     for name, first in zip(("idle_high", "idle_low"), first_falls):
-        read, _ = register_reads(folder / "start_record.txt", first, period, scored, 5)
-        codes = codes_from_bits(read[:, :4] > arguments.high / 2)
+        codes = codes_at(changes, first + (np.arange(scored) + 1.5) * period, time[-1])
         lost, wrong = lost_samples(codes, expected)
         if lost > scored - 8:
             raise MeasurementError(f"{name}: codes are still wrong near the end of the run, at {wrong.tolist()}")

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TIMEOUT_S = 600
 FINISH = re.compile(r"\$finish called at \d+")
 TROUBLE = re.compile(r"\b(error|fatal|sorry)\b", re.IGNORECASE)
+FIGURE = re.compile(r"^\w+ = \d+$")
 
 
 class BenchError(Exception):
@@ -52,6 +53,20 @@ def read_figure(name, output, figure, tally):
     return int(match.group(1))
 
 
+def read_count(name, output, figure, tally):
+    """A further figure of a run, printed once, after a tally of what it counted."""
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    found = [re.match(rf"^{figure} = (\d+)$", line) for line in lines]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise BenchError(f"{name}: {len(found)} lines of {figure}, expected one")
+    counts = [re.match(rf"^{tally}: (\d+)$", line) for line in lines]
+    counts = [int(count.group(1)) for count in counts if count]
+    if len(counts) != 1 or counts[0] == 0:
+        raise BenchError(f"{name}: no count of {tally}, or none made")
+    return int(found[0].group(1))
+
+
 # ---------------------------------------------------------------- runs
 
 def run(command, folder, log, name):
@@ -79,8 +94,8 @@ def simulate(name, sources, folder, figure, tally, plusargs=()):
     output = run(["vvp", "-n", str(image)] + list(plusargs), folder, f"{name}.log", name)
     value = read_figure(name, output, figure, tally)
     shown = [line for line in output.splitlines()
-             if line.strip() and not FINISH.search(line) and not line.startswith(f"{figure} =")]
-    return value, shown
+             if line.strip() and not FINISH.search(line) and not FIGURE.match(line.strip())]
+    return value, shown, output
 
 
 def main():
@@ -100,17 +115,19 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     plusargs = [f"+table={Path(arguments.table).resolve()}"] if arguments.table else []
-    failures, encoder_lines = simulate(
+    failures, encoder_lines, _ = simulate(
         "encoder_tb", [arguments.encoder_tb, arguments.model, arguments.rtl],
         folder, "failures", "checks made", plusargs)
-    unknown, reset_lines = simulate(
+    unknown, reset_lines, reset_output = simulate(
         "reset_tb", [arguments.reset_tb, arguments.rtl],
         folder, "unknown_outputs", "probes made")
+    release_failures = read_count("reset_tb", reset_output, "release_failures", "releases made")
 
     for line in encoder_lines:
         print(f"encoder_tb: {line}")
     for line in reset_lines:
         print(f"reset_tb: {line}")
+    print(f"release_failures = {release_failures}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
 

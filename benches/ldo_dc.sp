@@ -15,8 +15,9 @@ rref    refsrc   vref   1k
 
 * ---------------------------------------------------------------- regulator
 * eq_b low leaves the hold-phase load off, as while the array tracks
+vdvdd   dvdd 0      {dvdd}
 ven     en   0      {dvdd}
-xldo    vin  vref  vreg  vss  en  fb  fb  vss  fogtiq_ldo
+xldo    vin  vref  vreg  vss  en  dvdd  fb  fb  vss  fogtiq_ldo
 
 * ---------------------------------------------------------------- array load
 vdraw   vreg     vtiq   0

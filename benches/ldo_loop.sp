@@ -18,8 +18,9 @@ rref    refsrc   vref   1k
 * the probe sits between them on the block itself. The gate capacitance at
 * vfb is not small against the 30 kohm tap above a few MHz, so the return
 * ratio is taken by Tian's method from one voltage and one current injection.
+vdvdd   dvdd 0      {dvdd}
 ven     en   0      {dvdd}
-xldo    vin  vref  vreg  vss  en  fbtap  fbamp  vss  fogtiq_ldo
+xldo    vin  vref  vreg  vss  en  dvdd  fbtap  fbamp  vss  fogtiq_ldo
 vinj    fbamp    fbtap  dc 0 ac 1
 iinj    0        fbamp  dc 0 ac 0
 

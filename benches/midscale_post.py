@@ -43,4 +43,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"midscale_post: {error}", file=sys.stderr)
+        sys.exit(1)

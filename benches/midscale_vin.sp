@@ -25,7 +25,7 @@ rain   ain_src ain 50
 * ---------------------------------------------------------------- front end
 * The encoder is left out: the transition is read from g08 - q08 at each sae rise.
 ven    en 0 {dvdd}
-xfront ain clk en t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 clk_enc vref vin dvdd vss fogtiq_front
+xfront ain clk en t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 clk_enc en_enc vref vin dvdd vss fogtiq_front
 vvss   vss 0 0
 
 .control

@@ -60,7 +60,7 @@ vclk   clk_src  0 pulse({{dvdd}} 0 {{start - 50p}} 100p 100p {{period / 2 - 100p
 rclk   clk_src  clk 50
 vain   ain_src  0 pwl({staircase})
 rain   ain_src  ain 50
-xclk   clk dvdd sae trk trk_b eq eq_b clk_enc dvdd vin vss fogtiq_clk
+xclk   clk dvdd sae trk trk_b eq eq_b clk_enc en_enc dvdd vin vss fogtiq_clk
 xth    ain hold trk trk_b vin vss fogtiq_th
 xarray hold eq eq_b vreg vss {quantizers} {gains} fogtiq_tiq
 xsaff  sae {quantizers} {gains} {thermometer} dvdd vss fogtiq_saff
@@ -68,8 +68,28 @@ xsaff  sae {quantizers} {gains} {thermometer} dvdd vss fogtiq_saff
 .control
 set num_threads=1
 save sae {quantizers} {gains} {thermometer}
-tran 50p {stop:g}
+tran 50p {stop:g} 0 200p
 wrdata {record} v(sae) {differences} {voltages}
+.endc
+.end
+"""
+
+# Rail sensitivity: the array's DC transfer on the ideal rail and RAIL_STEP
+# below it, E_k open as in the array's own DC bench
+SENSITIVITY_DECK = """* model rail sensitivity, array DC transfer on two rails
+.include {header}
+.include {netlist}
+vvreg  vreg     0 {rail:.4f}
+vvss   vss      0 0
+vhold  hold     0 0.6
+xarray hold vss vss vreg vss {quantizers} {gains} fogtiq_tiq
+.control
+set num_threads=1
+dc vhold {low:g} {high:g} {step:g}
+wrdata sensitivity_high.txt {differences}
+alter vvreg dc={lower:.4f}
+dc vhold {low:g} {high:g} {step:g}
+wrdata sensitivity_low.txt {differences}
 .endc
 .end
 """
@@ -92,12 +112,12 @@ rclk   clk_src  clk 50
 vain   ain_src  0 {level}
 rain   ain_src  ain 50
 ven    en       0 {{dvdd}}
-xfront ain clk en {thermometer} clk_enc vref vin dvdd vss fogtiq_front
+xfront ain clk en {thermometer} clk_enc en_enc vref vin dvdd vss fogtiq_front
 {loads}
 .control
 set num_threads=1
 save xfront.vreg xfront.trk xfront.sae
-tran 50p {stop:g}
+tran 50p {stop:g} 0 200p
 wrdata {record} v(xfront.vreg) v(xfront.trk) v(xfront.sae)
 .endc
 .end
@@ -123,12 +143,12 @@ rclk   clk_src  clk 50
 vain   ain_src  0 pwl({staircase})
 rain   ain_src  ain 50
 ven    en       0 {{dvdd}}
-xfront ain clk en {thermometer} clk_enc vref vin dvdd vss fogtiq_front
+xfront ain clk en {thermometer} clk_enc en_enc vref vin dvdd vss fogtiq_front
 {loads}
 .control
 set num_threads=1
 save xfront.sae {nodes}
-tran 50p {stop:g}
+tran 50p {stop:g} 0 200p
 wrdata {record} v(xfront.sae) {differences}
 .endc
 .end
@@ -198,6 +218,30 @@ def block_results(folder, rail, ramp, settle, threshold):
     taken = BLOCK_FIRST + np.arange(settle + ramp.size) * PERIOD
     transitions = transition_table(ramp, decisions(time, sae, decided, taken[settle:], PERIOD, threshold))
     return transitions, array_delay(time, sae, thermometer, taken, threshold)
+
+
+# ---------------------------------------------------------------- rail sensitivity
+# The clocked rail sits within a few millivolts of 1.2 V, where s_k moves T_k
+# by a fraction of a millivolt, so the DC slope serves, at a far finer step
+# than a clocked ramp could afford.
+
+SENSITIVITY_SWEEP = (0.25, 0.95, 0.0005)
+
+
+def sensitivity_deck(header, netlist):
+    low, high, step = SENSITIVITY_SWEEP
+    return SENSITIVITY_DECK.format(header=header, netlist=netlist, rail=VREG_NOMINAL, lower=VREG_NOMINAL - RAIL_STEP,
+                                   low=low, high=high, step=step, quantizers=QUANTIZERS, gains=GAINS,
+                                   differences=differences())
+
+
+def sensitivity_results(folder):
+    """Each transition's DC slope against vreg, from the sweeps on and below the nominal rail."""
+    tables = []
+    for name in ("sensitivity_low", "sensitivity_high"):
+        hold, columns = read_wrdata(folder / f"{name}.txt", COUNT)
+        tables.append(transition_table(hold, columns))
+    return rail_sensitivities(tables[0], tables[1], VREG_NOMINAL - RAIL_STEP, VREG_NOMINAL)
 
 
 # ---------------------------------------------------------------- front-end runs
@@ -314,7 +358,6 @@ def table(title, rows):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--block-samples", type=int, default=150, help="ramp samples at 1.2 V")
-    parser.add_argument("--sensitivity-samples", type=int, default=50, help="ramp samples at 1.17 V")
     parser.add_argument("--block-low", type=float, default=0.32)
     parser.add_argument("--block-high", type=float, default=0.92)
     parser.add_argument("--settle", type=int, default=3, help="cycles before a block run's ramp")
@@ -335,32 +378,23 @@ def main():
     program = compile_model(folder)
 
     # ---------------------------------------------------------------- transistor runs
-    # The run off 1.2 V only sets the rail sensitivities, so a coarser ramp serves.
-    # The clocked rail sits within a millivolt below 1.2 V, where s_k only moves T_k
-    # by a fraction of a millivolt, so one run below the rail sets the slope.
-    rails = (VREG_NOMINAL, VREG_NOMINAL - RAIL_STEP)
-    counts = {rail: arguments.sensitivity_samples for rail in rails}
-    counts[VREG_NOMINAL] = arguments.block_samples
-    block_ramps = {rail: np.linspace(arguments.block_low, arguments.block_high, counts[rail]) for rail in rails}
+    block_ramp = np.linspace(arguments.block_low, arguments.block_high, arguments.block_samples)
     ramp = np.linspace(arguments.ramp_low, arguments.ramp_high, arguments.ramp_samples)
-    decks = {"rail": rail_deck(header, netlist, top, arguments.rail_cycles)}
-    for rail in rails:
-        decks[block_name(rail)] = block_deck(header, netlist, rail, block_ramps[rail], arguments.settle)
+    decks = {"rail": rail_deck(header, netlist, top, arguments.rail_cycles),
+             block_name(VREG_NOMINAL): block_deck(header, netlist, VREG_NOMINAL, block_ramp, arguments.settle),
+             "sensitivity": sensitivity_deck(header, netlist)}
     run_all(decks, folder)
 
     # ---------------------------------------------------------------- parameters
     supply = rail_result(folder, arguments.rail_cycles, arguments.rail_averaged, threshold, track_threshold)
-    tables, delays = {}, []
-    for rail in rails:
-        tables[rail], delay = block_results(folder, rail, block_ramps[rail], arguments.settle, threshold)
-        delays.append(delay)
-    sensitivities = rail_sensitivities(tables[rails[1]], tables[rails[0]], rails[1], rails[0])
-    delay_ns = 1e9 * max(delays)
+    transitions, delay = block_results(folder, VREG_NOMINAL, block_ramp, arguments.settle, threshold)
+    sensitivities = sensitivity_results(folder)
+    delay_ns = 1e9 * delay
     if delay_ns >= 1e9 * PERIOD:
         raise MeasurementError(f"the array delay of {delay_ns:.2f} ns is not shorter than a period")
 
     parameters = folder / "fogtiq_model.params"
-    write_parameters(parameters, supply["decision"], delay_ns, tables[VREG_NOMINAL], sensitivities)
+    write_parameters(parameters, supply["decision"], delay_ns, transitions, sensitivities)
     loaded = read_parameters(parameters)
     effective = effective_transitions(loaded["transitions"], loaded["sensitivities"], loaded["vreg"])
 
@@ -368,7 +402,7 @@ def main():
     print(f"vreg at the sampling instants (clk falls): {supply['vreg']:.5f} V, not applied")
     print(f"vreg ripple over a cycle: {1e3 * supply['ripple']:.2f} mV peak to peak")
     print(f"array delay, sampling edge to the latest t_k edge: {loaded['delay_ns']:.3f} ns")
-    table("model parameters, block runs on an ideal rail:",
+    table("model parameters, clocked block run and DC sweeps on an ideal rail:",
           [["k ", "T_k (mV)", "S_k (mV/V)", f"T_k at {loaded['vreg']:.4f} V (mV)"]] +
           [[f"{k:<2d}", f"{1e3 * loaded['transitions'][k - 1]:8.2f}",
             f"{1e3 * loaded['sensitivities'][k - 1]:10.1f}", f"{1e3 * effective[k - 1]:8.2f}"]

@@ -17,13 +17,14 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from fogtiq.centres import run                                  # noqa: E402
 from fogtiq.records import read_wrdata                          # noqa: E402
+from fogtiq.replay import LINES, raised_samples, replay, saved_lines   # noqa: E402
 from fogtiq.spice import top_netlist                            # noqa: E402
 from fogtiq.supply import mean_draw                             # noqa: E402
 from fogtiq.transitions import MeasurementError                 # noqa: E402
 
-# en stays low from the operating point on while clk runs and ain changes
-# every sample, so the draw is read over whole clock cycles. The flow's figure
-# is the same at every corner, since it takes the worse of its own two.
+# en low from the operating point on, clk running, ain changing every sample.
+# The draw is averaged over whole clock cycles. The encoder's draw comes from
+# the flow's power report, which takes the worse of its own two corners.
 DECK = """* power-down draw with clk running
 .include {header}
 .include {netlist}
@@ -40,17 +41,14 @@ vrst   rst_src  0 pwl(0 0 5n 0 5.1n {{dvdd}})
 rrst   rst_src  rst_n 50
 vain   ain_src  0 pulse(0.35 0.85 {change} 100p 100p {hold} {pair})
 rain   ain_src  ain 50
-xadc   ain clk en rst_n dout0 dout1 dout2 dout3 vref vin dvdd vss fogtiq
+xfront ain clk en {thermometer} clk_enc en_enc vref vin dvdd vss fogtiq_front
+xload  {thermometer} clk_enc en_enc vss fogtiq_encoder_load
 vvss   vss 0 0
-cout0  dout0 0 5f
-cout1  dout1 0 5f
-cout2  dout2 0 5f
-cout3  dout3 0 5f
 .control
 set num_threads=1
-save dout0 dout1 dout2 dout3 i(vvin) i(vdvdd) xadc.xfront.vreg
+save en_enc rst_n clk_enc {thermometer} i(vvin) i(vdvdd) xfront.vreg
 tran 50p {stop:g}
-wrdata power_record.txt v(dout0) v(dout1) v(dout2) v(dout3) i(vvin) i(vdvdd) v(xadc.xfront.vreg)
+wrdata power_record.txt {lines} i(vvin) i(vdvdd) v(xfront.vreg)
 .endc
 .end
 """
@@ -72,7 +70,6 @@ def main():
     parser.add_argument("--period", type=float, default=10e-9, help="clock period in s")
     parser.add_argument("--cycles", type=int, default=60)
     parser.add_argument("--averaged", type=int, default=40, help="last cycles over which the draw is read")
-    parser.add_argument("--high", type=float, default=1.2, help="output high level in V")
     arguments = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -81,18 +78,18 @@ def main():
     stop = first + arguments.cycles * period
     run(DECK.format(header=header, netlist=netlist, top=top_netlist(folder), first=f"{first - 50e-12:g}",
                     half=f"{period / 2 - 100e-12:g}", period=f"{period:g}", change=f"{first + 0.3 * period:g}",
-                    hold=f"{period - 100e-12:g}", pair=f"{2 * period:g}", stop=stop),
+                    hold=f"{period - 100e-12:g}", pair=f"{2 * period:g}", stop=stop,
+                    thermometer=" ".join(f"t{k:02d}" for k in range(1, 16)), lines=saved_lines()),
         folder, "power")
 
-    time, values = read_wrdata(folder / "power_record.txt", 7)
-    bits, vin_current, dvdd_current, vreg = values[:, :4], values[:, 4], values[:, 5], values[:, 6]
+    time, values = read_wrdata(folder / "power_record.txt", len(LINES) + 3)
+    vin_current, dvdd_current, vreg = values[:, len(LINES)], values[:, len(LINES) + 1], values[:, len(LINES) + 2]
     start = stop - arguments.averaged * period
     vin_ua = 1e6 * mean_draw(time, vin_current, start, stop)
     dvdd_ua = 1e6 * mean_draw(time, dvdd_current, start, stop)
 
-    # a sample counts once if any bit of dout crosses half the output level in its cycle
-    cycle = np.floor((time - first) / period).astype(int)
-    raised = np.unique(cycle[np.any(bits > arguments.high / 2, axis=1)])
+    # dout from the encoder's RTL, replayed on the recorded lines
+    raised = raised_samples(replay(folder, time, values[:, :len(LINES)]), first, period)
 
     print(f"vreg_max_mv = {1e3 * np.max(np.abs(vreg)):.3f}")
     print(f"vin_ua = {vin_ua:.4f}")

@@ -13,8 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from fogtiq.centres import clocked_transitions, run                  # noqa: E402
+from fogtiq.replay import replayed_reads                           # noqa: E402
 from fogtiq.spice import top_netlist                                # noqa: E402
-from fogtiq.steps import code_centres, sampled_codes, wrong_codes # noqa: E402
+from fogtiq.steps import code_centres, wrong_codes                 # noqa: E402
 from fogtiq.transitions import MeasurementError                    # noqa: E402
 
 # ---------------------------------------------------------------- decks
@@ -47,7 +48,6 @@ def main():
     parser.add_argument("--samples", type=int, default=104)
     parser.add_argument("--warmup", type=int, default=16, help="leading samples not scored")
     parser.add_argument("--deck", default=str(ROOT / "benches/steps.sp"))
-    parser.add_argument("--high", type=float, default=1.2, help="output high level in V")
     arguments = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -60,8 +60,9 @@ def main():
     deck = steps_deck(Path(arguments.deck), header, netlist, top, levels, arguments.period)
     run(deck, folder, "steps")
 
-    codes, indices = sampled_codes(folder / "steps_record.txt", arguments.first, arguments.period,
-                                   arguments.samples, arguments.high)
+    codes, held = replayed_reads(folder, folder / "steps_record.txt", arguments.first, arguments.period,
+                                 arguments.samples, extra=1)
+    indices = held[:, 0]
     scored = slice(arguments.warmup, None)
     count, wrong, reference = wrong_codes(indices[scored], codes[scored])
     print("held codes: " + " ".join(str(reference[level]) for level in sorted(reference)))

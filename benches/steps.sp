@@ -85,21 +85,20 @@ bain   ain_src  0 v =
 +   {level15} * max(0, 1 - abs(v(idx) - 15))
 rain   ain_src  ain 50
 
-* ---------------------------------------------------------------- macro and output load
+* ---------------------------------------------------------------- front end and encoder load
+* The encoder's RTL is replayed on the recorded t lines after the run, since a
+* co-simulated instance alone costs about 40% of the run's CPU.
 ven    en 0 {dvdd}
-xadc   ain clk en rst_n dout0 dout1 dout2 dout3 vref vin dvdd vss fogtiq
+xfront ain clk en t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 clk_enc en_enc vref vin dvdd vss fogtiq_front
+xload  t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 clk_enc en_enc vss fogtiq_encoder_load
 vvss   vss 0 0
-cout0  dout0 0 5f
-cout1  dout1 0 5f
-cout2  dout2 0 5f
-cout3  dout3 0 5f
 
 .control
 set num_threads=1
 
 * ---------------------------------------------------------------- steps
-save dout0 dout1 dout2 dout3 idx
-tran 50p $&finish
-wrdata steps_record.txt v(dout0) v(dout1) v(dout2) v(dout3) v(idx)
+save en_enc rst_n clk_enc t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 idx
+tran 50p $&finish 0 200p
+wrdata steps_record.txt v(en_enc) v(rst_n) v(clk_enc) v(t15) v(t14) v(t13) v(t12) v(t11) v(t10) v(t09) v(t08) v(t07) v(t06) v(t05) v(t04) v(t03) v(t02) v(t01) v(idx)
 .endc
 .end

@@ -31,8 +31,8 @@ rain    ainsrc   ain    50
 * section sets either to 1 ohm (E_k closed, as the generator drives them in
 * track) or to 1 Tohm with a second pair tying the gates to the hold state.
 * eq_b low leaves the hold-phase load off, as while the array tracks
-xldo    vin  vref  vreg  vss  dvdd  fb  fb  vss  fogtiq_ldo
-xclk    clk  dvdd  sae  trk  trk_b  eq  eq_b  clk_enc  dvdd  vin  vss  fogtiq_clk
+xldo    vin  vref  vreg  vss  dvdd  dvdd  fb  fb  vss  fogtiq_ldo
+xclk    clk  dvdd  sae  trk  trk_b  eq  eq_b  clk_enc  en_enc  dvdd  vin  vss  fogtiq_clk
 xth     ain  hold  trk  trk_b  vin  vss  fogtiq_th
 xarray  hold eqk eqk_b vreg vss q01 q02 q03 q04 q05 q06 q07 q08 q09 q10 q11 q12 q13 q14 q15
 +       g01 g02 g03 g04 g05 g06 g07 g08 g09 g10 g11 g12 g13 g14 g15 fogtiq_tiq

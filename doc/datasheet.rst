@@ -147,7 +147,8 @@ The macro has the pins below.
      - input
      - dvdd
      - high to convert; low for power-down, in which the LDO stops, the T/H tracks, the clock is
-       gated off and dout reads 0
+       gated off and dout reads 0. An undriven en reads low, and the LDO also stays off while dvdd
+       is low (section 3.2)
    * - rst_n
      - input
      - dvdd
@@ -273,14 +274,19 @@ peak-to-peak swing within a cycle in steady running.
 
 While en is low the macro draws leakage only, with VIN and dvdd present and clk running or
 stopped. An enable level shifter in the regulator (``fogtiq_ldo_enable``) brings en to the VIN
-domain; its output is low whenever en or dvdd is low, and it draws nothing from VIN while
-disabled. Its two phases hold vbp at VIN, so that every mirror of the bias is off, open the
+domain. A thick-oxide NMOS gated by dvdd stands in series with the one gated by en, so its output
+is low whenever en or dvdd is low, and it draws nothing from VIN while disabled. A 0.4/50 um
+pull-down on en, gated by VIN, reads an undriven en as low; a host holding en high feeds it 1.4 to
+2.1 uA. Its two phases hold vbp at VIN, so that every mirror of the bias is off, open the
 start-up kick through a series device, empty the soft-start capacitor, lift the pass gate to VIN,
 pull vreg, rdy and the amplifier's tail to vss, and leave the start-up node su to the bias. The
 clock generator's input stage reads en low as clk idling high, so the T/H tracks with every E_k
-closed and sae stays low, and the encoder's gated clock (clk_enc) stands high. en low also clears
-the output register, so dout reads 0. The encoder's constraints assume that a host raises en, like
-rst_n, on a clk rise.
+closed and sae stays low, and the encoder's gated clock (clk_enc) stands high. en reaches that
+stage through a latch that is transparent only while clk is high, so a gated phase is never cut
+short, whatever the phase of clk at which en moves. en falling while clk is low lets the hold
+phase finish at the next clk rise. The output register is cleared by en_enc, a clock-generator
+output that falls within 0.3 ns of en and rises only at a clk rise after en has been seen high
+while clk was low, half a cycle before the first capture, so dout reads 0 while en is low.
 
 When en rises, the soft start begins from zero every time, also after an en-low pulse of 20 ns,
 and vreg settles from it. The wake-up time that the datasheet gives is the rail's
@@ -761,17 +767,18 @@ sense amplifiers' noise are not included.
 
 Noise is two orders of magnitude below the transition sigma from mismatch (section 5.3), so a
 code edge is as sharp as the ramp benches can resolve.
+
 8. Model
 --------
 
 ``model/fogtiq_model.sv`` is a real-number SystemVerilog model with the RTL encoder inside it. It
 holds ain at the clk fall, compares it against the transition table T_k + s_k (vreg - 1.2 V), gives
 the thermometer code one array delay later, and registers the code on the next clk fall, as the
-circuit does. The model bench writes its parameters at each corner from clocked block runs: T_k from
-the track-and-hold, the extracted array and the sense amplifiers on an ideal 1.2 V rail (150
-samples), s_k from the same blocks at 1.17 V against 1.2 V (50 samples), the rail from 30 cycles of
-the whole front end under the clocked array (its mean while the pairs resolve, over the last 20),
-and the delay from the sampling edge to the latest t_k edge. The model's agreement comes from a
+circuit does. The model bench writes its parameters at each corner from block runs: T_k from a clocked run
+of the track-and-hold, the extracted array and the sense amplifiers on an ideal 1.2 V rail (150
+samples), s_k from DC sweeps of the extracted array at 1.17 V against 1.2 V (0.5 mV steps), the
+rail from 30 cycles of the whole front end under the clocked array (its mean while the pairs
+resolve, over the last 20), and the delay from the sampling edge to the latest t_k edge. The model's agreement comes from a
 clocked run of the whole front end that the table is not taken from, on the grid points of a
 320-point ramp from 0.30 to 0.90 V within two points of each model transition. The parameters at
 each corner are given below.
@@ -1140,9 +1147,10 @@ project by the sign-off run, which must then fail the check named below.
      - the LDO's compensation capacitor a decade too small, in netlist and layout
      - the phase-margin rows of ``signoff/fogtiq.toml`` and ``signoff/fogtiq_ldo.toml``, on the
        extracted regulator
-   * - Power-down phase
-     - the bias's power-down pull-up (M14) driven from en_vb instead of en_v, in netlist and
-       layout, so the bias keeps running while en is low
+   * - Kick gate
+     - the device that cuts the bias's start-up kick in power-down (M13) gated by su, the kick's
+       own gate, instead of en_v, in netlist and layout, so start-up still works but the kick pulls
+       vbp down while en is low
      - the VIN power-down row
    * - Quantizer width
      - a digit slip in one PMOS width of the size table (10.35 for 1.035 um), in netlist and layout

@@ -10,10 +10,12 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who had no part in it, and again later from
-the requirements and the plan alone. The first transistor cut was then run again on cases that its
-own benches did not hold, and the plan was reviewed once more (findings H1 to H7). Its plan for the
-drawn macro and its modes was reviewed last (findings M1 to M6). The table below
+The plan was reviewed before design work, and again from the requirements and the plan alone.
+The first transistor cut was then run again on cases that its own benches did not hold, and the
+plan was reviewed once more (findings H1 to H7). The plan for the drawn macro and its modes was
+reviewed next (findings M1 to M6), and the built macro with its power-down after that, by reading
+its netlists, benches and documents side by side and by one whole-circuit run with ripple on VIN
+(findings P1 to P7). The table below
 lists each failing case that was shown, how serious it is, the change made to the plan, and the
 test or run that covers it. The status column says what the runs named in it have shown.
 
@@ -151,7 +153,8 @@ test or run that covers it. The status column says what the runs named in it hav
      - moderate
      - sg13_hv devices see at most VIN across any two terminals, and the pass device's Vsg stays
        under 3.3 V by its clamp.
-     - pass device's largest Vsg printed by ``ldo_startup``; no check judges device voltages
+     - pass device's largest Vsg printed by ``ldo_startup``, and the own rows ``device_lv`` and
+       ``device_hv`` of the ``device_voltage`` bench
      - largest pass Vsg 0.99 V (ss_cold), CI run of a885564
    * - H7
      - At 200 MS/s E_k is closed for about 1.25 ns, which leaves hysteresis that a rising ramp

@@ -8,7 +8,9 @@ Design failures
 ===============
 
 Each note gives what failed, the cause, and the fix or the reason it is still open. The runs named
-are schematic runs at the corner given.
+are at the corner given. They simulate each analog block's schematic until that block was drawn
+(the array in section 7, the T/H, SAFF bank and clock generator in section 9, the regulator in
+section 10), and its extracted layout from then on.
 
 1. Quantizer array
 ------------------
@@ -304,8 +306,8 @@ are schematic runs at the corner given.
    60, the mid-scale benches to 40). They bound a hung run and judge nothing.
 
 6.8 Wrong codes after the clock starts
-   The first ``clock_start`` runs, on commit 26f623b with this issue's three blocks still
-   schematics, read wrong codes on samples 1 and 3 after clk had idled high and on samples 0 to 3
+   The first ``clock_start`` runs, on commit 26f623b with the T/H, SAFF bank and clock generator
+   still schematics, read wrong codes on samples 1 and 3 after clk had idled high and on samples 0 to 3
    after clk had stood low for 1 us, at tt and at ss_cold. The array draws about 420 uA with E_k
    closed (clk high), 25 uA in hold (clk low) and 240 uA on average when clocked at tt, and the
    regulator, with a unity-gain frequency near 6 MHz, cannot follow a step of 200 uA within a
@@ -509,3 +511,84 @@ are schematic runs at the corner given.
    the start run, whose clock stands still for 1 us, keeps 1 ns. The wake-up bench stopped the same
    way once, on commit ac58eb1 with a 1 ns ceiling, and ran through at every corner after the
    soft-start change. The cause was not found.
+
+11. Safe modes and CI time
+--------------------------
+
+11.1 CPU spent on the co-simulation
+   Architecture section 12.4 measured that an event-driven instance in a deck costs about 40% of
+   a whole-circuit run, whatever it reads. The steps, clock-start and power-down benches count
+   codes, so they now run the front end with the encoder's input load (``fogtiq_encoder_load``)
+   and no co-simulation, record en, rst_n, clk_enc and t01 to t15, and replay the encoder's RTL in
+   Icarus on the recorded edges (``tb/fogtiq_encoder_replay.sv``), at the co-simulation bridge's
+   own 0.54 V threshold. The steps bench at tt took 863 s of CPU with the co-simulation and 643 s
+   with the replay, with no wrong code either way. The ramps keep the co-simulated encoder, since
+   the specification's ramp is the whole circuit with its logic acting during the run.
+
+11.2 Step ceiling of the runs that no row fixes
+   The code-centre runs of the steps and clock-start benches, the steps run itself and the model
+   bench's clocked runs now take a 200 ps step ceiling in place of ngspice's own 50 ps. The steps
+   bench then took 458 s at tt (863 s before both changes), with no wrong code at any corner, and
+   its clocked transitions moved by at most 0.5 mV at tt. The mid-scale VIN bench took 32% less
+   CPU at tt with the same figures, but at ss_cold both of its runs stopped with "timestep too
+   small" at node vref, as in note 10.5, and with a 100 ps ceiling its shift moved from 4.04 to
+   5.39 mV, one step of its ramp. Both mid-scale benches therefore keep ngspice's own ceiling. The
+   power-down bench keeps it too, since with 200 ps its VIN figure at tt read 0.0129 uA against
+   0.0006 uA. That run also held the regulator's new enable (note 11.6), which read 0.0009 uA on
+   its own.
+
+11.3 Trapezoidal integration on the ramps
+   Trapezoidal integration in place of gear cut the 100 MS/s ramp at tt from 1,536 s to 1,209 s of
+   CPU with the same DNL, INL and missing codes, but moved INL at ff_hot from 0.197 to 0.141 LSB and
+   at ss_cold from 0.112 to 0.083 LSB, and the 200 MS/s ramp's DNL at ss_cold from 0.82 to 0.74 LSB.
+   Both ramps keep gear, since their figures are to move by no more than their run-to-run noise.
+
+11.4 Rail sensitivity of the model from a clocked run of 50 samples
+   The model's s_k came from a clocked block run at 1.17 V against 1.2 V, 50 samples over 0.6 V, so
+   each T_k at 1.17 V was known to 12 mV and its slope to about 0.4 V/V. The slope now comes from
+   two DC sweeps of the extracted array on the ideal rail in 0.5 mV steps, which take 5 s of CPU in
+   place of 120 s. The model's agreement at tt stayed at 1.881 mV and its SNDR moved from 25.680 to
+   25.682 dB. With the 200 ps ceiling the model bench took 484 s of CPU at tt against 777 s.
+
+11.5 A rail that never starts passed the wake-up rows
+   The wake-up bench measured settling against the rail's own mean over its last microsecond, and
+   a rail that stayed at 0 V gave a settling time of 0 us. The bench now takes the rail's regulated
+   value from an operating point with en high in the same deck, settles to a 4 mV band around it,
+   fails when the final value lies outside that band, and prints their difference for the row
+   ``wake_settled``. At tt the rail reached 1.2021 V at 2 us and crept on to 1.2039 V at 4.5 us,
+   2.6 mV above its operating point of 1.2013 V. The cause of the creep was not looked into.
+
+11.6 The regulator started from an undriven en
+   The enable level shifter pulled its node x low from en alone against a weak PMOS load, so en_v
+   followed en whatever dvdd did. With dvdd off the host's en driver is unpowered and en floats.
+   The ``undriven`` bench holds the whole front end with dvdd at 0 V and en at 0.6 V through
+   1 MOhm. At tt en sat just below M1's switching point, and M1 and M2 drew 1.7 uA from VIN. At
+   ff_hot, where M1 switches at 0.55 V, the regulator started, vreg reached 1.20 V and VIN drew
+   1.2 mA. A thick-oxide NMOS gated by dvdd (M7) now stands in series with M1, which was widened to
+   8/0.5 with it so that en still switches at 0.51 to 0.75 V. A 0.4/50 pull-down on en with its
+   gate on VIN (M8) makes an undriven en read low, and a host holding en high feeds it 1.4 to
+   2.1 uA. A first cut of M8 at 0.3/40 failed the kit's ThickGateOx width rule (0.84 um against
+   0.86 um).
+
+11.7 A planted fault whose text named another slip
+   The power-down fault moved the gate of the bias's pull-up (M14) to en_vb. That stopped the
+   regulator with en high as well, so the row caught it for a reason its text did not give. The
+   fault is now the kick's power-down device (M13) gated by su in place of en_v, which leaves
+   start-up as it was and lets the kick pull vbp down while en is low. It draws 74 uA from VIN at
+   tt in power-down.
+
+11.8 en edges that cut clock phases
+   en entered the clock generator's NOR directly and cleared the encoder's register directly. A
+   bench with en edges at eight phases of clk (``en_phase``, extracted, tt) found seven pulses on
+   trk, eq and clk_enc shorter than 90% of their steady width. en falling or rising in mid hold cut
+   the hold to 2.3 to 3.8 ns, and en falling 80 ps after a clk fall left a 0.15 ns clk_enc pulse.
+   The clear was released 0.24 ns before a capture. en now reaches the NOR through a latch that is
+   transparent only while clk is high, and the encoder's clear comes from a new output, en_enc,
+   which falls with en and rises only at a clk rise after a second latch has seen en high while
+   clk was low, half a cycle before the first capture. The first latches had always-on keepers of
+   0.3/2 um. At ff_hot, en rising 58 ps before a clk fall left the gating latch half-way, and its
+   keeper took 1.2 ns to pull it back, which cut a clk_enc phase to 1.2 ns. The gating latch now
+   has clocked feedback. A plain inverter for the latches' clock drew 2.1 uA from dvdd with en low
+   and clk running, so it is now a NAND with en. Drawn between M34 and M31, the latches lengthened
+   clk_b and delay_rc and delayed the sample by 50 ps at tt. They now sit west of R1 on half
+   tracks, and clk_enc leaves on the south edge.

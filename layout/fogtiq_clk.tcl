@@ -42,9 +42,16 @@ close $handle
 
 # ---------------------------------------------------------------- placement
 # Columns from west to east, each a PMOS over an NMOS ("-" for none) or one
-# rppd. The LV columns sit on dvdd, the HV columns on vin in their own well.
+# rppd. The enable latches sit west of R1 in a well of their own, so that
+# clk_b and delay_rc, which start at R1, are no longer than they were
+# without them. The other LV columns sit on dvdd, the HV columns on vin in
+# their own well.
+set gate_columns {
+    {M34 M35} {M39 M40} {M66 M67} {M42 M41} {M43 M44} {M45 M46} {M64 M65} {M48 M47} {M49 -} {M50 M51}
+    {M52 M53} {M55 M54} {M56 M57} {M58 M59} {M60 M61} {M62 M63}
+}
 set lv_columns {
-    {R R1} {M34 M35} {M31 M33} {- M38} {M1 M2} {M36 M37} {M3 M4} {M9 M10} {M29 M30}
+    {R R1} {M31 M33} {- M38} {M1 M2} {M36 M37} {M3 M4} {M9 M10} {M29 M30}
     {M5 M6} {M27 M28} {M7 M8} {M11 M13} {M12 M14} {M15 M16}
 }
 set hv_columns {
@@ -52,17 +59,24 @@ set hv_columns {
 }
 
 # Channel tracks, from the NMOS row up. Nets on one track never overlap.
-# Each rppd's bottom net lies on a lower track than its top net.
+# Each rppd's bottom net lies on a lower track than its top net. The enable
+# latches also use the half tracks between, which only they reach, so the
+# core keeps its track pitch and its coupling.
 set tracks {
     clk 0 sae_mid 0 nand_mid 0 shift 0 eq_b 0
-    delay_rc 1 track_req 1 eq 1
-    clk_b 2 clk_2 2 hold_req 2 trk_1 2
+    latch_clk_b 0.5
+    latch_mid 1 en_wait_b 1 delay_rc 1 track_req 1 eq 1
+    en_held 1.5 en_ready 1.5
+    en_enc 2 clk_b 2 clk_2 2 hold_req 2 trk_1 2
+    held_down 2.5 en_wait 2.5
     en 3 nor_mid 3 clk_1 3 shift_b 3 trk 3
+    held_up 3.5 en_ready_b 3.5
     en_b 4 clk_late 4 trk_b 4
-    clk_enc 5 clk_late_b 5 sae 5
+    enc_mid 4.5
+    en_held_b 5 clk_enc 5 clk_late_b 5 sae 5
 }
 
-set expected [lsort -unique [regexp -all -inline {M\d+|R\d+} "$lv_columns $hv_columns"]]
+set expected [lsort -unique [regexp -all -inline {M\d+|R\d+} "$gate_columns $lv_columns $hv_columns"]]
 set found [lsort [concat [dict keys $mosfets] [dict keys $resistors]]]
 if {$expected ne [lsort $found] || [dict size $capacitors] != 1} {
     error "expected devices $expected and one cap_cmim, found $found and [dict size $capacitors] capacitors"
@@ -264,8 +278,9 @@ proc place {x columns} {
     return $x
 }
 
-# LV region, then the HV region 2.5 um beyond the LV well
-set x_lv 0.6
+# enable latches, LV region, then the HV region 2.5 um beyond the LV well
+set x_gate 0.6
+set x_lv [place $x_gate $gate_columns]
 set x_lv_well [expr {$x_lv + 2.2}]
 set x_lv_end [place $x_lv $lv_columns]
 set x_hv [expr {$x_lv_end + 2.5}]
@@ -275,9 +290,12 @@ set x_end [snap [expr {[place $x_hv_end [lrange $hv_columns end-1 end]] + 0.4}]]
 # wells and ties
 # The substrate ties sit 0.05 um up in the vss rail, so that the thick-oxide
 # marker around the HV one stays inside the cell.
+rect nwell $x_gate {$y_p - $height - 0.4} $x_lv $y_top
 rect nwell $x_lv_well {$y_p - $height - 0.4} $x_lv_end $y_top
 rect nwell $x_hv {$y_p - $height - 0.8} $x_hv_end $y_top
-foreach {x1 x2 tie contact y} [list $x_lv_well $x_lv_end psd psc [expr {$y_vss + 0.05}] \
+foreach {x1 x2 tie contact y} [list $x_gate $x_lv psd psc [expr {$y_vss + 0.05}] \
+                                    $x_gate $x_lv nsd nsc $y_rail \
+                                    $x_lv_well $x_lv_end psd psc [expr {$y_vss + 0.05}] \
                                     $x_lv_well $x_lv_end nsd nsc $y_rail \
                                     $x_hv $x_hv_end hvpsd hvpsc [expr {$y_vss + 0.05}] \
                                     [expr {$x_hv + 0.5}] [expr {$x_hv_end - 0.5}] hvnsd hvnsc $y_rail] {
@@ -314,24 +332,30 @@ pads $x_island $y_delay {m3 0.15 m4 0.2 m5 0.31 via3 0.1 via4 0.1 via5 0.31}
 connect [dict get $c1 plate] $x_island
 
 # ---------------------------------------------------------------- tracks and ports
-# clk and en enter and clk_enc leaves on the west edge, the T/H and array
-# lines leave on the east edge, and sae drops on Metal4 to the south edge,
-# which faces the SAFF bank.
-foreach net {clk en clk_enc} { connect $net 0.15 }
+# clk and en enter and en_enc leaves on the west edge, the T/H and array
+# lines leave on the east edge, and sae and clk_enc drop on Metal4 to the
+# south edge, which faces the SAFF bank. clk_enc drops beside its driver,
+# because a track west across the enable latches would slow its edges.
+foreach net {clk en en_enc} { connect $net 0.15 }
 foreach net {trk trk_b eq eq_b} { connect $net [expr {$x_end - 0.15}] }
-set x_sae [lindex [dict get $joins sae] 0]
-pads $x_sae [track_y sae] {m3 0.2 m4 0.2 via3 0.1}
-wire m4 $x_sae 0.2 $x_sae [track_y sae] 0.2
+foreach net {sae clk_enc} {
+    set x_drop [lindex [dict get $joins $net] 0]
+    pads $x_drop [track_y $net] {m3 0.2 m4 0.2 via3 0.1}
+    wire m4 $x_drop 0.2 $x_drop [track_y $net] 0.2
+    dict set drops $net $x_drop
+}
 
 draw_tracks $joins $tracks
 
-foreach net {clk en clk_enc} {
+foreach net {clk en en_enc} {
     pin $net m3 0.2 [track_y $net]
 }
 foreach net {trk trk_b eq eq_b} {
     pin $net m3 [expr {$x_end - 0.2}] [track_y $net]
 }
-pin sae m4 $x_sae 0.2
+foreach net {sae clk_enc} {
+    pin $net m4 [dict get $drops $net] 0.2
+}
 pin vss m1 0.3 [expr {$y_vss + 0.4}]
 pin dvdd m1 0.3 [expr {$y_rail + 0.4}]
 pin vin m1 [expr {$x_end - 0.3}] [expr {$y_rail + 0.4}]

@@ -73,7 +73,7 @@ proc last_drain {name} { set nf [fingers $name]; return [expr {$nf % 2 ? $nf : $
 # Columns from west to east, each a PMOS on the VIN side under an NMOS
 # ("-" for none), or a special column
 set columns {
-    {enable.M2 enable.M1} {enable.M3 enable.M4} {enable.M5 enable.M6}
+    {enable.M2 enable.M1} {- enable.M7} {- enable.M8} {enable.M3 enable.M4} {enable.M5 enable.M6}
     {bias.M1 bias.M3} {bias.M2 bias.M4} {resistor bias.R1} {bias.M14 bias.M7}
     {bias.M5 bias.M6} {bias.M8 bias.M9} {bias.M10 bias.M11} {- bias.M12} {- bias.M13} {- bias.M15} {- bias.M16}
     {soft.M1 soft.M2} {- soft.M3}
@@ -93,8 +93,8 @@ set tracks {
     en     0 nr     0 nc     0 ntail  0 n5     0 c1     0 nz     0 foot   0
     x      1 vbn    1 vcn    1 c2     1 mid    1
     en_v   2 c3     2 eq_b   2
-    en_vb  3
-    vbp    4
+    en_vb  3 series 3
+    vbp    4 dvdd   4
     kick   5 vramp  5
     su     6 x1     6 gate   6
     vref   7
@@ -201,17 +201,19 @@ proc lane {layer net x y1 y2} {
     lappend ::lanes [list $layer $net [snap $x] [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
 }
 
-# gate lane: Metal1 from the bars to the net's track, or to the vss rail
+# gate lane: Metal1 from the bars to the net's track, or to the vss or VIN rail
 proc gate_lane {x bars net} {
-    global y_vss rail
+    global y_vss y_vin rail
     foreach y $bars {
         if {$net eq "vss"} {
             lane m1 vss $x $y [expr {$y_vss + $rail / 2.0}]
+        } elseif {$net eq "vin"} {
+            lane m1 vin $x $y [expr {$y_vin + $rail / 2.0}]
         } else {
             lane m1 $net $x $y [track_y $net]
         }
     }
-    if {$net ne "vss"} {
+    if {$net ni {vss vin}} {
         stack $x [track_y $net]
         connect $net $x
     }
@@ -252,6 +254,11 @@ proc column {x0 p_name n_name} {
         if {$name ne "-"} {
             dict set names $row $name
         }
+    }
+    # An NMOS gate on VIN drops across the PMOS row to the VIN rail, so that
+    # NMOS stands alone in its column.
+    if {[dict size $names] == 2 && [pin_net $n_name 1] eq "vin"} {
+        error "$n_name has its gate on vin and needs a column of its own"
     }
     set same_drain [expr {[dict size $names] == 2 && [pin_net $p_name 0] eq [pin_net $n_name 0]}]
     set same_gate [expr {[dict size $names] == 2 && [pin_net $p_name 1] eq [pin_net $n_name 1]}]
@@ -767,21 +774,23 @@ dict for {key name} $slots {
 }
 
 # ---------------------------------------------------------------- tracks and ports
-# en and vref enter on the west edge. The supplies, the rail and the loop's
+# en, dvdd and vref enter on the west edge. The supplies, the rail and the loop's
 # pins sit on the east edge, beside the pass device.
-foreach net {en vref} { connect $net [half_of $net] }
+foreach net {en dvdd vref} { connect $net [half_of $net] }
 foreach net {vreg vtap vfb eq_b} { connect $net [expr {$width - [half_of $net]}] }
 
 # tracks
 draw_tracks $joins $tracks $wide
 
 # lane clearances
+# The gap is snapped before it is compared, since two lanes exactly 0.6 um
+# apart can differ by a little less in floating point.
 set count [llength $lanes]
 for {set i 0} {$i < $count} {incr i} {
     lassign [lindex $lanes $i] layer net x y1 y2
     for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
         lassign [lindex $lanes $j] other_layer other x_other o1 o2
-        if {$layer eq $other_layer && $net ne $other && abs($x - $x_other) < 0.6 &&
+        if {$layer eq $other_layer && $net ne $other && [snap [expr {abs($x - $x_other)}]] < 0.6 &&
             $y1 < $o2 + 0.3 && $o1 < $y2 + 0.3} {
             error "lanes of $net and $other meet on $layer at x = $x"
         }
@@ -791,7 +800,7 @@ for {set i 0} {$i < $count} {incr i} {
 # ports
 pin vin m1 [expr {$width - 0.3}] $y_tie_vin
 pin vss m1 [expr {$width - 0.3}] $y_tie_vss
-foreach net {en vref} {
+foreach net {en dvdd vref} {
     pin $net m3 0.2 [track_y $net]
 }
 foreach net {vreg vtap vfb eq_b} {

@@ -3,13 +3,14 @@
 * Regulator for the 1.2 V quantizer rail
 * ----------------------------------------------------------------
 
-.subckt fogtiq_ldo vin vref vreg eq_b en vtap vfb vss
+.subckt fogtiq_ldo vin vref vreg eq_b en dvdd vtap vfb vss
 
 * ---------------------------------------------------------------- enable
 * en (dvdd level, high to regulate) reaches the VIN domain as en_v and en_vb.
 * While en_v is low the bias, soft start and pass device are held off and the
-* rail is emptied, through devices of their own, never through su.
-xen     vin  en   en_v  en_vb vss                         fogtiq_ldo_enable
+* rail is emptied, through devices of their own, never through su. dvdd gates
+* the shifter too, since a host without dvdd leaves en floating.
+xen     vin  en   dvdd  en_v  en_vb vss                   fogtiq_ldo_enable
 
 * ---------------------------------------------------------------- bias and soft start
 xbias   vin  vbp  vcn   su     rdy    vss   en_v  en_vb   fogtiq_ldo_bias

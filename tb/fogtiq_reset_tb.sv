@@ -13,19 +13,44 @@ module fogtiq_reset_tb;
     localparam logic [15:1] ONES        = '1;
     localparam logic [15:1] THERMOMETER = 15'b000000001111111;
 
+    // ---------------------------------------------------------------- clock generator's gate
+    // As the clock generator draws it: the gating latch passes en while clk is
+    // high, the wait latch takes en while clk is low and clears as soon as en
+    // falls, and the ready latch hands it on while clk is high. The wait latch
+    // powers up unknown, as in silicon, and rst_n covers that.
+
+    logic clk   = 1'b1;
+    logic en    = 1'b1;
+    logic en_held;
+    logic en_wait;
+    logic en_ready;
+    logic clk_enc;
+    logic en_enc;
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    always_latch if (clk) en_held <= en;
+
+    always_latch begin
+        if (!en)       en_wait <= 1'b0;
+        else if (!clk) en_wait <= 1'b1;
+    end
+
+    always_latch if (clk) en_ready <= en_wait;
+
+    assign clk_enc = clk | ~en_held;
+    assign en_enc  = en & en_ready;
+
     // ---------------------------------------------------------------- encoder
 
-    logic        clk   = 1'b1;
     logic        rst_n = 1'b1;
     logic [15:1] t     = UNKNOWN;
     logic [3:0]  dout;
 
-    always #(PERIOD / 2) clk = ~clk;
-
     fogtiq_encoder dut (
-        .clk   (clk),
+        .clk   (clk_enc),
         .rst_n (rst_n),
-        .en    (1'b1),
+        .en    (en_enc),
         .t     (t),
         .dout  (dout)
     );
@@ -87,12 +112,80 @@ module fogtiq_reset_tb;
         end
     endtask
 
+    // ---------------------------------------------------------------- release of en
+    // en falls 1 ns after a clk rise and rises again two cycles on, at the
+    // given time after a clk fall, with a clean code on t. dout must read 0 at
+    // once and until the first clk_enc fall after en_enc rises, en_enc must
+    // rise half a period or more before that fall, and the fall must capture
+    // the code on t.
+
+    int      releases         = 0;
+    int      release_failures = 0;
+    realtime released_at      = 0;
+    realtime captured_at      = 0;
+
+    always @(posedge en_enc) released_at = $realtime;
+    always @(negedge clk_enc) captured_at = $realtime;
+
+    task automatic release_failure(input string what, input real phase);
+        release_failures++;
+        $display("RELEASE at %0.2f ns after the clk fall: %s, dout = %b (%0t)", phase, what, dout, $time);
+    endtask
+
+    task automatic release_at(input real phase, input int level);
+        logic [15:1] pattern;
+
+        pattern = ZEROS;
+        for (int k = 1; k <= level; k++) pattern[k] = 1'b1;
+        t = pattern;
+
+        @(posedge clk);
+        #1 en = 1'b0;
+        #0.1 probe($sformatf("en low, release at %0.2f ns", phase));
+        if (dout !== 4'd0) release_failure("dout not cleared as en falls", phase);
+
+        repeat (2) @(negedge clk);
+        #(phase) en = 1'b1;
+        releases++;
+
+        // Both waits are bounded, so that a gate that never opens fails
+        // rather than hangs.
+        fork
+            wait (en_enc === 1'b1);
+            #(4 * PERIOD);
+        join_any
+        disable fork;
+        if (en_enc !== 1'b1) begin
+            release_failure("en_enc not released within four periods", phase);
+            return;
+        end
+        #0.01 probe($sformatf("en_enc released, release at %0.2f ns", phase));
+        if (dout !== 4'd0) release_failure("dout not held at 0 until the first capture", phase);
+
+        if (captured_at < released_at) begin
+            fork
+                @(negedge clk_enc);
+                #(2 * PERIOD);
+            join_any
+            disable fork;
+        end
+        if (captured_at < released_at) begin
+            release_failure("no clk_enc fall within two periods of the release", phase);
+            return;
+        end
+        if (captured_at - released_at < PERIOD / 2 - 0.1)
+            release_failure($sformatf("en_enc released %0.2f ns before the capture", captured_at - released_at), phase);
+        #1 probe($sformatf("first capture, release at %0.2f ns", phase));
+        if (dout !== 4'(level)) release_failure($sformatf("first code %0d, expected %0d", dout, level), phase);
+    endtask
+
     // ---------------------------------------------------------------- sequence
     // Checked: dout known at every probe from the first assertion of rst_n on,
     // while reset is held with t unknown, all zeros, all ones and a
     // thermometer code, at and just after each release, and whenever t has
-    // been known at the capturing fall. Not checked: dout after a fall that
-    // captured an unknown t, which is unknown by design.
+    // been known at the capturing fall, and around each release of en. Not
+    // checked: dout after a fall that captured an unknown t, which is unknown
+    // by design.
 
     initial begin
         #2 rst_n = 1'b0;
@@ -121,7 +214,16 @@ module fogtiq_reset_tb;
             watch(1, $sformatf("clean code %0d", level));
         end
 
+        // en released every 0.5 ns across the period, and 50 ps from each clk edge
+        for (int k = 0; k < 20; k++) release_at(0.25 + 0.5 * k, 1 + k % 15);
+        release_at(0.05, 4);
+        release_at(PERIOD / 2 - 0.05, 7);
+        release_at(PERIOD / 2 + 0.05, 11);
+        release_at(PERIOD - 0.05, 15);
+
         $display("probes made: %0d", probes);
+        $display("releases made: %0d", releases);
+        $display("release_failures = %0d", release_failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

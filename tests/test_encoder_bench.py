@@ -5,7 +5,6 @@
 
 import importlib.util
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -46,22 +45,41 @@ def test_a_garbled_output_is_void(case):
         encoder.read_figure("encoder_tb", output, "failures", "checks made")
 
 
+def test_a_further_count_is_read_once():
+    output = "releases made: 24\nrelease_failures = 3\nunknown_outputs = 0\n"
+    assert encoder.read_count("reset_tb", output, "release_failures", "releases made") == 3
+
+
+@pytest.mark.parametrize("output", [
+    "releases made: 24\nunknown_outputs = 0\n",
+    "releases made: 24\nrelease_failures = 0\nrelease_failures = 0\n",
+    "releases made: 0\nrelease_failures = 0\n",
+    "release_failures = 0\n",
+    "releases made: 24\nrelease_failures = x\n",
+])
+def test_a_missing_or_garbled_count_is_void(output):
+    with pytest.raises(encoder.BenchError):
+        encoder.read_count("reset_tb", output, "release_failures", "releases made")
+
+
 # ---------------------------------------------------------------- whole runs
 
 def test_the_clean_encoder_passes(tmp_path):
     result = bench(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)[-2:] == ["failures = 0", "unknown_outputs = 0"]
+    assert figures(result.stdout)[-3:] == ["release_failures = 0", "failures = 0", "unknown_outputs = 0"]
 
 
-def test_the_planted_fault_fails(tmp_path):
-    shutil.copytree(ROOT / "rtl", tmp_path / "copy/rtl")
-    with open(ROOT / "tests/faults/encoder_b1_term.patch") as patch:
-        subprocess.run(["patch", "-p1", "-s"], cwd=tmp_path / "copy", stdin=patch, check=True)
-    result = bench(tmp_path / "run", "--rtl", str(tmp_path / "copy/rtl/fogtiq_encoder.sv"))
+def test_en_straight_to_the_gate_and_the_clear_fails_the_release(tmp_path):
+    source = (ROOT / "tb/fogtiq_reset_tb.sv").read_text()
+    ungated = source.replace("assign clk_enc = clk | ~en_held;", "assign clk_enc = clk | ~en;")
+    ungated = ungated.replace("assign en_enc  = en & en_ready;", "assign en_enc  = en;")
+    assert ungated.count("~en;") == 1 and ungated.count("en_enc  = en;") == 1
+    (tmp_path / "fogtiq_reset_tb.sv").write_text(ungated)
+    result = bench(tmp_path / "run", "--reset-tb", str(tmp_path / "fogtiq_reset_tb.sv"))
     assert result.returncode == 0, result.stderr
-    failures = figures(result.stdout)[-2]
-    assert failures.startswith("failures = ") and int(failures.split(" = ")[1]) > 0
+    released = figures(result.stdout)[-3]
+    assert released.startswith("release_failures = ") and int(released.split(" = ")[1]) > 0
 
 
 def test_a_table_given_is_used(tmp_path):

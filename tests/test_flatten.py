@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fogtiq.flatten import devices, read_raw, subcircuits
+from fogtiq.flatten import devices, read_raw, subcircuits, worst_pairs
 from fogtiq.transitions import MeasurementError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -51,3 +51,28 @@ def test_a_short_raw_file_fails(tmp_path):
     (tmp_path / "run.raw").write_bytes(data[:-8])
     with pytest.raises(MeasurementError):
         read_raw(tmp_path / "run.raw")
+
+
+# ---------------------------------------------------------------- worst pair
+
+RECORDS = {"a": np.array([0.0, 1.2, 0.05]), "b": np.array([0.0, -0.1, 0.0]), "c": np.array([3.3, 3.3, 3.4]),
+           "0": np.zeros(3)}
+FOUND = [("x.m1", "lv", ["a", "b", "0", "0"]), ("x.m2", "hv", ["c", "a", "0", "0"]),
+         ("x.m3", "lv", ["a", "0", "0", "0"])]
+
+
+def test_the_worst_pair_of_each_class_is_found_in_either_order():
+    for found in (FOUND, FOUND[::-1]):
+        worst = worst_pairs(found, RECORDS.get, ["lv", "hv"])
+        assert worst["lv"][0] == pytest.approx(1.3)
+        assert worst["lv"][1] == "x.m1 (a, b)"
+        assert worst["lv"][2] == 2
+        assert worst["hv"][0] == pytest.approx(3.4)
+        assert worst["hv"][1] == "x.m2 (c, 0)"
+
+
+def test_a_class_without_devices_fails():
+    with pytest.raises(MeasurementError, match="hv"):
+        worst_pairs(FOUND[:1], RECORDS.get, ["lv", "hv"])
+    with pytest.raises(MeasurementError):
+        worst_pairs([], RECORDS.get, ["lv"])

@@ -50,7 +50,8 @@ def test_missing_code_is_counted():
 
 def test_worst_keeps_sign_in_both_orders():
     assert worst([0.2, -0.7, 0.5]) == -0.7
-    assert worst([0.5, -0.7, 0.2][::-1]) == -0.7
+    assert worst([0.5, 0.2, -0.7]) == -0.7
+    assert worst([-0.7, 0.5, 0.2]) == -0.7
     assert worst([0.7, -0.2]) == 0.7
     assert worst([-0.2, 0.7]) == 0.7
 

@@ -6,7 +6,7 @@
 import numpy as np
 import pytest
 
-from fogtiq.steps import code_centres, held_codes, lost_samples, sampled_codes, wrong_codes
+from fogtiq.steps import code_centres, held_codes, lost_samples, wrong_codes
 from fogtiq.transitions import MeasurementError
 
 SEQUENCE = [0, 15, 1, 14, 7, 8, 7, 8] + [n for n in range(16) for _ in range(3)]
@@ -52,39 +52,6 @@ def test_centres_lie_between_transitions():
     assert centres[15] == pytest.approx(0.780)
     with pytest.raises(MeasurementError):
         code_centres(transitions[::-1])
-
-
-def write_record(path, codes, period=10e-9, first=20e-9, stop=None):
-    samples = len(codes)
-    stop = stop if stop is not None else first + (samples + 2) * period
-    time = np.arange(0, stop, period / 20)
-    index = np.clip(np.floor((time - first) / period + 0.3).astype(int), 0, samples - 1)
-    registered = np.clip(np.floor((time - first) / period).astype(int) - 1, 0, samples - 1)
-    columns = [time]
-    for bit in range(4):
-        columns += [time, 1.2 * ((np.array(codes)[registered] >> bit) & 1)]
-    columns += [time, index.astype(float)]
-    table = np.column_stack(columns[1:])
-    np.savetxt(path, table)
-
-
-def test_sampled_codes_read_the_register_one_period_late(tmp_path):
-    codes = [0, 15, 1, 14, 9, 9, 9]
-    write_record(tmp_path / "record.txt", codes)
-    found, levels = sampled_codes(tmp_path / "record.txt", 20e-9, 10e-9, len(codes), 1.2)
-    assert found.tolist() == codes
-    assert np.round(levels).astype(int).tolist() == list(range(len(codes)))
-
-
-def test_a_short_or_garbled_record_fails(tmp_path):
-    write_record(tmp_path / "short.txt", [0, 15, 1, 14], stop=40e-9)
-    with pytest.raises(MeasurementError):
-        sampled_codes(tmp_path / "short.txt", 20e-9, 10e-9, 4, 1.2)
-    (tmp_path / "garbled.txt").write_text("time v(dout0)\n1 2 3\n")
-    with pytest.raises(MeasurementError):
-        sampled_codes(tmp_path / "garbled.txt", 20e-9, 10e-9, 4, 1.2)
-    with pytest.raises(MeasurementError):
-        sampled_codes(tmp_path / "missing.txt", 20e-9, 10e-9, 4, 1.2)
 
 
 def test_lost_samples_counts_up_to_the_last_wrong_one():

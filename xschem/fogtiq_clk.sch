@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {fogtiq_clk: sae on dvdd, trk and trk_b on vin} 0 -500 0 0 0.4 0.4 {}
-T {input stage: NOR of clk and en_b, so en low reads as clk idling high (tracking, sae low)} 0 -420 0 0 0.2 0.2 {}
+T {input stage: NOR of clk and the held enable, so en low reads as clk idling high (tracking, sae low)} 0 -420 0 0 0.2 0.2 {}
 T {M1, M31: 2/0.13 in series, the pull-up of one 1 um device on the sample edge} 0 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -300 0 0 {name=l101 lab=clk}
@@ -202,21 +202,21 @@ C {iopin.sym} -200 600 0 0 {name=p6 lab=vin}
 C {iopin.sym} -200 1000 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -700 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -670 0 0 {name=l409 lab=nor_mid}
-C {lab_pin.sym} 80 -700 0 0 {name=l410 lab=en_b}
+C {lab_pin.sym} 80 -700 0 0 {name=l410 lab=en_held_b}
 C {lab_pin.sym} 120 -730 0 0 {name=l411 lab=dvdd}
 C {lab_pin.sym} 120 -700 0 0 {name=l412 lab=dvdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 -700 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -730 0 0 {name=l413 lab=clk_b}
-C {lab_pin.sym} 230 -700 0 0 {name=l414 lab=en_b}
+C {lab_pin.sym} 230 -700 0 0 {name=l414 lab=en_held_b}
 C {lab_pin.sym} 270 -670 0 0 {name=l415 lab=vss}
 C {lab_pin.sym} 270 -700 0 0 {name=l416 lab=vss}
-T {M33: 0.5/0.13, holds clk_b low while en is low} 210 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -700 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M33: 0.5/0.13, holds clk_b low while the held enable is low} 210 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -700 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -670 0 0 {name=l417 lab=en_b}
 C {lab_pin.sym} 380 -700 0 0 {name=l418 lab=en}
 C {lab_pin.sym} 420 -730 0 0 {name=l419 lab=dvdd}
 C {lab_pin.sym} 420 -700 0 0 {name=l420 lab=dvdd}
-T {M34, M35: en_b, a static line} 360 -640 0 0 0.2 0.2 {}
+T {M34, M35: 1/0.13 over 0.5/0.13, en_b for the wait latch and en_enc, so en low clears en_enc at once} 360 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 -700 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 570 -730 0 0 {name=l421 lab=en_b}
 C {lab_pin.sym} 530 -700 0 0 {name=l422 lab=en}
@@ -239,3 +239,161 @@ C {lab_pin.sym} 980 -700 0 0 {name=l434 lab=nor_mid}
 C {lab_pin.sym} 1020 -670 0 0 {name=l435 lab=vss}
 C {lab_pin.sym} 1020 -700 0 0 {name=l436 lab=vss}
 T {M38: 2/2 gate capacitor on nor_mid, which absorbs M31's channel charge when en falls with clk high} 960 -640 0 0 0.2 0.2 {}
+T {gating latch: en reaches the NOR only while clk is high, so the first and last gated phases are whole} 0 -1220 0 0 0.2 0.2 {}
+T {M39, M40, M66, M67: NAND of clk and en, 1/0.13 each, the latches' inverted clock; it stands high while en is low, so a running clk draws nothing from dvdd in power-down} 0 -1200 0 0 0.2 0.2 {}
+T {M41, M42: 0.5/0.13 pass gate, its NMOS on clk itself, so it shuts as the NOR opens} 0 -1180 0 0 0.2 0.2 {}
+T {M43, M44: 2/0.13 over 1/0.13, drive M31 and M33, and switch fast when en moves just before a clk fall} 600 -1200 0 0 0.2 0.2 {}
+T {M45, M46, M64, M65: 1/0.13 and 0.5/0.13 stacks, feedback on while clk is low (its pull-down also while en is low), so the pass gate writes with no fight and a level caught mid-edge at the clk fall resolves within tens of ps} 600 -1180 0 0 0.2 0.2 {}
+T {wait latch: en seen while clk is low, cleared at once by en low} 0 -1520 0 0 0.2 0.2 {}
+T {M47, M48: 0.5/0.13 pass gate from en_b; M49: 0.5/0.13 clear, holds the latch off while en is low} 0 -1500 0 0 0.2 0.2 {}
+T {M50, M51: 1/0.13 over 0.5/0.13, drive the ready latch's pass gate; M52, M53: 0.3/2 keeper} 0 -1480 0 0 0.2 0.2 {}
+T {ready latch: en_enc is released only on a clk rise, half a cycle before the first gated capture} 0 -1820 0 0 0.2 0.2 {}
+T {M54, M55: 0.5/0.13 pass gate; M56, M57: 2/0.13 over 1/0.13, for the keeper and the NOR; M58, M59: 0.3/2 keeper} 0 -1800 0 0 0.2 0.2 {}
+T {en_enc: NOR of en_b and en_ready_b, so en low clears the encoder at once} 0 -2120 0 0 0.2 0.2 {}
+T {M60, M62: 2/0.13 in series, M61, M63: 1/0.13, for the encoder's clear input and its wire} 0 -2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -1100 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 -1100 0 0 {name=l501 lab=clk}
+C {lab_pin.sym} 120 -1130 0 0 {name=l502 lab=dvdd}
+C {lab_pin.sym} 120 -1100 0 0 {name=l503 lab=dvdd}
+C {lab_pin.sym} 120 -1070 0 0 {name=l504 lab=latch_clk_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -1100 0 0 {name=M40 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 230 -1100 0 0 {name=l505 lab=clk}
+C {lab_pin.sym} 270 -1130 0 0 {name=l506 lab=latch_clk_b}
+C {lab_pin.sym} 270 -1100 0 0 {name=l507 lab=vss}
+C {lab_pin.sym} 270 -1070 0 0 {name=l508 lab=latch_mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1100 0 0 {name=M41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -1100 0 0 {name=l509 lab=clk}
+C {lab_pin.sym} 420 -1130 0 0 {name=l510 lab=en_held}
+C {lab_pin.sym} 420 -1100 0 0 {name=l511 lab=vss}
+C {lab_pin.sym} 420 -1070 0 0 {name=l512 lab=en}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 -1100 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 530 -1100 0 0 {name=l513 lab=latch_clk_b}
+C {lab_pin.sym} 570 -1130 0 0 {name=l514 lab=en}
+C {lab_pin.sym} 570 -1100 0 0 {name=l515 lab=dvdd}
+C {lab_pin.sym} 570 -1070 0 0 {name=l516 lab=en_held}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1100 0 0 {name=M43 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -1100 0 0 {name=l517 lab=en_held}
+C {lab_pin.sym} 720 -1130 0 0 {name=l518 lab=dvdd}
+C {lab_pin.sym} 720 -1100 0 0 {name=l519 lab=dvdd}
+C {lab_pin.sym} 720 -1070 0 0 {name=l520 lab=en_held_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -1100 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 830 -1100 0 0 {name=l521 lab=en_held}
+C {lab_pin.sym} 870 -1130 0 0 {name=l522 lab=en_held_b}
+C {lab_pin.sym} 870 -1100 0 0 {name=l523 lab=vss}
+C {lab_pin.sym} 870 -1070 0 0 {name=l524 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -1100 0 0 {name=M45 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -1100 0 0 {name=l525 lab=en_held_b}
+C {lab_pin.sym} 1020 -1130 0 0 {name=l526 lab=dvdd}
+C {lab_pin.sym} 1020 -1100 0 0 {name=l527 lab=dvdd}
+C {lab_pin.sym} 1020 -1070 0 0 {name=l528 lab=held_up}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -1100 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1130 -1100 0 0 {name=l529 lab=en_held_b}
+C {lab_pin.sym} 1170 -1130 0 0 {name=l530 lab=held_down}
+C {lab_pin.sym} 1170 -1100 0 0 {name=l531 lab=vss}
+C {lab_pin.sym} 1170 -1070 0 0 {name=l532 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1400 0 0 {name=M47 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 -1400 0 0 {name=l533 lab=latch_clk_b}
+C {lab_pin.sym} 120 -1430 0 0 {name=l534 lab=en_wait_b}
+C {lab_pin.sym} 120 -1400 0 0 {name=l535 lab=vss}
+C {lab_pin.sym} 120 -1370 0 0 {name=l536 lab=en_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -1400 0 0 {name=M48 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 230 -1400 0 0 {name=l537 lab=clk}
+C {lab_pin.sym} 270 -1430 0 0 {name=l538 lab=en_b}
+C {lab_pin.sym} 270 -1400 0 0 {name=l539 lab=dvdd}
+C {lab_pin.sym} 270 -1370 0 0 {name=l540 lab=en_wait_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1400 0 0 {name=M49 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -1400 0 0 {name=l541 lab=en}
+C {lab_pin.sym} 420 -1430 0 0 {name=l542 lab=dvdd}
+C {lab_pin.sym} 420 -1400 0 0 {name=l543 lab=dvdd}
+C {lab_pin.sym} 420 -1370 0 0 {name=l544 lab=en_wait_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 -1400 0 0 {name=M50 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 530 -1400 0 0 {name=l545 lab=en_wait_b}
+C {lab_pin.sym} 570 -1430 0 0 {name=l546 lab=dvdd}
+C {lab_pin.sym} 570 -1400 0 0 {name=l547 lab=dvdd}
+C {lab_pin.sym} 570 -1370 0 0 {name=l548 lab=en_wait}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -1400 0 0 {name=M51 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 -1400 0 0 {name=l549 lab=en_wait_b}
+C {lab_pin.sym} 720 -1430 0 0 {name=l550 lab=en_wait}
+C {lab_pin.sym} 720 -1400 0 0 {name=l551 lab=vss}
+C {lab_pin.sym} 720 -1370 0 0 {name=l552 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 -1400 0 0 {name=M52 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 830 -1400 0 0 {name=l553 lab=en_wait}
+C {lab_pin.sym} 870 -1430 0 0 {name=l554 lab=dvdd}
+C {lab_pin.sym} 870 -1400 0 0 {name=l555 lab=dvdd}
+C {lab_pin.sym} 870 -1370 0 0 {name=l556 lab=en_wait_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1400 0 0 {name=M53 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -1400 0 0 {name=l557 lab=en_wait}
+C {lab_pin.sym} 1020 -1430 0 0 {name=l558 lab=en_wait_b}
+C {lab_pin.sym} 1020 -1400 0 0 {name=l559 lab=vss}
+C {lab_pin.sym} 1020 -1370 0 0 {name=l560 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1700 0 0 {name=M54 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 -1700 0 0 {name=l561 lab=clk}
+C {lab_pin.sym} 120 -1730 0 0 {name=l562 lab=en_ready}
+C {lab_pin.sym} 120 -1700 0 0 {name=l563 lab=vss}
+C {lab_pin.sym} 120 -1670 0 0 {name=l564 lab=en_wait}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -1700 0 0 {name=M55 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 230 -1700 0 0 {name=l565 lab=latch_clk_b}
+C {lab_pin.sym} 270 -1730 0 0 {name=l566 lab=en_wait}
+C {lab_pin.sym} 270 -1700 0 0 {name=l567 lab=dvdd}
+C {lab_pin.sym} 270 -1670 0 0 {name=l568 lab=en_ready}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1700 0 0 {name=M56 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -1700 0 0 {name=l569 lab=en_ready}
+C {lab_pin.sym} 420 -1730 0 0 {name=l570 lab=dvdd}
+C {lab_pin.sym} 420 -1700 0 0 {name=l571 lab=dvdd}
+C {lab_pin.sym} 420 -1670 0 0 {name=l572 lab=en_ready_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 -1700 0 0 {name=M57 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 530 -1700 0 0 {name=l573 lab=en_ready}
+C {lab_pin.sym} 570 -1730 0 0 {name=l574 lab=en_ready_b}
+C {lab_pin.sym} 570 -1700 0 0 {name=l575 lab=vss}
+C {lab_pin.sym} 570 -1670 0 0 {name=l576 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -1700 0 0 {name=M58 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -1700 0 0 {name=l577 lab=en_ready_b}
+C {lab_pin.sym} 720 -1730 0 0 {name=l578 lab=dvdd}
+C {lab_pin.sym} 720 -1700 0 0 {name=l579 lab=dvdd}
+C {lab_pin.sym} 720 -1670 0 0 {name=l580 lab=en_ready}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -1700 0 0 {name=M59 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 830 -1700 0 0 {name=l581 lab=en_ready_b}
+C {lab_pin.sym} 870 -1730 0 0 {name=l582 lab=en_ready}
+C {lab_pin.sym} 870 -1700 0 0 {name=l583 lab=vss}
+C {lab_pin.sym} 870 -1670 0 0 {name=l584 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -2000 0 0 {name=M60 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 -2000 0 0 {name=l585 lab=en_b}
+C {lab_pin.sym} 120 -2030 0 0 {name=l586 lab=dvdd}
+C {lab_pin.sym} 120 -2000 0 0 {name=l587 lab=dvdd}
+C {lab_pin.sym} 120 -1970 0 0 {name=l588 lab=enc_mid}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -2000 0 0 {name=M62 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 230 -2000 0 0 {name=l589 lab=en_ready_b}
+C {lab_pin.sym} 270 -2030 0 0 {name=l590 lab=enc_mid}
+C {lab_pin.sym} 270 -2000 0 0 {name=l591 lab=dvdd}
+C {lab_pin.sym} 270 -1970 0 0 {name=l592 lab=en_enc}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -2000 0 0 {name=M61 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -2000 0 0 {name=l593 lab=en_b}
+C {lab_pin.sym} 420 -2030 0 0 {name=l594 lab=en_enc}
+C {lab_pin.sym} 420 -2000 0 0 {name=l595 lab=vss}
+C {lab_pin.sym} 420 -1970 0 0 {name=l596 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 -2000 0 0 {name=M63 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 530 -2000 0 0 {name=l597 lab=en_ready_b}
+C {lab_pin.sym} 570 -2030 0 0 {name=l598 lab=en_enc}
+C {lab_pin.sym} 570 -2000 0 0 {name=l599 lab=vss}
+C {lab_pin.sym} 570 -1970 0 0 {name=l600 lab=vss}
+C {opin.sym} 1500 -200 0 0 {name=p12 lab=en_enc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -1100 0 0 {name=M64 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -1100 0 0 {name=l701 lab=clk}
+C {lab_pin.sym} 1320 -1130 0 0 {name=l702 lab=held_up}
+C {lab_pin.sym} 1320 -1100 0 0 {name=l703 lab=dvdd}
+C {lab_pin.sym} 1320 -1070 0 0 {name=l704 lab=en_held}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -1100 0 0 {name=M65 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1430 -1100 0 0 {name=l705 lab=latch_clk_b}
+C {lab_pin.sym} 1470 -1130 0 0 {name=l706 lab=en_held}
+C {lab_pin.sym} 1470 -1100 0 0 {name=l707 lab=vss}
+C {lab_pin.sym} 1470 -1070 0 0 {name=l708 lab=held_down}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1100 0 0 {name=M66 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -1100 0 0 {name=l721 lab=en}
+C {lab_pin.sym} 1620 -1130 0 0 {name=l722 lab=dvdd}
+C {lab_pin.sym} 1620 -1100 0 0 {name=l723 lab=dvdd}
+C {lab_pin.sym} 1620 -1070 0 0 {name=l724 lab=latch_clk_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -1100 0 0 {name=M67 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1730 -1100 0 0 {name=l725 lab=en}
+C {lab_pin.sym} 1770 -1130 0 0 {name=l726 lab=latch_mid}
+C {lab_pin.sym} 1770 -1100 0 0 {name=l727 lab=vss}
+C {lab_pin.sym} 1770 -1070 0 0 {name=l728 lab=vss}

@@ -16,6 +16,7 @@ B 5 77.5 37.5 82.5 42.5 {name=trk_b dir=out}
 B 5 77.5 17.5 82.5 22.5 {name=eq dir=out}
 B 5 77.5 52.5 82.5 57.5 {name=eq_b dir=out}
 B 5 77.5 -22.5 82.5 -17.5 {name=clk_enc dir=out}
+B 5 77.5 -57.5 82.5 -52.5 {name=en_enc dir=out}
 B 5 -42.5 -62.5 -37.5 -57.5 {name=dvdd dir=inout}
 B 5 37.5 -62.5 42.5 -57.5 {name=vin dir=inout}
 B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}

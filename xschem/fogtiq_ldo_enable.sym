@@ -17,6 +17,9 @@ T {vin} -55 -56 0 0 0.2 0.2 {}
 L 4 -80 -30 -60 -30 {}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=en dir=in}
 T {en} -55 -36 0 0 0.2 0.2 {}
+L 4 -80 -10 -60 -10 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=dvdd dir=inout}
+T {dvdd} -55 -16 0 0 0.2 0.2 {}
 L 4 60 -50 80 -50 {}
 B 5 77.5 -52.5 82.5 -47.5 {name=en_v dir=out}
 T {en_v} 55 -56 0 1 0.2 0.2 {}

@@ -18,7 +18,9 @@ GAP = 4
 
 # The clocked transitions sit up to about 10 mV from the DC ones, so the front
 # end runs clocked. g_k - q_k at each sae rise is interpolated to its zero
-# crossing between two samples of one window.
+# crossing between two samples of one window. The run takes a 200 ps step
+# ceiling, which left the clocked transitions within half a millivolt of those
+# on ngspice's own 50 ps at tt.
 DECK = """* steps code centres
 .include {header}
 .include {netlist}
@@ -37,11 +39,11 @@ vain   ain_src  0 pwl({ain})
 rain   ain_src  ain 50
 vvss   vss      0 0
 ven    en       0 {{dvdd}}
-xfront ain clk en {thermometer} clk_enc vref vin dvdd vss fogtiq_front
+xfront ain clk en {thermometer} clk_enc en_enc vref vin dvdd vss fogtiq_front
 .control
 set num_threads=1
 save xfront.sae {nodes}
-tran 50p {stop:g}{ceiling}
+tran 50p {stop:g} 0 200p
 wrdata centres.txt v(xfront.sae) {differences}
 .endc
 .end
@@ -81,11 +83,8 @@ def window_deck(windows, settle=SETTLE):
 
 
 def clocked_transitions(folder, header, netlist, top, period, windows, columns=range(1, COUNT + 1),
-                        settle=SETTLE, ceiling=None):
-    """Clocked transition k of each listed column, found inside one window.
-
-    ceiling is the largest time step, ngspice's tran tmax; None leaves ngspice's own.
-    """
+                        settle=SETTLE):
+    """Clocked transition k of each listed column, found inside one window."""
     thermometer = " ".join(f"t{k:02d}" for k in range(1, COUNT + 1))
     nodes = " ".join(f"xfront.q{k:02d} xfront.g{k:02d}" for k in columns)
     differences = " ".join(f"v(xfront.g{k:02d})-v(xfront.q{k:02d})" for k in columns)
@@ -101,8 +100,7 @@ def clocked_transitions(folder, header, netlist, top, period, windows, columns=r
     stop = taken[-1] + 2 * period
 
     run(DECK.format(header=header, netlist=netlist, top=top, period=period, parameters=parameters,
-                    ain=ain, thermometer=thermometer, nodes=nodes, differences=differences, stop=stop,
-                    ceiling="" if ceiling is None else f" 0 {ceiling}"),
+                    ain=ain, thermometer=thermometer, nodes=nodes, differences=differences, stop=stop),
         folder, "centres")
     time, values = read_wrdata(folder / "centres.txt", len(columns) + 1)
     instants = rising_instants(time, values[:, 0], 0.5)
@@ -135,4 +133,12 @@ def end_code_centres(folder, header, netlist, top, period):
     """Clocked transitions 1, 2, 14 and 15, and the centres of codes 1 and 14 between them."""
     transitions = clocked_transitions(folder, header, netlist, top, period, END_WINDOWS, columns=(1, 2, 14, 15),
                                       settle=END_SETTLE)
-    return transitions, ((transitions[0] + transitions[1]) / 2, (transitions[2] + transitions[3]) / 2)
+    return transitions, end_centres(transitions)
+
+
+def end_centres(transitions):
+    """Centres of codes 1 and 14 from transitions 1, 2, 14 and 15 in rising order."""
+    transitions = np.asarray(transitions, dtype=float)
+    if transitions.shape != (4,) or not np.all(np.isfinite(transitions)) or np.any(np.diff(transitions) <= 0):
+        raise MeasurementError(f"expected transitions 1, 2, 14 and 15 in rising order, found {transitions}")
+    return (transitions[0] + transitions[1]) / 2, (transitions[2] + transitions[3]) / 2

@@ -3,6 +3,7 @@
 # Kit devices of a hierarchical netlist, with their node names
 # ----------------------------------------------------------------
 
+import itertools
 import re
 from pathlib import Path
 
@@ -98,3 +99,24 @@ def read_raw(path):
     if values.size != count * points:
         raise MeasurementError(f"{path}: {values.size} values for {count} variables and {points} points")
     return names, values.reshape(points, count)
+
+
+def worst_pairs(found, voltage, kinds):
+    """Largest voltage across any two terminals of the devices of each class, and where.
+
+    found is the list that devices() returns and voltage(node) gives a node's
+    record. A class with no device fails.
+    """
+    worst = {}
+    for kind in kinds:
+        members = [(path, terminals) for path, found_kind, terminals in found if found_kind == kind]
+        if not members:
+            raise MeasurementError(f"no {kind} device found")
+        largest, where = -1.0, ""
+        for path, terminals in members:
+            for first, second in itertools.combinations(terminals, 2):
+                across = float(np.max(np.abs(voltage(first) - voltage(second))))
+                if across > largest:
+                    largest, where = across, f"{path} ({first}, {second})"
+        worst[kind] = (largest, where, len(members))
+    return worst

@@ -5,8 +5,6 @@
 
 import numpy as np
 
-from fogtiq.linearity import codes_from_bits
-from fogtiq.records import register_reads
 from fogtiq.transitions import MeasurementError
 
 HELD = 3
@@ -54,12 +52,6 @@ def code_centres(transitions):
     width = (transitions[-1] - transitions[0]) / (transitions.size - 1)
     inner = (transitions[:-1] + transitions[1:]) / 2
     return np.concatenate([[transitions[0] - width / 2], inner, [transitions[-1] + width / 2]])
-
-
-def sampled_codes(path, first, period, samples, high):
-    """Code of each sample from the output bits, and its level index when it was taken."""
-    read, held = register_reads(path, first, period, samples, 5)
-    return codes_from_bits(read[:, :4] > high / 2), held[:, 4]
 
 
 def lost_samples(codes, expected):

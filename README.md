@@ -29,12 +29,12 @@ every whole-circuit bench simulates the five extracted netlists.
                 ^ trk, trk_b (0 to vin)                           + 15 gain inverters g01..g15
                 |                                                 + 15 equalizing switches E_k
                 |        eq, eq_b (trk, trk_b, slow opening edge) --^        | (q_k, g_k)
- clk --[fogtiq_clk, drawn,]---- sae pulse ---------------------> fogtiq_saff, drawn: 15 StrongARM latches
- en ---[ clk gated by en  ]---- clk_enc -------------------+                 | t01..t15
+ clk --[fogtiq_clk, drawn,  ]-- sae pulse ---------------------> fogtiq_saff, drawn: 15 StrongARM latches
+ en ---[ clk gated by en     ]-- clk_enc -------------------+                 | t01..t15
+       [ through a latch,    ]-- en_enc (clears dout) ------+                 |
  rst_n ----------------------------------------------------+----> fogtiq_encoder --> dout[3:0]
- en ---------------------------------------------------------------^ (clears dout)
 
- vin, vref, en --[fogtiq_ldo, drawn: enable level shifter, bias, soft start, two-stage amplifier,
+ vin, vref, en, dvdd --[fogtiq_ldo, drawn: enable level shifter gated by dvdd, bias, soft start, two-stage amplifier,
                   PMOS pass, 40 pF cap_cmim, hold-phase load switched by eq_b]--> vreg (1.2 V)
 ```
 
@@ -48,7 +48,7 @@ The macro has the pins below.
 | vref | input | 0.600 V | LDO reference |
 | ain | input | 0.30 to 0.90 V | analog input, about 4 pF when tracking |
 | clk | input | dvdd | sample clock, 100 MHz, sampled on the falling edge |
-| en | input | dvdd | high to convert, low for power-down: the LDO stops, the T/H tracks, the clock is gated and dout reads 0 |
+| en | input | dvdd | high to convert, low for power-down: the LDO stops, the T/H tracks, the clock is gated and dout reads 0. en reaches the clock gate and the output register's clear through latches timed to clk, so the first and last gated phases are whole. An internal pull-down of about 2 uA reads an undriven en as low, and the LDO also stays off while dvdd is low |
 | rst_n | input | dvdd | asynchronous active-low reset of the output register |
 | dout[3:0] | output | dvdd | output code, registered on the clk fall one cycle after its sample |
 
