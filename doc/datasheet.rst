@@ -88,8 +88,9 @@ The macro is built from the blocks below. Every block is transistors except the 
        cap_cmim hold capacitor
    * - fogtiq_clk
      - xschem, drawn in Magic, extracted
-     - clock input stage gated by en, the encoder's gated clock and the sae pulse on dvdd,
-       sae-to-trk delay, level shifter and trk drivers on VIN, E_k gate lines
+     - clock input stage gated by en through a latch timed to clk, the encoder's gated clock,
+       its clear en_enc and the sae pulse on dvdd, sae-to-trk delay, level shifter and trk drivers
+       on VIN, E_k gate lines
    * - fogtiq_tiq
      - SPICE over xschem leaves, drawn in Magic, extracted
      - 15 slots in threshold order, each a quantizer, a gain inverter and E_k, with a dummy slot
@@ -100,7 +101,7 @@ The macro is built from the blocks below. Every block is transistors except the 
    * - fogtiq_encoder
      - SystemVerilog
      - majority-of-three bubble correction, XOR encoder, output register on the fall of the
-       gated clock, cleared by rst_n or en low
+       gated clock, cleared by rst_n or en_enc low
 
 The encoder forms c_k = maj(t_(k-1), t_k, t_(k+1)) with t_00 = 1 and t_16 = 0, then
 B3 = c8, B2 = c4 ^ c8 ^ c12, B1 = B2 ^ c2 ^ c6 ^ c10 ^ c14 and
@@ -289,16 +290,23 @@ output that falls within 0.3 ns of en and rises only at a clk rise after en has 
 while clk was low, half a cycle before the first capture, so dout reads 0 while en is low.
 
 When en rises, the soft start begins from zero every time, also after an en-low pulse of 20 ns,
-and vreg settles from it. The wake-up time that the datasheet gives is the rail's
-settling time plus the clock-start count of section 3.1. The figures below are from the CI run
-named in section 5, on the five extracted analog blocks. The rail figures come from the
-``wake_up`` bench (regulator, clock generator, T/H and array, with en rising while clk idles high,
-then en-low pulses of 20 and 200 ns with clk running), and the draws from the ``power_down`` bench
-(the whole macro with en low, clk running and ain changing every sample).
+and vreg settles from it. The wake-up time that the datasheet gives is the rail's settling time
+plus the clock-start count of section 3.1. The figures below are from the CI run of commit
+4947711, on the five extracted analog blocks. The rail figures come from the ``wake_up`` bench
+(regulator, clock generator, T/H and array, with en rising while clk idles high, then en-low pulses
+of 20 and 200 ns with clk running). Its settling is measured into 4 mV of the rail's regulated
+value, which an operating point with en high in the same deck gives, and a rail whose last
+microsecond before the clock starts lies outside that band fails the bench. The draws come from
+the ``power_down`` bench (the whole macro with en low, clk running and ain changing every sample)
+and from the ``undriven`` bench (the whole front end with dvdd at 0 V, clk at 0 V and en held at
+0.6 V through 1 MOhm, as by an unpowered host's leakage). The clock generator's en edges come from
+the ``en_phase`` bench (the clock generator with the extracted T/H, array and SAFF bank, en falling
+and rising at eight phases of clk).
 
-The table below gives the power-down draws at every corner (bound at tt), the wake-up figures and
-the largest device voltages over start-up from a 10 us VIN ramp, power-down and wake-up
-(``device_voltage``, the whole front end with clk idle high).
+The table below gives these figures at every corner and the largest device voltages over start-up
+from a 10 us VIN ramp, power-down and wake-up (``device_voltage``, the whole front end read at the
+simulator's own time points, with clk running in windows of ten cycles around the end of the VIN
+ramp and each en edge, and en edges in both clk phases).
 
 .. list-table::
    :header-rows: 1
@@ -310,13 +318,13 @@ the largest device voltages over start-up from a 10 us VIN ramp, power-down and 
      - Limit
    * - Draw from VIN, en low, clk running (uA)
      - 0.001
-     - -0.002
+     - -0.003
      - 0.030
      - at most 1, at tt (own row)
    * - Draw from dvdd, en low, clk running, transistors (uA)
-     - 0.005
-     - -0.002
-     - 1.119
+     - -0.009
+     - -0.022
+     - 1.186
      - 
    * - Encoder's clocked-off draw, flow's power report (uA)
      - 0.057
@@ -324,56 +332,103 @@ the largest device voltages over start-up from a 10 us VIN ramp, power-down and 
      - 0.057
      - 
    * - Draw from dvdd with the encoder (uA)
-     - 0.062
-     - 0.055
-     - 1.176
+     - 0.048
+     - 0.035
+     - 1.243
      - at most 1, at tt (own row)
    * - Samples with a dout bit raised while en is low
      - 0
      - 0
      - 0
      - 0 (own row)
-   * - Rail settling into 4 mV from en rising (us)
-     - 0.90
-     - 1.25
-     - 2.60
+   * - Draw from VIN, dvdd at 0 V, en undriven (uA)
+     - 0.002
+     - 0.001
+     - 0.031
+     - at most 1, at tt (own row)
+   * - Highest vreg, dvdd at 0 V, en undriven (uV)
+     - 0.03
+     - 0.001
+     - 17
+     - at most 50,000 (own row)
+   * - Level of the undriven en (V)
+     - 0.186
+     - 0.194
+     - 0.182
+     - 
+   * - Pulses cut short by en edges at eight phases of clk
+     - 0
+     - 0
+     - 0
+     - 0 (own row)
+   * - en_enc rise before the first capture (ns)
+     - 4.67
+     - 4.36
+     - 4.79
+     - 
+   * - en_enc fall after en falls (ns)
+     - 0.15
+     - 0.24
+     - 0.11
+     - 
+   * - Regulated rail, operating point with en high (V)
+     - 1.2013
+     - 1.2001
+     - 1.2015
+     - 
+   * - Rail settling into 4 mV of that value from en rising (us)
+     - 0.86
+     - 1.24
+     - 2.61
      - at most 10 (own row)
+   * - Settled rail against the regulated value (mV)
+     - 2.59
+     - 1.10
+     - 0.02
+     - at most 4 (own row)
    * - Clock-start count, clk idle high (samples)
      - 0
      - 0
      - 0
      - at most 4 (own row)
    * - Wake-up time, settling plus clock-start count (us)
-     - 0.90
-     - 1.25
-     - 2.60
+     - 0.86
+     - 1.24
+     - 2.61
      - 
    * - vreg peak, wake-up and en-low pulses of 20 and 200 ns (V)
      - 1.219
      - 1.225
-     - 1.216
+     - 1.215
      - at most 1.32 (own row)
    * - Largest voltage across a thin-oxide MOS (V)
-     - 1.223
-     - 1.208
-     - 1.337
-     - at most 1.32 (own row)
+     - 1.410
+     - 1.352
+     - 1.525
+     - at most 1.32 (own row, open)
    * - Largest voltage across a thick-oxide MOS (V)
-     - 3.345
-     - 2.529
-     - 3.500
-     - at most 3.45 (own row)
+     - 3.709
+     - 2.898
+     - 3.788
+     - at most 3.45 (own row, open)
 
 The draws are means over 40 clock cycles. Figures within a few nA of zero, some of them negative,
-are at the run's resolution; at ff_hot the leakage of the dvdd blocks reaches about 1.1 uA, which
-the datasheet reports and no row binds. The encoder's clocked-off draw is the leakage column of the
-flow's power report at its slow corner (125 C), the larger of its two, as a current at 1.08 V.
+are at the run's resolution. At ff_hot the leakage of the dvdd blocks reaches about 1.2 uA, which
+the datasheet reports and no row binds. The encoder's clocked-off draw is the leakage column of
+the flow's power report at its slow corner (125 C), the larger of its two, as a current at 1.08 V.
+At tt the rail creeps on after it has settled, from 1.2021 V at 2 us to 1.2039 V at 4.5 us, and
+ends 2.6 mV above its operating point. The largest thin-oxide voltage lies across a sense-amplifier
+latch's input device at tt and ff_hot and across quantizer 9's output at ss_cold, as the latches'
+decision kicks those nodes past their rails. The largest thick-oxide voltage lies across the
+clock generator's level-shifter node at tt and the enable level shifter's node x at ff_hot, each
+pulled below vss at an edge of its input. Both device-voltage rows stand open in
+``signoff/pending``.
 
 One whole-circuit run from en rising with clk running, made with ``make wake-whole`` at tt on
-commit 8e42620 (whose circuit is that of the CI run) with all five blocks extracted, read its
-first right code on sample 78, 0.785 us after en rose, with ain alternating every sample between
-the code 1 and code 14 centres. The settling-based wake-up time in the table is 0.90 us at tt, so
-the two agree. Codes before that sample are not valid. vreg peaked at 1.211 V in that run.
+commit 8e42620 with all five blocks extracted, read its first right code on sample 78, 0.785 us
+after en rose, with ain alternating every sample between the code 1 and code 14 centres. The
+settling-based wake-up time at tt was 0.90 us on that circuit, so the two agreed. Codes before that sample are not valid. vreg peaked at 1.211 V in that run. The run
+has not been repeated since the enable gained its dvdd device and the clock generator its latches.
 
 4. Operating range
 ------------------
@@ -404,7 +459,10 @@ Every figure in this section comes from the ``.ci/run`` of commit d28e0af on a c
 ``signoff run signoff/fogtiq.toml`` simulated the whole circuit with all five analog blocks (the
 regulator, the TIQ array, the track-and-hold, the SAFF bank and the clock generator) extracted from
 their layouts (capacitance only). The plots are drawn by ``python/fogtiq/plots.py`` from the
-records of that run. The
+records of that run. The ``.ci/run`` of commit 4947711, after the enable gained its dvdd device and
+the clock generator its gating latches, gave the same linearity, mid-scale, mismatch and model
+agreement figures at every corner, a draw of 3.510 mW from VIN at tt against 3.514 mW, and a phase
+margin of 63.7 degrees at worst against 63.5. Its full table is the README's results table. The
 corners are tt (27 C, VIN 3.3 V, dvdd 1.2 V), ss_cold (-40 C, VIN 2.5 V, dvdd 1.08 V, worst-case
 passives) and ff_hot (125 C, VIN 3.45 V, dvdd 1.32 V, best-case passives).
 
@@ -781,7 +839,7 @@ rail from 30 cycles of the whole front end under the clocked array (its mean whi
 resolve, over the last 20), and the delay from the sampling edge to the latest t_k edge. The model's agreement comes from a
 clocked run of the whole front end that the table is not taken from, on the grid points of a
 320-point ramp from 0.30 to 0.90 V within two points of each model transition. The parameters at
-each corner are given below.
+each corner, from the CI run of commit 4947711, are given below.
 
 .. list-table::
    :header-rows: 1
@@ -794,126 +852,112 @@ each corner are given below.
      - T_k, ff_hot (mV)
      - s_k, ff_hot
    * - 1
-     - 420.8
-     - 0.33
-     - 447.1
-     - 0.36
-     - 396.8
-     - 0.33
-   * - 2
-     - 443.5
+     - 420.4
+     - 0.34
+     - 447.4
+     - 0.34
+     - 397.3
      - 0.35
-     - 465.2
-     - 0.36
-     - 426.4
-     - 0.39
-   * - 3
-     - 469.9
+   * - 2
+     - 443.1
+     - 0.37
+     - 465.4
+     - 0.37
+     - 426.9
      - 0.38
-     - 486.4
-     - 0.42
-     - 463.2
-     - 0.43
-   * - 4
-     - 495.1
+   * - 3
+     - 469.6
      - 0.41
+     - 486.5
+     - 0.40
+     - 463.6
+     - 0.42
+   * - 4
+     - 494.9
+     - 0.44
      - 506.1
-     - 0.44
-     - 497.9
-     - 0.44
-   * - 5
-     - 520.9
-     - 0.44
-     - 524.8
-     - 0.48
-     - 535.3
+     - 0.43
+     - 498.4
      - 0.46
+   * - 5
+     - 520.6
+     - 0.47
+     - 524.5
+     - 0.46
+     - 535.6
+     - 0.50
    * - 6
-     - 544.5
-     - 0.48
-     - 543.8
+     - 544.2
      - 0.51
-     - 565.5
-     - 0.54
+     - 543.7
+     - 0.50
+     - 565.9
+     - 0.53
    * - 7
-     - 567.6
-     - 0.54
-     - 562.7
+     - 567.2
      - 0.55
-     - 594.9
-     - 0.55
+     - 562.5
+     - 0.53
+     - 595.3
+     - 0.57
    * - 8
-     - 591.7
+     - 591.4
      - 0.58
-     - 581.8
+     - 581.5
      - 0.58
-     - 626.0
-     - 0.59
-   * - 9
-     - 617.2
-     - 0.62
-     - 601.0
-     - 0.62
-     - 660.4
+     - 626.4
      - 0.61
+   * - 9
+     - 616.9
+     - 0.62
+     - 600.7
+     - 0.61
+     - 660.8
+     - 0.65
    * - 10
-     - 643.2
-     - 0.67
-     - 620.4
-     - 0.66
-     - 694.9
+     - 642.9
+     - 0.65
+     - 620.0
+     - 0.65
+     - 695.2
      - 0.68
    * - 11
-     - 668.8
-     - 0.71
-     - 639.4
+     - 668.5
      - 0.68
-     - 729.1
-     - 0.72
+     - 639.1
+     - 0.68
+     - 729.2
+     - 0.71
    * - 12
-     - 695.8
-     - 0.76
-     - 659.1
-     - 0.76
-     - 765.5
-     - 0.73
-   * - 13
-     - 721.2
-     - 0.80
-     - 678.1
+     - 695.5
+     - 0.72
+     - 658.7
+     - 0.70
+     - 765.6
      - 0.74
-     - 799.5
-     - 0.73
-   * - 14
-     - 746.3
-     - 0.85
-     - 696.4
-     - 0.84
-     - 833.0
-     - 0.85
-   * - 15
-     - 772.1
-     - 0.88
-     - 715.5
+   * - 13
+     - 720.9
+     - 0.75
+     - 677.5
+     - 0.75
+     - 799.7
      - 0.77
-     - 867.1
-     - 0.84
-   * - rail (V)
-     - 1.1995
-     -
-     - 1.1992
-     -
-     - 1.1999
-     -
-   * - delay (ns)
-     - 5.74
-     -
-     - 6.46
-     -
-     - 5.49
-     -
+   * - 14
+     - 746.0
+     - 0.78
+     - 695.8
+     - 0.78
+     - 833.1
+     - 0.80
+   * - 15
+     - 771.7
+     - 0.82
+     - 715.0
+     - 0.80
+     - 867.2
+     - 0.83
 
-s_k grows from about 0.36 at the first transition to 0.83 at the last, as the switching-point
+s_k grows from about 0.34 at the first transition to 0.83 at the last, as the switching-point
 equation of section 1.1 predicts for a ratio r that falls with k. The rail is the mean of vreg while
 the pairs resolve. The LDO's ripple under the clocked array is 8 mV peak to peak at tt, 5 mV at
 ss_cold and 9 mV at ff_hot with the hold-phase load of section 3.1, and vreg at the
@@ -1031,7 +1075,7 @@ labelled on metal at the cell's edge.
        by the strap ldo_fb in the front end.
 
 Each block has its own configuration in ``signoff/``, whose run gave the figures below in the
-CI run named in section 5.
+CI run of commit 4947711.
 
 .. list-table::
    :header-rows: 1
@@ -1050,41 +1094,41 @@ CI run named in section 5.
      - 188
      - DC DNL on an ideal 1.2 V rail, E_k open (LSB)
      - 0.053
-     - 0.053
      - 0.153
      - 0.069
+     - at most 0.5
    * - fogtiq_th
      - 55.9 by 53.8, 3,007 um2
      - 47
      - Held-value error after a 0.36 V step, with the extracted array (mV)
      - 0.071
-     - 0.071
      - 0.290
      - 0.129
+     - at most 6
    * - fogtiq_saff
      - 175.1 by 19.2, 3,370 um2
-     - 296
+     - 297
      - Decision time at 313 mV, the least pair difference of an input 0.5 mV from a transition (ns)
-     - 0.556
      - 0.556
      - 0.871
      - 0.417
+     - at most 1
    * - fogtiq_clk
-     - 90.6 by 23.3, 2,112 um2
-     - 129
+     - 143.6 by 23.3, 3,345 um2
+     - 216
      - sae rise to trk rise, with the extracted T/H, array and SAFF bank (ns)
-     - 1.634
-     - 1.621
-     - 2.334
-     - 1.331
+     - 1.619
+     - 2.332
+     - 1.329
+     - at least 1.2
    * - fogtiq_ldo
-     - 388.2 by 132.6, 51,475 um2
-     - 785
+     - 407.3 by 132.6, 54,004 um2
+     - 821
      - Phase margin at the array's least and greatest draw, with the extracted array (degrees)
-     - 0
-     - 66.0, 81.9
-     - 68.0, 86.1
-     - 63.5, 76.0
+     - 66.3, 82.2
+     - 68.3, 86.5
+     - 63.7, 76.1
+     - at least 45
 
 Every block had zero DRC errors in the kit's KLayout deck (density and antenna rules not run on
 the blocks), matched its schematic in LVS, and caught its planted faults (section 10.2).
@@ -1174,7 +1218,7 @@ project by the sign-off run, which must then fail the check named below.
        and layout
      - the sae-to-trk row of ``signoff/fogtiq_clk.toml``
 
-In the CI run of commit d28e0af the sign-off run of each of the six configurations planted its
+In the CI run of commit 4947711 the sign-off run of each of the six configurations planted its
 faults and caught each of them (the faults check of every configuration passed).
 
 10.3 Logic
@@ -1220,18 +1264,19 @@ within two gate delays while en is high.
 10.4 Rows not met
 .................
 
-Every binding row of the specification was met in the CI run named in section 5, with all five
-analog blocks extracted. ``signoff/pending`` lists three items of the project's own. The two
-device-voltage rows are met at tt and ss_cold but not at ff_hot, where dvdd and VIN sit at the LV
-and HV ratings themselves, so that coupling edges of a few nanoseconds on nodes held at a rail
-exceed them: the largest are 1.337 V across a thin-oxide device and 3.500 V across a
-thick-oxide one (failure note 10.3). The CI time budget is missed (273 CPU minutes against 200,
-failure note 6.10); no figure of the macro depends on it. Two stretch rows, which gate nothing,
-were missed at 200 MS/s and ss_cold: the ramp's DNL (0.82 LSB against 0.5) and the steps run
-(31 wrong codes against 0), as before (failure note 9.7). The sense-amplifier bench's
-10 mV cases were not resolved by the drawn bank at the crossings (failure note 9.6). Four budgets
-of the design plan are missed, as recorded in the design failure notes: the track-and-hold's
-pedestal span over full scale (14.7 mV at tt against 3 mV), the sample delay after the clk fall
-(up to 1.4 ns against 0.2 ns, a fixed input delay to the user), the array's peak DC draw (58 uA at
-tt against 25 uA) and the hold capacitor (4 pF against 1 pF). None of them moves a row of the
-specification out of its limit.
+Every binding row of the specification was met at every corner in the CI run of commit 4947711,
+with all five analog blocks extracted. ``signoff/pending`` lists the items that are not met, each
+with its figure. The two device-voltage rows are missed on the bench that reads every node at the
+simulator's own time points with clk running around each edge: 1.525 V across a thin-oxide device
+and 3.788 V across a thick-oxide one at ff_hot, and 1.410 and 3.709 V at tt (section 3.2). No
+design change has been tried on that bench yet. The CI time budget is missed (297 CPU minutes
+against 200, failure note 11.9); no figure of the macro depends on it. Two stretch rows, which
+gate nothing, were missed at 200 MS/s and ss_cold: the ramp's DNL (0.74 LSB against 0.5) and the
+steps run (37 wrong codes against 0, failure note 9.7). The sense-amplifier bench's 10 mV cases
+were not resolved by the drawn bank at the crossings (failure note 9.6). Two budgets of the design
+plan are missed: the track-and-hold's pedestal span over full scale (14.7 mV at tt against 3 mV)
+and the sample delay after the clk fall (up to 1.4 ns against 0.2 ns, a fixed input delay to the
+user). The linearity with 100 mV of 3.1 MHz ripple on VIN (DNL 0.867 and INL 0.678 LSB at tt, a
+whole-circuit run on commit 8a925bc) misses the specification's limits, since the regulator does
+not yet hold its rail against ripple above its loop's bandwidth. None of the others moves a row of
+the specification out of its limit.

@@ -189,17 +189,17 @@ test or run that covers it. The status column says what the runs named in it hav
      - sg13_hv power-down devices driven from the VIN-level en: one in series with the kick, one
        from vramp to vss, the pass gate pulled to VIN and vreg to vss; su stays the bias's own.
      - own rows ``power_down_vin`` at tt and ``wake_peak`` at every corner (en-low pulses of 20
-       and 200 ns with clk running), and the planted fault ``ldo_sleep_phase``
-     - met, 0.001 uA from VIN with en low at tt, vreg peak 1.225 V at most (ss_cold) after wake-up
-       and both pulses, and the planted fault caught at 30.8 uA, CI run of d28e0af
+       and 200 ns with clk running), and the planted fault ``ldo_kick_gate``
+     - met, 0.0006 uA from VIN with en low at tt, vreg peak 1.225 V at most (ss_cold) after
+       wake-up and both pulses, and the planted fault caught at 74.0 uA, CI run of 4947711
    * - M2
      - The encoder keeps clocking in power-down, which the co-simulation does not show.
      - serious
      - The clock generator's input stage gates clk with en and clocks the encoder through a new
        output, en low clears dout, and the row adds the flow's clocked-off draw.
      - own rows ``power_down_dvdd`` at tt and ``power_down_dout`` at every corner
-     - met, 0.062 uA from dvdd at tt with the encoder's 0.057 uA from the flow's power report,
-       and no dout bit raised while en is low at any corner, CI run of d28e0af
+     - met, 0.048 uA from dvdd at tt with the encoder's 0.057 uA from the flow's power report,
+       and no dout bit raised while en is low at any corner, CI run of 4947711
    * - M3
      - The drawn regulator's phase margin would still run on its schematic leaves.
      - serious
@@ -217,6 +217,86 @@ test or run that covers it. The status column says what the runs named in it hav
        CI.
      - own row ``wake_settle`` at every corner, ``make wake-whole`` at tt, the CPU table of the
        README
-     - wake-up met, 2.60 us at most (ff_hot), CI run of d28e0af; the whole-circuit run at tt read its
-       first right code 0.785 us after en rose (commit 8e42620); the CI time budget is missed, 273
-       CPU minutes, and stands in ``signoff/pending``
+     - wake-up met, 2.61 us at most (ff_hot), CI run of 4947711; the whole-circuit run at tt read
+       its first right code 0.785 us after en rose (commit 8e42620); the CI time budget is missed,
+       297 CPU minutes in the CI run of 4947711, and stands in ``signoff/pending``
+   * - P1
+     - The device-voltage bench wrote every node on a 5 ns grid with output interpolation and held
+       clk high, so the clock generator's inner nodes, which move only at 100 ps edges, were never
+       seen; its figures were lower bounds.
+     - serious
+     - Every node is read at the simulator's own time points, with clk running at 100 MS/s in
+       windows around the end of the VIN ramp and each en edge, and en edges in both clk phases.
+       The worst-pair search fails when a class has no device. The design fixes are still to be
+       made.
+     - own rows ``device_lv`` and ``device_hv`` at every corner, and the unit tests of the
+       worst-pair search
+     - missed at every corner on the new bench, 1.410, 1.352 and 1.525 V across a thin-oxide device and 3.709, 2.898 and 3.788 V across a
+       thick-oxide one at tt, ss_cold and ff_hot, CI run of 4947711; both rows stand in
+       ``signoff/pending`` with no design attempt on this bench yet
+   * - P2
+     - The regulator's enable ignored dvdd, so with dvdd off and en undriven near mid-rail the
+       regulator could start and VIN draw crowbar current.
+     - serious
+     - A thick-oxide NMOS gated by dvdd in series with en's in ``fogtiq_ldo_enable``, and a
+       0.4/50 um pull-down on en.
+     - own rows ``undriven_vin`` at tt and ``undriven_vreg`` at every corner (dvdd at 0 V, en at
+       0.6 V through 1 MOhm), and the power-down rows
+     - met, 0.002 uA from VIN at tt (0.001 and 0.031 uA at ss_cold and ff_hot) and vreg at most
+       17 uV (ff_hot), with the power-down rows met, CI run of 4947711; before the change the bench read 1.7 uA at tt, and at ff_hot the
+       regulator started and drew 1.2 mA (failure note 11.6)
+   * - P3
+     - en was not timed to clk, so an en edge could cut a clock phase short or release the
+       register's clear inside its recovery time.
+     - serious
+     - A clock-gating latch on en inside ``fogtiq_clk``, transparent while clk is high, and a new
+       output en_enc for the encoder's clear, which falls with en and rises at a clk rise half a
+       cycle before the first capture.
+     - own row ``en_runts`` at every corner (en edges at eight phases of clk, with the extracted
+       loads), and the row ``encoder_release`` of the Icarus reset test (en released at 24 phases
+       of clk)
+     - met, no pulse cut short at any corner, en_enc rising 4.36 to 4.79 ns before the first
+       capture, and no failed release, CI run of 4947711; before the change the bench read 7 runts at every corner and the
+       reset test 35 failed releases (failure note 11.8)
+   * - P4
+     - The wake-up settling was measured against the rail's own last value, so a rail that never
+       started passed both wake-up rows.
+     - serious
+     - The rail's regulated value comes from an operating point with en high in the same deck,
+       settling is measured to a 4 mV band around it, and a final value outside it is an error.
+     - own rows ``wake_settle`` and ``wake_settled`` at every corner, and the unit tests of
+       ``settling`` (a flat rail at 0 V, a known settling time, a wrong final value and a rail
+       still moving, each of which but the second must fail)
+     - met, settling 0.86, 1.24 and 2.61 us and the settled rail 2.59, 1.10 and 0.02 mV from its
+       regulated value at tt, ss_cold and ff_hot, CI run of 4947711
+   * - P5
+     - Figures in the documents came from other runs than the ones they named, and unmet
+       figures were missing from ``signoff/pending``.
+     - serious
+     - The README's results and the datasheet's sections on power-down, wake-up and device
+       voltages come from the CI run they name; the plan's missed budgets and the crossings'
+       SAFF cases stand in ``signoff/pending``.
+     - the figures read against that run's ``spec/table.md``
+     - partly met: the README's results table and datasheet sections 3.2, 8 and 10 are from the CI
+       run of 4947711; the datasheet's other sections, and the figures of make targets outside CI
+       (VIN rejection, PSRR, noise, crossings), still name the older runs they came from
+   * - P6
+     - The power-down fault's text named another slip than the one it made, a unit test applied
+       the planted encoder patch, the SAFF bank's dvdd ran on one Metal1 line, the regulator's
+       input trio and divider were not centred for every finger count, and the T/H bench drove
+       eq with trk's own timing.
+     - moderate
+     - The power-down fault is now the kick device gated by su; the unit test that applied the
+       encoder patch is removed. The three layout and bench items go with the assembled front
+       end.
+     - the planted fault ``ldo_kick_gate`` on the VIN power-down row
+     - the fault caught, 74.0 uA from VIN at tt, CI run of 4947711; the layout items and the T/H bench's drive are
+       not done
+   * - P7
+     - The buck converter's ripple on VIN, 100 mV at 3.1 MHz, moved the 320-cycle ramp's DNL to
+       0.867 LSB and INL to 0.678 LSB at tt.
+     - serious
+     - A regulator whose rail does not follow VIN above the loop's bandwidth, with rejection
+       rows at 1, 3 and 10 MHz.
+     - the rejection rows, to be added with that regulator
+     - not done

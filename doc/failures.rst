@@ -532,7 +532,8 @@ section 10), and its extracted layout from then on.
    its clocked transitions moved by at most 0.5 mV at tt. The mid-scale VIN bench took 32% less
    CPU at tt with the same figures, but at ss_cold both of its runs stopped with "timestep too
    small" at node vref, as in note 10.5, and with a 100 ps ceiling its shift moved from 4.04 to
-   5.39 mV, one step of its ramp. Both mid-scale benches therefore keep ngspice's own ceiling. The
+   5.39 mV, one step of its ramp. That run held the regulator's new enable (note 11.6), with which
+   the CI run of commit 4947711 read 4.04 mV on ngspice's own ceiling. Both mid-scale benches therefore keep ngspice's own ceiling. The
    power-down bench keeps it too, since with 200 ps its VIN figure at tt read 0.0129 uA against
    0.0006 uA. That run also held the regulator's new enable (note 11.6), which read 0.0009 uA on
    its own.
@@ -540,8 +541,10 @@ section 10), and its extracted layout from then on.
 11.3 Trapezoidal integration on the ramps
    Trapezoidal integration in place of gear cut the 100 MS/s ramp at tt from 1,536 s to 1,209 s of
    CPU with the same DNL, INL and missing codes, but moved INL at ff_hot from 0.197 to 0.141 LSB and
-   at ss_cold from 0.112 to 0.083 LSB, and the 200 MS/s ramp's DNL at ss_cold from 0.82 to 0.74 LSB.
-   Both ramps keep gear, since their figures are to move by no more than their run-to-run noise.
+   at ss_cold from 0.112 to 0.083 LSB, one sample or so at a code edge. The ramps keep gear, since
+   their figures are to move by no more than their run-to-run noise. The 200 MS/s ramp's DNL at
+   ss_cold read 0.74 LSB with trapezoidal integration and again with gear in the CI run of commit
+   4947711, against 0.82 LSB in the CI run of d28e0af; what moved it was not looked into.
 
 11.4 Rail sensitivity of the model from a clocked run of 50 samples
    The model's s_k came from a clocked block run at 1.17 V against 1.2 V, 50 samples over 0.6 V, so
@@ -592,3 +595,15 @@ section 10), and its extracted layout from then on.
    and clk running, so it is now a NAND with en. Drawn between M34 and M31, the latches lengthened
    clk_b and delay_rc and delayed the sample by 50 ps at tt. They now sit west of R1 on half
    tracks, and clk_enc leaves on the south edge.
+
+11.9 CI time after the safe modes
+   The clean-clone ``.ci/run`` of commit 4947711 took 297 CPU minutes, against 282 for e92b686. The
+   benches that the replay, the step ceilings and the DC rail sensitivity shortened took about 25
+   minutes less (model 38.6 to 28.3, steps 38.2 to 27.7, clock start 15.7 to 11.6, steps200 8.7 to
+   6.9). The clocked device-voltage bench took 5 minutes more than the one it replaced, and the
+   en-phase and undriven benches 6 minutes. The benches whose decks did not change took 15 to 40%
+   more than in the run of d28e0af. Part of that is the new devices: the model's 30-cycle rail run,
+   rerun side by side on the extracted netlists of both runs, took 68.9 s before and 75.2 s after
+   (70.4 s with only the clock generator's latches, 72.1 s with only the regulator's new enable),
+   with 3.7% more time points, and the wake-up run at tt 400 s against 447 s. The rest was not
+   separated from the spread between runs. The budget of 200 minutes stays unmet.

@@ -55,16 +55,17 @@ The macro has the pins below.
 ## 2 Results
 
 The table below is `spec/table.md` of the `signoff run signoff/fogtiq.toml` that `.ci/run` made on a
-clean clone of commit @CI@ with an empty HOME. All five analog blocks (the regulator, the TIQ array,
-the track-and-hold, the SAFF bank and the clock generator) are simulated in every bench from the
-netlists that signoff extracted from their layouts (capacitance only), so no status reads "on the
-schematic" any more. The mismatch rows simulate the extracted array alone. The model rows come from the
-real-number model, whose parameters the model bench takes from the extracted blocks at each
-corner, and the encoder rows from logic simulation and the OpenROAD flow. The run's verdict was
-`SIGNOFF OPEN` on `signoff/fogtiq.toml`, since the two device-voltage rows are missed at ff_hot and
-stand in `signoff/pending` with their figures, and `SIGNOFF PASS` on the five block
-configurations. `signoff/pending` also holds the CI time budget of section 3, which this run
-missed.
+clean clone of commit 4947711 with an empty HOME. Every bench simulates the five analog blocks
+(the regulator, the TIQ array, the track-and-hold, the SAFF bank and the clock generator) from the
+netlists that signoff extracted from their layouts, capacitance only. The mismatch rows simulate
+the extracted array alone. The model rows come from the real-number model, whose parameters the
+model bench takes from the extracted blocks at each corner, and the encoder rows from logic
+simulation and the OpenROAD flow. The run's verdict was `SIGNOFF OPEN` on `signoff/fogtiq.toml`,
+since the two device-voltage rows are missed and stand in `signoff/pending` with their figures,
+and `SIGNOFF PASS` on the five block configurations. Every binding row of the specification was
+met at every corner. `signoff/pending` also holds the CI time budget of section 3, two budgets of
+the design plan, the sense-amplifier cases of the crossings and the linearity under VIN ripple,
+none of which this run judges.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -74,11 +75,11 @@ missed.
 | Largest DNL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.5 | 0.129 | LSB | tt | 0.0769 | 0.129 | met |
 | Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.75 | 0.1968 | LSB | ff_hot | 0.1119 | 0.1968 | met |
 | Missing codes of the whole circuit on the 100 MS/s ramp | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Draw from VIN over the ramp at 100 MS/s | at most 4 | 3.5136 | mW | tt | 3.5136 | 3.5136 | met |
+| Draw from VIN over the ramp at 100 MS/s | at most 4 | 3.5098 | mW | tt | 3.5098 | 3.5098 | met |
 | Mid-scale transition shift as VIN sweeps from 2.5 to 3.45 V | at most 8 | 4.04 | mV | ss_cold | 0 | 4.04 | met |
 | Mid-scale transition shift from -40 to 125 C | at most 64 | 28.31 | mV | tt | 28.31 | 28.31 | met |
-| LDO phase margin at the array's least and greatest draw and capacitance | at least 45 | 63.498 | deg | ff_hot | 63.498 | 86.081 | met |
-| Time from the start of a 10 us VIN ramp until the rail stays within 1.17 to 1.23 V | at most 20 | 6.9124 | us | ss_cold | 4.6801 | 6.9124 | met |
+| LDO phase margin at the array's least and greatest draw and capacitance | at least 45 | 63.67 | deg | ff_hot | 63.67 | 86.478 | met |
+| Time from the start of a 10 us VIN ramp until the rail stays within 1.17 to 1.23 V | at most 20 | 6.9085 | us | ss_cold | 4.6832 | 6.9085 | met |
 | Highest rail voltage during start-up from the VIN ramp | at most 1.32 | 1.2097 | V | tt | 1.2077 | 1.2097 | met |
 | Transition 1 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.1291 | mV | tt, sigma of 30 samples | 2.1291 | 2.1291 | met |
 | Transition 2 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.166 | mV | tt, sigma of 30 samples | 3.166 | 3.166 | met |
@@ -97,9 +98,9 @@ missed.
 | Transition 15 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.7103 | mV | tt, sigma of 30 samples | 1.7103 | 1.7103 | met |
 | Largest distance between a model transition and the extracted array's at the same corner | at most 6 | 1.881 | mV | tt | 1.881 | 1.881 | met |
 | ENOB of the model for a 1 MHz sine | at least 3.5 | 3.965 | bit | ff_hot | 3.965 | 3.999 | met (stretch) |
-| SNDR of the model for a 1 MHz sine | no limit | 25.68 | dB | tt | 25.626 | 25.832 | measured (stretch) |
+| SNDR of the model for a 1 MHz sine | no limit | 25.674 | dB | tt | 25.626 | 25.835 | measured (stretch) |
 | Missing codes of the whole circuit on the ramp at 200 MS/s | at most 0 | 0 |  | ss_cold | 0 | 0 | met (stretch) |
-| Largest DNL magnitude of the whole circuit on the ramp at 200 MS/s | at most 0.5 | 0.8192 | LSB | ss_cold | 0.8192 | 0.8192 | missed (stretch) |
+| Largest DNL magnitude of the whole circuit on the ramp at 200 MS/s | at most 0.5 | 0.7401 | LSB | ss_cold | 0.7401 | 0.7401 | missed (stretch) |
 | Failed checks of the self-checking encoder bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs still unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Clock period that the encoder is timed at | at most 10 | 10 | ns | tt | 10 | 10 | met |
@@ -111,27 +112,41 @@ missed.
 | Routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Samples from the first clk fall up to the last wrong code, after clk idled high | at most 4 | 0 |  | tt | 0 | 0 | met |
 | Samples from the first clk fall up to the last wrong code, after clk stood low for 1 us | at most 4 | 0 |  | tt | 0 | 0 | met |
-| Draw from VIN with en low and clk running | at most 1 | 0.0009 | uA | tt | 0.0009 | 0.0009 | met |
-| Draw from dvdd with en low and clk running, plus the encoder's clocked-off draw from the flow's power report | at most 1 | 0.0621 | uA | tt | 0.0621 | 0.0621 | met |
+| Draw from VIN with en low and clk running | at most 1 | 0.0006 | uA | tt | 0.0006 | 0.0006 | met |
+| Draw from dvdd with en low and clk running, plus the encoder's clocked-off draw from the flow's power report | at most 1 | 0.0483 | uA | tt | 0.0483 | 0.0483 | met |
 | Samples in which any dout bit rises while en is low | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Time from en rising until vreg stays within 4 mV of its final value, front end tracking | at most 10 | 2.603 | us | ff_hot | 0.895 | 2.603 | met |
-| Highest rail voltage during wake-up and after en-low pulses of 20 ns and 200 ns with clk running | at most 1.32 | 1.2249 | V | ss_cold | 1.2162 | 1.2249 | met |
-| Largest voltage across two terminals of any thin-oxide MOS over start-up, power-down and wake-up | at most 1.32 | 1.3372 | V | ff_hot | 1.2076 | 1.3372 | missed |
-| Largest voltage across two terminals of any thick-oxide MOS over start-up, power-down and wake-up | at most 3.45 | 3.5003 | V | ff_hot | 2.5293 | 3.5003 | missed |
+| Draw from VIN with dvdd at 0 V and en undriven (0.6 V through 1 MOhm) | at most 1 | 0.0015937 | uA | tt | 0.0015937 | 0.0015937 | met |
+| Highest rail voltage with dvdd at 0 V and en undriven | at most 0.05 | 1.7472e-05 | V | ff_hot | 1.4514e-09 | 1.7472e-05 | met |
+| Pulses on sae, trk, eq or clk_enc shorter than 90% of their steady width, en edges at eight phases of clk | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Time from en rising until vreg stays within 4 mV of its regulated value, front end tracking | at most 10 | 2.607 | us | ff_hot | 0.858 | 2.607 | met |
+| Settled rail after en rises against its regulated value from an operating point with en high | at most 4 | 2.585 | mV | tt | 0.023 | 2.585 | met |
+| Highest rail voltage during wake-up and after en-low pulses of 20 ns and 200 ns with clk running | at most 1.32 | 1.225 | V | ss_cold | 1.2147 | 1.225 | met |
+| Largest voltage across two terminals of any thin-oxide MOS over start-up, power-down and wake-up | at most 1.32 | 1.525 | V | ff_hot | 1.3524 | 1.525 | missed |
+| Largest voltage across two terminals of any thick-oxide MOS over start-up, power-down and wake-up | at most 3.45 | 3.7878 | V | ff_hot | 2.8977 | 3.7878 | missed |
+| Releases of en, at every phase of clk, after which dout leaves 0 early or misses the first captured code in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Samples of the 100 MS/s steps whose code differs from the code of the same level held | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Samples of the 200 MS/s steps whose code differs from the code of the same level held | at most 0 | 31 |  | ss_cold | 31 | 31 | missed (stretch) |
+| Samples of the 200 MS/s steps whose code differs from the code of the same level held | at most 0 | 37 |  | ss_cold | 37 | 37 | missed (stretch) |
 
-The steps, clock-start, power-down, wake-up and device-voltage rows are the project's own. The
-steps rows count the samples whose code differs from the code that the same level gives when it
-is held, with levels at the corner's code centres that change every sample by up to full scale and
-by one LSB about mid-scale, in both directions. The clock-start rows count the samples from the
-first clk fall up to the last wrong code after clk has idled high, and after it has stood low for
-1 us, with ain alternating every sample between the corner's code 1 and code 14 centres. The
-power-down rows hold the draws with en low and clk running, the encoder's clocked-off draw from
-the flow's power report included, and dout while en is low. The wake-up rows hold the rail's
-settling from en rising and its peak, also after en-low pulses of 20 and 200 ns with clk running.
-The device-voltage rows hold the largest voltage across any two terminals of every MOS over
-start-up from a VIN ramp, power-down and wake-up. Rows marked stretch gate nothing.
+The steps, clock-start, power-down, undriven, en-phase, wake-up, device-voltage and
+encoder-release rows are the project's own. The steps rows count the samples whose code differs
+from the code that the same level gives when it is held, with levels at the corner's code centres
+that change every sample by up to full scale and by one LSB about mid-scale, in both directions.
+The clock-start rows count the samples from the first clk fall up to the last wrong code after clk
+has idled high, and after it has stood low for 1 us, with ain alternating every sample between the
+corner's code 1 and code 14 centres. The steps, clock-start and power-down benches take dout from
+the encoder's RTL, replayed in Icarus on the t lines, clk_enc, en_enc and rst_n that the run
+recorded. The power-down rows hold the draws with en low and clk running, the encoder's
+clocked-off draw from the flow's power report included, and dout while en is low. The undriven
+rows hold the VIN draw and the rail with dvdd at 0 V and en held at 0.6 V through 1 MOhm. The
+en-phase row counts the pulses on sae, trk, eq and clk_enc cut short by en edges at eight phases of
+clk, and the encoder-release row the releases of en, at 24 phases of clk, after which the Icarus
+reset test reads a wrong or early first code. The wake-up rows hold the rail's settling from en
+rising into 4 mV of its regulated value, taken from an operating point with en high in the same
+deck, the distance of the settled rail from that value, and the rail's peak, also after en-low
+pulses of 20 and 200 ns with clk running. The device-voltage rows hold the largest voltage across
+any two terminals of every MOS over start-up from a VIN ramp, power-down and wake-up, read at the
+simulator's own time points with clk running in windows around each VIN and en edge. Rows marked
+stretch gate nothing.
 
 Each drawn block has a configuration of its own, and in the same CI run each of them,
 `signoff run signoff/BLOCK.toml`, ended `SIGNOFF PASS` with zero DRC errors in the kit's deck, an
@@ -144,9 +159,9 @@ encoder is the flow's block and is not in it.
 | fogtiq_tiq | 2,798 | 188 | DC DNL on an ideal 1.2 V rail, E_k open (LSB) | at most 0.5 | 0.153 (ss_cold) |
 | fogtiq_th | 3,007 | 47 | Held-value error after a 0.36 V step, with the extracted array (mV) | at most 6 | 0.29 (ss_cold) |
 | fogtiq_saff | 3,370 | 296 | Decision time at 313 mV, the least pair difference of an input 0.5 mV from a transition (ns) | at most 1 | 0.871 (ss_cold) |
-| fogtiq_clk | 2,112 | 129 | sae rise to trk rise, with the extracted T/H, array and SAFF bank (ns) | at least 1.2 | 1.33 (ff_hot) |
-| fogtiq_ldo | 51,475 | 785 | Phase margin at the array's least and greatest draw, on the extracted regulator (degrees) | at least 45 | 63.5 (ff_hot) |
-| Sum of the drawn blocks | 62,762 | | | | |
+| fogtiq_clk | 3,345 | 216 | sae rise to trk rise, with the extracted T/H, array and SAFF bank (ns) | at least 1.2 | 1.33 (ff_hot) |
+| fogtiq_ldo | 54,004 | 821 | Phase margin at the array's least and greatest draw, on the extracted regulator (degrees) | at least 45 | 63.7 (ff_hot) |
+| Sum of the drawn blocks | 66,524 | | | | |
 
 The array's two kit rules, measured on its GDS by `layout/kit_rules.py`, are 4.7 um from N+ to a
 substrate tie (LU.b: 20 um) and 0.85 um beside a wide Metal1 line (0.22 um). The layouts are below,
@@ -198,60 +213,61 @@ whole circuit once from en rising with clk running at tt, `make flow` runs the e
 by hand, and `make plots RUN=...` redraws the datasheet's plots from the last sign-off run. None of
 these is part of CI.
 
-The power-down work added three benches to the whole-macro configuration. Run on their own at
-the three corners before they were added (`signoff sim`, CPU read from `/proc` every 2 s), they
-took 17.3 CPU minutes for `wake_up`, 7.5 for `power_down`, which runs the encoder's flow once a
-corner for its clocked-off draw, and about 3 for `device_voltage`.
+Three benches entered the whole-macro configuration with the safe modes. Run on their own before
+they were added (`signoff sim`, one corner at a time, CPU by `time` with the five blocks'
+extraction included), `undriven` took about 0.4 CPU minutes a corner, `en_phase` about 1.5 and the
+clocked `device_voltage` about 2 at tt.
 
-The whole `.ci/run` of commit d28e0af, from a clean clone with an empty HOME, took 45 min 39 s of
-wall time on the 8-core machine and 271 min 15 s of user plus 1 min 54 s of system CPU time by
+The whole `.ci/run` of commit 4947711, from a clean clone with an empty HOME, took 47 min 13 s of
+wall time on the 8-core machine and 295 min 23 s of user plus 2 min 4 s of system CPU time by
 `time`, nothing else running. That is over the budget of 200 minutes that would let a 2-core
-machine finish within CI's 120 minutes, so the budget stands unmet in `signoff/pending`. The three
-runs of the last issue took 221, 211 and 215 minutes; the regulator's extraction in every
-whole-circuit bench, the three power-down benches and the clock-start bench's code-centre run on
-ngspice's own step ceiling (failure note 10.5) add to them. No whole-circuit log of the run printed
-a time-reversal error. The table below gives the CPU minutes of each configuration's benches
+machine finish within CI's 120 minutes, so the budget stands unmet in `signoff/pending`. The runs
+of commits d28e0af and e92b686 took 273 and 282 minutes. The steps, clock-start and power-down
+benches now replay the encoder's RTL after the run instead of co-simulating it, the runs that no
+row fixes take a 200 ps step ceiling, and the model's rail sensitivity comes from DC sweeps, which
+saved about 25 minutes. The new benches and the devices that the safe modes added to every
+whole-circuit run cost more than that (failure note 11.9). No log of the run printed a
+time-reversal error. The table below gives the CPU minutes of each configuration's benches
 (configuration and bench) and of its checks (configuration alone), read from `/proc` every 2 s
 during that run by `python3 -m fogtiq.cputime build/signoff` (in `python/`). A process's last
 reading can miss up to 2 s, and the build, the unit tests and the kit-rule script are not in the
-table; its total is 266 minutes. A last whole `.ci/run` on a clean clone of commit e92b686, which
-only moves shared layout and bench code into common procedures and functions, exited 0 with the
-same verdicts and a results table identical line for line; it took 47 min 24 s of wall time and
-280 min 19 s of user plus 1 min 59 s of system CPU time.
+table. Its total is 290 minutes.
 
 | Configuration and bench | CPU minutes |
 |---|---|
-| fogtiq ramp | 72.5 |
-| fogtiq model | 38.6 |
-| fogtiq steps | 38.2 |
-| fogtiq midscale_vin | 26.6 |
-| fogtiq ramp200 | 17.1 |
-| fogtiq wake_up | 16.7 |
-| fogtiq clock_start | 15.7 |
-| fogtiq steps200 | 8.7 |
-| fogtiq midscale_temp | 8.7 |
-| fogtiq power_down | 6.4 |
-| fogtiq device_voltage | 2.8 |
-| fogtiq | 2.6 |
-| fogtiq_th | 2.1 |
+| fogtiq ramp | 90.2 |
+| fogtiq midscale_vin | 30.5 |
+| fogtiq model | 28.3 |
+| fogtiq steps | 27.7 |
+| fogtiq wake_up | 23.8 |
+| fogtiq ramp200 | 22.0 |
+| fogtiq clock_start | 11.6 |
+| fogtiq midscale_temp | 10.1 |
+| fogtiq power_down | 8.1 |
+| fogtiq device_voltage | 7.8 |
+| fogtiq steps200 | 6.9 |
+| fogtiq en_phase | 5.2 |
+| fogtiq | 3.2 |
+| fogtiq_th | 2.3 |
 | fogtiq_th th | 1.9 |
-| fogtiq_clk | 1.2 |
-| fogtiq_clk clk | 1.0 |
-| fogtiq_saff | 0.9 |
-| fogtiq_saff saff_decision | 0.8 |
-| fogtiq_ldo | 0.7 |
-| fogtiq tiq_mismatch | 0.7 |
-| fogtiq_ldo ldo_loop | 0.6 |
-| fogtiq encoder_flow | 0.5 |
+| fogtiq_clk clk | 1.6 |
+| fogtiq_clk | 1.5 |
+| fogtiq encoder_flow | 1.0 |
+| fogtiq_saff | 1.0 |
+| fogtiq undriven | 0.9 |
+| fogtiq tiq_mismatch | 0.8 |
+| fogtiq_ldo | 0.8 |
+| fogtiq_saff saff_decision | 0.7 |
+| fogtiq_ldo ldo_loop | 0.7 |
 | fogtiq ldo_loop | 0.5 |
 | fogtiq ldo_startup | 0.3 |
-| fogtiq_tiq | 0.3 |
+| fogtiq_tiq | 0.2 |
 | fogtiq_tiq tiq_dc | 0.1 |
 
 The model bench's front-end agreement run takes only the grid points of the ramp within two points
-of each model transition, its rail run takes 30 cycles, and its rail sensitivity comes from one run
-at 1.17 V. What remains lies mostly in runs whose rows fix their stimulus: the 100 MS/s ramp, the
-steps runs with their code-centre ramps, the mid-scale VIN sweep and the 200 MS/s ramp.
+of each model transition, and its rail run takes 30 cycles. What remains lies mostly in runs whose
+rows fix their stimulus: the 100 MS/s ramp with its co-simulated encoder, the mid-scale sweeps,
+the 200 MS/s ramp and the wake-up bench's clocked recovery after each en-low pulse.
 
 ## 4 Files
 
