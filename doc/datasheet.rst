@@ -417,11 +417,12 @@ are at the run's resolution. At ff_hot the leakage of the dvdd blocks reaches ab
 the datasheet reports and no row binds. The encoder's clocked-off draw is the leakage column of
 the flow's power report at its slow corner (125 C), the larger of its two, as a current at 1.08 V.
 At tt the rail creeps on after it has settled, from 1.2021 V at 2 us to 1.2039 V at 4.5 us, and
-ends 2.6 mV above its operating point. The largest thin-oxide voltage lies across a sense-amplifier
-latch's input device at tt and ff_hot and across quantizer 9's output at ss_cold, as the latches'
-decision kicks those nodes past their rails. The largest thick-oxide voltage lies across the
-clock generator's level-shifter node at tt and the enable level shifter's node x at ff_hot, each
-pulled below vss at an edge of its input. Both device-voltage rows stand open in
+ends 2.6 mV above its operating point. The largest thin-oxide voltage lies across a sense-amplifier latch's
+input device at tt and ff_hot, where the gain inverter's output g08 falls about 0.2 V below vss as
+en rises, and across quantizer 9's output at ss_cold, which reaches 1.35 V just after a clk rise
+at the end of the VIN ramp. The largest thick-oxide voltage lies across the clock generator's
+level-shifter node at tt, 0.41 V below vss as en rises, and across the enable level shifter's
+node x at ff_hot, 0.34 V below vss as en falls. Both device-voltage rows stand open in
 ``signoff/pending``.
 
 One whole-circuit run from en rising with clk running, made with ``make wake-whole`` at tt on

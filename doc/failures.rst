@@ -484,7 +484,9 @@ section 10), and its extracted layout from then on.
    capacitor on nor_mid (M38, 2/2 um) brought that to 17 mV at ff_hot.
 
 10.3 Device ratings at ff_hot
-   The device-voltage rows are met at tt and ss_cold. At ff_hot dvdd and VIN sit at the LV and HV
+   The device-voltage rows were met at tt and ss_cold on the first device-voltage bench, which held
+   clk idle and read every node on a 5 ns grid (note 11.10 gives the clocked bench that replaced
+   it). At ff_hot dvdd and VIN sit at the LV and HV
    ratings themselves, so any excursion of a node held at a rail exceeds the rating by its own
    size. Five runs of the device-voltage bench were recorded while the power-down devices were
    mended. Largest LV and HV figures in order: 1.352 and 3.623 V at tt (the first cut), 1.250 and
@@ -607,3 +609,20 @@ section 10), and its extracted layout from then on.
    (70.4 s with only the clock generator's latches, 72.1 s with only the regulator's new enable),
    with 3.7% more time points, and the wake-up run at tt 400 s against 447 s. The rest was not
    separated from the spread between runs. The budget of 200 minutes stays unmet.
+
+11.10 Device voltages with the clock running
+   The device-voltage bench held clk high and wrote every node on a 5 ns grid with output
+   interpolation, so an excursion of the clock generator's inner nodes at its 100 ps edges fell
+   between samples. It now reads every node at ngspice's own time points, with clk running at
+   100 MS/s in windows of ten cycles around the end of the VIN ramp and each en edge, and en
+   edges in both clk phases. In the CI run of commit 4947711 it read 1.410, 1.352 and 1.525 V
+   across a thin-oxide device and 3.709, 2.898 and 3.788 V across a thick-oxide one at tt, ss_cold
+   and ff_hot. The thin-oxide figures lie across latch 8's input device of the sense-amplifier bank
+   (xl to g08) at tt and ff_hot, where g08 falls to -0.19 and -0.21 V as en rises, and across
+   quantizer 9's output (q09 to vss) at ss_cold, where q09 reaches 1.35 V just after a clk rise in
+   the window at the end of the VIN ramp, with vreg at 1.215 V. The thick-oxide figures lie across
+   the clock generator's level-shifter node shift and VIN at tt, where shift falls to -0.41 V as en
+   rises, and across the enable level shifter's node x and VIN at ff_hot, where x falls to -0.34 V
+   as en falls. These nodes and times were read from a rerun of the CI run's decks.
+   No design change has been tried on this bench yet, and both rows stay open in
+   ``signoff/pending``. The bench's run takes about 2 CPU minutes a corner and 0.8 GB of memory.
