@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from fogtiq.centres import END_CODES, end_code_centres, run          # noqa: E402
-from fogtiq.records import read_wrdata                                # noqa: E402
-from fogtiq.replay import LINES, codes_at, replay, saved_lines       # noqa: E402
+from fogtiq.records import read_instants, read_wrdata                 # noqa: E402
+from fogtiq.replay import LINES, THERMOMETER, codes_at, replay, saved_lines  # noqa: E402
 from fogtiq.spice import top_netlist                                 # noqa: E402
 from fogtiq.steps import lost_samples                                # noqa: E402
 from fogtiq.transitions import MeasurementError                      # noqa: E402
@@ -50,7 +50,7 @@ xload  {thermometer} clk_enc en_enc vss fogtiq_encoder_load
 vvss   vss 0 0
 .control
 set num_threads=1
-save en_enc rst_n clk_enc {thermometer} xfront.vreg
+save {names} xfront.vreg
 tran 50p {stop:g} 0 {ceiling}
 wrdata start_record.txt {lines} v(xfront.vreg)
 .endc
@@ -107,9 +107,8 @@ def main():
     first_falls = (FIRST, second)
     clock, ain = stimulus(first_falls, samples, period, centres)
     stop = second + (samples + 1) * period
-    thermometer = " ".join(f"t{k:02d}" for k in range(1, 16))
     run(DECK.format(header=header, netlist=netlist, top=top, clock=clock, ain=ain, stop=stop, ceiling=CEILING,
-                    thermometer=thermometer, lines=saved_lines()),
+                    thermometer=" ".join(THERMOMETER), names=" ".join(LINES), lines=saved_lines()),
         folder, "start")
 
     # The last sample of a run is registered by the next run's first edge only.
@@ -120,7 +119,7 @@ def main():
     changes = replay(folder, time, values[:, :len(LINES)])
     figures = {}
     for name, first in zip(("idle_high", "idle_low"), first_falls):
-        codes = codes_at(changes, first + (np.arange(scored) + 1.5) * period, time[-1])
+        codes = codes_at(changes, read_instants(first, period, scored)[1], time[-1])
         lost, wrong = lost_samples(codes, expected)
         if lost > scored - 8:
             raise MeasurementError(f"{name}: codes are still wrong near the end of the run, at {wrong.tolist()}")

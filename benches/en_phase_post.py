@@ -12,8 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from fogtiq.pulses import crossings, pulses, runts, steady_widths   # noqa: E402
-from fogtiq.records import read_wrdata                              # noqa: E402
+from fogtiq.pulses import pulses, runts, steady_widths              # noqa: E402
+from fogtiq.records import crossings, read_wrdata                   # noqa: E402
 from fogtiq.transitions import MeasurementError                     # noqa: E402
 
 # record columns, and the rail that each line swings to

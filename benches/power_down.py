@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from fogtiq.centres import run                                  # noqa: E402
 from fogtiq.records import read_wrdata                          # noqa: E402
-from fogtiq.replay import LINES, raised_samples, replay, saved_lines   # noqa: E402
+from fogtiq.replay import LINES, THERMOMETER, raised_samples, replay, saved_lines  # noqa: E402
 from fogtiq.spice import top_netlist                            # noqa: E402
 from fogtiq.supply import mean_draw                             # noqa: E402
 from fogtiq.transitions import MeasurementError                 # noqa: E402
@@ -46,7 +46,7 @@ xload  {thermometer} clk_enc en_enc vss fogtiq_encoder_load
 vvss   vss 0 0
 .control
 set num_threads=1
-save en_enc rst_n clk_enc {thermometer} i(vvin) i(vdvdd) xfront.vreg
+save {names} i(vvin) i(vdvdd) xfront.vreg
 tran 50p {stop:g}
 wrdata power_record.txt {lines} i(vvin) i(vdvdd) v(xfront.vreg)
 .endc
@@ -79,7 +79,7 @@ def main():
     run(DECK.format(header=header, netlist=netlist, top=top_netlist(folder), first=f"{first - 50e-12:g}",
                     half=f"{period / 2 - 100e-12:g}", period=f"{period:g}", change=f"{first + 0.3 * period:g}",
                     hold=f"{period - 100e-12:g}", pair=f"{2 * period:g}", stop=stop,
-                    thermometer=" ".join(f"t{k:02d}" for k in range(1, 16)), lines=saved_lines()),
+                    thermometer=" ".join(THERMOMETER), names=" ".join(LINES), lines=saved_lines()),
         folder, "power")
 
     time, values = read_wrdata(folder / "power_record.txt", len(LINES) + 3)

@@ -5,6 +5,7 @@
 
 import numpy as np
 
+from fogtiq.records import crossings
 from fogtiq.transitions import MeasurementError
 
 # A line counts as high above half its swing. An excursion past a quarter of
@@ -12,15 +13,6 @@ from fogtiq.transitions import MeasurementError
 # high threshold may still take it for an edge, so it counts as a runt.
 HALF = 0.5
 GLITCH = 0.25
-
-
-def crossings(time, values, level):
-    """Interpolated instants and directions (+1 up, -1 down) of crossings of level."""
-    above = values >= level
-    index = np.flatnonzero(above[:-1] != above[1:]) + 1
-    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
-    instants = time[index - 1] + fraction * (time[index] - time[index - 1])
-    return instants, np.where(above[index], 1, -1)
 
 
 def pulses(time, values, swing):

@@ -19,15 +19,20 @@ def read_wrdata(path, columns):
     return table[:, 0], table[:, 1::2]
 
 
-def register_reads(path, first, period, samples, columns):
-    """Record values at each sample's read instant and at its sampling instant.
+def read_instants(first, period, samples):
+    """Sampling and register read instants of samples taken every period from first.
 
     Sample n is taken at first + n * period and registered one period later,
     so it is read half a period after that, at first + (n + 1.5) * period.
     """
-    time, values = read_wrdata(path, columns)
     taken = first + np.arange(samples) * period
-    instants = taken + 1.5 * period
+    return taken, taken + 1.5 * period
+
+
+def register_reads(path, first, period, samples, columns):
+    """Record values at each sample's read instant and at its sampling instant."""
+    time, values = read_wrdata(path, columns)
+    taken, instants = read_instants(first, period, samples)
     if instants[-1] > time[-1]:
         raise MeasurementError(f"{path}: the record ends at {time[-1]:.3e} s, before the last sample")
     read = np.column_stack([np.interp(instants, time, values[:, k]) for k in range(columns)])
@@ -39,6 +44,15 @@ def read_sampled_bits(path, first, period, samples, high):
     """Output bits of each sample, read half a period after the register edge."""
     read, _ = register_reads(path, first, period, samples, 4)
     return read > high / 2
+
+
+def crossings(time, values, level):
+    """Interpolated instants and directions (+1 up, -1 down) of crossings of level."""
+    above = values >= level
+    index = np.flatnonzero(above[:-1] != above[1:]) + 1
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    instants = time[index - 1] + fraction * (time[index] - time[index - 1])
+    return instants, np.where(above[index], 1, -1)
 
 
 def rising_instants(time, strobe, threshold):

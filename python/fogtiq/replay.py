@@ -8,14 +8,16 @@ from pathlib import Path
 
 import numpy as np
 
-from fogtiq.records import read_wrdata
+from fogtiq.records import crossings, read_instants, read_wrdata
 from fogtiq.transitions import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = ["tb/fogtiq_encoder_replay.sv", "rtl/fogtiq_encoder.sv"]
 
+THERMOMETER = [f"t{k:02d}" for k in range(1, 16)]
+
 # The replay's input vector, most significant first, as the co-simulation's
-LINES = ["en_enc", "rst_n", "clk_enc"] + [f"t{k:02d}" for k in range(15, 0, -1)]
+LINES = ["en_enc", "rst_n", "clk_enc"] + THERMOMETER[::-1]
 
 # half the lowest dvdd, the co-simulation bridge's own threshold
 THRESHOLD = 0.54
@@ -41,18 +43,15 @@ def edges(time, values, threshold=THRESHOLD):
     if time.size < 2 or not np.all(np.isfinite(values)) or np.any(np.diff(time) < 0):
         raise MeasurementError("the record is too short, not finite or not in time order")
 
-    high = values >= threshold
     instants, columns = [], []
     for column in range(len(LINES)):
-        after = np.flatnonzero(high[1:, column] != high[:-1, column]) + 1
-        before = after - 1
-        fraction = (threshold - values[before, column]) / (values[after, column] - values[before, column])
-        instants.append(time[before] + fraction * (time[after] - time[before]))
-        columns.append(np.full(after.size, column))
+        found, _ = crossings(time, values[:, column], threshold)
+        instants.append(found)
+        columns.append(np.full(found.size, column))
     instants, columns = np.concatenate(instants), np.concatenate(columns)
     order = np.argsort(instants, kind="stable")
 
-    state = high[0].copy()
+    state = values[0] >= threshold
     stamps = [int(round(time[0] * 1e12))]
     vectors = ["".join("1" if bit else "0" for bit in state)]
     for index in order:
@@ -128,14 +127,12 @@ def codes_at(changes, instants, end):
 def replayed_reads(folder, record, first, period, samples, extra=0, name="replay"):
     """Code of each sample from the replayed encoder, and the extra columns when it was taken.
 
-    The record holds the lines of LINES and then extra columns. Sample n is
-    taken at first + n * period and read from the register at
-    first + (n + 1.5) * period.
+    The record holds the lines of LINES and then extra columns.
     """
     time, values = read_wrdata(record, len(LINES) + extra)
     changes = replay(folder, time, values[:, :len(LINES)], name)
-    taken = first + np.arange(samples) * period
-    codes = codes_at(changes, taken + 1.5 * period, time[-1])
+    taken, instants = read_instants(first, period, samples)
+    codes = codes_at(changes, instants, time[-1])
     held = np.column_stack([np.interp(taken, time, values[:, len(LINES) + k]) for k in range(extra)])
     return codes, held
 
