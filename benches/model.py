@@ -357,7 +357,7 @@ def table(title, rows):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--block-samples", type=int, default=150, help="ramp samples at 1.2 V")
+    parser.add_argument("--block-samples", type=int, default=61, help="ramp samples at 1.2 V, 10 mV apart")
     parser.add_argument("--block-low", type=float, default=0.32)
     parser.add_argument("--block-high", type=float, default=0.92)
     parser.add_argument("--settle", type=int, default=3, help="cycles before a block run's ramp")

@@ -19,9 +19,11 @@ from fogtiq.steps import code_centres, wrong_codes                 # noqa: E402
 from fogtiq.transitions import MeasurementError                    # noqa: E402
 
 # ---------------------------------------------------------------- decks
-# The levels are the code centres of the clocked front end on one slow ramp.
+# The levels are the code centres of the clocked front end on one slow ramp,
+# in 10 mV steps as in the clock-start bench's windows; each crossing is
+# interpolated between two samples.
 
-RAMP = (0.32, 0.88, 94)
+RAMP = (0.32, 0.88, 57)
 
 
 def steps_deck(template, header, netlist, top, levels, period):

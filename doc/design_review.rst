@@ -227,13 +227,16 @@ test or run that covers it. The status column says what the runs named in it hav
      - serious
      - Every node is read at the simulator's own time points, with clk running at 100 MS/s in
        windows around the end of the VIN ramp and each en edge, and en edges in both clk phases.
-       The worst-pair search fails when a class has no device. The design fixes are still to be
-       made.
+       The worst-pair search fails when a class has no device. Three design attempts followed
+       (failure notes 11.11 to 11.14): a smaller M1 in the enable and a slower fall of track_req
+       in the clock generator were kept; a half-size M18 and a dummy on shift_b, which cost the
+       200 MS/s track phase at ss_cold, and a slower sense-amplifier precharge were not.
      - own rows ``device_lv`` and ``device_hv`` at every corner, and the unit tests of the
        worst-pair search
-     - missed at every corner on the new bench, 1.410, 1.352 and 1.525 V across a thin-oxide device and 3.709, 2.898 and 3.788 V across a
-       thick-oxide one at tt, ss_cold and ff_hot, CI run of 4947711; both rows stand in
-       ``signoff/pending`` with no design attempt on this bench yet
+     - missed at every corner but device_hv at ss_cold, 1.410, 1.353 and 1.525 V across a thin-oxide device and 3.511, 2.680 and 3.647 V across a thick-oxide one at tt, ss_cold and ff_hot (failure note 11.14); both rows stand in
+       ``signoff/pending`` with what sets them: at ff_hot the rails sit at the ratings, at tt the
+       first edges after en rises reach the array and sense amplifiers before the rail is up, and
+       the sense amplifier's reset lifts the array's outputs in steady conversion
    * - P2
      - The regulator's enable ignored dvdd, so with dvdd off and en undriven near mid-rail the
        regulator could start and VIN draw crowbar current.

@@ -624,5 +624,69 @@ section 10), and its extracted layout from then on.
    the clock generator's level-shifter node shift and VIN at tt, where shift falls to -0.41 V as en
    rises, and across the enable level shifter's node x and VIN at ff_hot, where x falls to -0.34 V
    as en falls. These nodes and times were read from a rerun of the CI run's decks.
-   No design change has been tried on this bench yet, and both rows stay open in
-   ``signoff/pending``. The bench's run takes about 2 CPU minutes a corner and 0.8 GB of memory.
+   The bench's run takes about 2 CPU minutes a corner and 0.8 GB of memory. Notes 11.11 to 11.14
+   give the design attempts made on it since.
+
+11.11 First device-voltage attempt: smaller injecting devices in the two level shifters
+   The clocked bench showed that shift and x sit at 0 V, held by an NMOS that is about to turn off,
+   when that NMOS's gate falls: the channel charge of M18 (8/0.45) lands on shift as track_req
+   falls at every sample edge, and that of the enable's M1 (8/0.5) on x as en falls, and neither
+   node has another holder at that instant. M18 became 4/0.45, since the track edge only has to
+   outrun the 1 um M20; M16, which pulls track_req down, became 0.3/0.13, so that the slower fall
+   lets M18's channel empty into vss; and M1 became 2/0.5, which moves en's switching point from
+   0.50 to 0.73 V to 0.60 to 0.77 V over the corners (DC sweeps of the stage). ``signoff sim`` of
+   the bench at the three corners on commit 0383287 with the change, five blocks extracted, read
+   1.418, 1.353 and 1.525 V across a thin-oxide device and 3.514, 2.719 and 3.647 V across a
+   thick-oxide one at tt, ss_cold and ff_hot. shift now falls to -0.18 V at tt (-0.41 before) and
+   x to -0.17 V (-0.29). The largest thick-oxide figure at tt moved to the array's dummy node dga
+   against eq_b at the first edges after en rises, while the rail is still down, and at ff_hot it
+   is x at -0.20 V. The next largest at tt was shift_b at -0.19 V as hold_req falls.
+
+11.12 Second device-voltage attempt: a slower drain precharge in the sense amplifiers
+   In steady conversion at ss_cold the sense amplifier's reset lifts the array's outputs: as sae
+   falls, xl and xr charge back to dvdd and the tail to 0.85 V through the input pair, and the
+   pair's gate capacitance carries that rise onto q09, which reached 1.352 V, 0.14 V above vreg,
+   half a nanosecond before eq closes E_k. The drain precharge devices M9 and M10 were lengthened
+   from 0.5/0.13 to 0.5/0.5 on commit 0383287 as it stood (without note 11.11), to spread that rise.
+   The same runs read 1.569, 1.373 and 1.690 V across a thin-oxide device and 3.709, 2.829 and
+   3.788 V across a thick-oxide one. q09 in steady conversion at ss_cold fell to 1.318 V, but the
+   longer M9's larger gate now carries the sae rise onto xl, which rose to 1.30 V at tt and stays
+   near 1.27 V while the latch holds, 1.45 V across the input device whose gate g06 sits at 0 V.
+   The change was not kept.
+
+11.13 Third device-voltage attempt: a dummy that takes back M17's charge on shift_b
+   With note 11.11 in place, shift_b fell to -0.19 V at tt as hold_req falls at each track edge,
+   M17's channel charge landing on it before M19 turns on. M68, an NMOS of half M17's channel
+   (4/0.45) with source and drain on shift_b and its gate on track_req, forms its channel as
+   track_req rises and takes that charge back. The same runs with notes 11.11 and 11.13 read 1.411,
+   1.353 and 1.525 V across a thin-oxide device and 3.513, 2.729 and 3.647 V across a thick-oxide
+   one at tt, ss_cold and ff_hot, and the clock generator's and the regulator's configurations
+   read SIGNOFF PASS. But the track edge had slowed: the ``en_phase`` bench read trk high for
+   2.99 ns at ss_cold against 3.38 ns before, and the 200 MS/s ramp at ss_cold (``signoff sim``,
+   same tree) gave code 0 on every sample. There hold_req falls only 0.5 ns before the next clk
+   fall, the half-size M18 took about 1 ns to pull shift down, and M68 loaded shift_b, so trk
+   never rose. M18 went back to 8/0.45 and M68 was removed.
+
+11.14 Device voltages with what was kept
+   Kept are M1 at 2/0.5 in the enable and M16 at 0.3/0.13 in the clock generator, with M18 at
+   8/0.45: the slow fall of track_req alone holds shift to -0.09 V at tt (-0.41 V before), since
+   the full-size M18 still conducts while its gate falls. The same runs read 1.410, 1.353 and 1.525
+   V across a thin-oxide device and 3.511, 2.680 and 3.647 V across a thick-oxide one at tt,
+   ss_cold and ff_hot, and the 200 MS/s ramp at ss_cold read no missing code and a DNL of 0.76 LSB
+   (0.74 LSB in the CI run of 4947711). In steady conversion at tt the largest figures are 3.490 V
+   (shift_b at -0.19 V as hold_req falls, which M68 had mended) and 1.366 V (g02 lifted 0.17 V
+   above vreg by the sense amplifier's reset, as in note 11.12). What sets the rows:
+
+   - ff_hot: dvdd is 1.32 V and VIN 3.45 V, the ratings themselves, so any node that a clock edge
+     carries past its rail by a millivolt exceeds them; every coupling edge in the macro would have
+     to be held within its rails.
+   - tt: the first edges after en rises reach the array and the sense amplifiers while the rail is
+     still at 0 V and nothing holds their nodes: eq's and eq_b's 3.3 V edges carry dga to -0.21 V
+     and g08 to -0.14 V, and sae lifts xl to 1.27 V (1.410 V across latch 8's input device).
+     Holding the clock generator's gate shut until the rail is up would remove these, and needs a
+     rail-good signal from the regulator.
+   - tt and ss_cold in steady conversion: the sense amplifier's reset lifts the array's outputs
+     (1.366 and 1.353 V); its reset would have to land while E_k is closed at every corner. At tt
+     shift_b's -0.19 V needs a dummy like M68 that does not slow the track edge.
+
+   Both rows stay open in ``signoff/pending`` with the figures of the CI run.

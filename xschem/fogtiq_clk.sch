@@ -115,7 +115,7 @@ C {lab_pin.sym} 1080 200 0 0 {name=l229 lab=hold_req}
 C {lab_pin.sym} 1120 170 0 0 {name=l230 lab=dvdd}
 C {lab_pin.sym} 1120 200 0 0 {name=l231 lab=dvdd}
 C {lab_pin.sym} 1120 230 0 0 {name=l232 lab=track_req}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 400 0 0 {name=l233 lab=hold_req}
 C {lab_pin.sym} 1120 370 0 0 {name=l234 lab=track_req}
 C {lab_pin.sym} 1120 400 0 0 {name=l235 lab=vss}
@@ -142,6 +142,7 @@ C {lab_pin.sym} 420 720 0 0 {name=l314 lab=vin}
 C {lab_pin.sym} 420 750 0 0 {name=l315 lab=vin}
 C {lab_pin.sym} 420 780 0 0 {name=l316 lab=shift}
 T {weak long pull-ups so the pull-downs win at ss_cold} 0 980 0 0 0.2 0.2 {}
+T {M16: 0.3/0.13, a slow fall of track_req, so that M18's channel empties into vss rather than onto shift} 0 1160 0 0 0.2 0.2 {}
 T {trk drivers on vin, fed from shift_b so the sample edge rides the fast pull-down} 600 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 750 0 0 {name=M21 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 750 0 0 {name=l317 lab=shift_b}
