@@ -10,7 +10,7 @@ Corner crossings
 The sign-off corners pair slow devices with cold, low supply and worst-case passives, and fast
 devices with hot, high supply and best-case passives. The crossings below break those pairings
 within the specification's ranges. Each block's short bench ran once at each crossing with
-``make crossings`` on commit 8e42620, which runs ``signoff sim`` on
+``make crossings`` on commit 23fdc1d, which runs ``signoff sim`` on
 ``signoff/crossings/fogtiq_crossings.toml``. All five analog blocks (the regulator, the TIQ array,
 the track-and-hold, the SAFF bank and the clock generator) are the netlists extracted from their
 layouts. The slow and cold crossing (ss devices, VIN 2.5 V, -40 C,
@@ -73,17 +73,17 @@ it.
      - at most 0.5 LSB
    * - ``ldo_loop``
      - phase margin, least and greatest draw
-     - 62.9 degrees
+     - 63.2 degrees
      - ss_cold_bcs
      - at least 45 degrees
    * - ``ldo_loop``
      - unity-gain frequency
-     - 4.22 MHz
+     - 4.21 MHz
      - ff_hot_wcs
      - at least 3 MHz
    * - ``ldo_startup``
      - settling from the VIN ramp
-     - 6.45 us
+     - 6.46 us
      - ss_cold_bcs
      - at most 20 us
    * - ``ldo_startup``
@@ -123,12 +123,12 @@ it.
      - at most 1 ns
    * - ``clk``
      - sample delay after the clk fall
-     - 1445 ps
+     - 1401 ps
      - ss_cold_bcs
      - 200 ps budget, missed as at the sign-off corners
    * - ``clk``
      - sae rise to trk rise
-     - 1.58 ns
+     - 1.57 ns
      - ff_hot_wcs
      - at least 1.2 ns
    * - ``steps``
@@ -146,5 +146,7 @@ T/H and the array drawn. With the blocks drawn, the steps bench still reads no w
 ff_hot_low. With the power-down pin, the clock generator's input stage became a NOR of clk and
 en_b, whose two series PMOS devices lengthen the sample delay at ss_cold_bcs from 1334 to 1445 ps,
 a fixed input delay to the user. With the regulator drawn, the least phase margin fell from 64.0
-to 62.9 degrees. No block stopped working at a crossing, so no crossing became a row of its own. The figures of every crossing are in
+to 62.9 degrees. On commit 23fdc1d, with the enable's dvdd device, the clock generator's gating
+latches and the slower fall of track_req (failure note 11.14), the sample delay at ss_cold_bcs
+reads 1401 ps and the least phase margin 63.2 degrees. No block stopped working at a crossing, so no crossing became a row of its own. The figures of every crossing are in
 ``build/crossings/`` after ``make crossings``.

@@ -38,13 +38,15 @@ The switching point follows the supply, with dV_M/dV_DD = 1/(1 + r), about 0.5 a
 from the 2.5 to 3.45 V battery rail, the mid-scale transition would move by about 0.47 V, or 20
 LSB, so the array runs from its own rail. An LDO on sg13_hv devices (two-stage Miller amplifier,
 PMOS pass device, rhigh divider, cap_cmim decoupling) makes 1.2 V from VIN and a 0.600 V reference.
-Its line regulation of about 1 mV leaves a mid-scale shift of a few mV over the whole VIN range,
-most of it from switch charge that scales with VIN (the track-and-hold and the equalizing switches)
-rather than from the rail.
+Its line regulation, 1.0 to 1.3 mV from 2.5 to 3.45 V at the crossings of ``make crossings`` on
+commit 23fdc1d (``ldo_dc``, section 10.1), leaves a mid-scale shift of at most 4.04 mV over the
+whole VIN range (CI run of the same commit, section 5.3), most of it from switch charge that scales
+with VIN (the track-and-hold and the equalizing switches) rather than from the rail.
 
 Temperature and process still move the threshold voltages, so they shift all transitions together
 as an offset and gain error that the code widths hardly see. The mid-scale transition moves by
-about 28 mV from -40 to 125 C, and the full scale moves with the corner (section 5).
+28.3 mV from -40 to 125 C at tt (CI run of 23fdc1d), and the full scale moves with the corner
+(section 5).
 
 The quantizers need a steady input for the whole conversion while ain keeps moving, so a
 thick-oxide transmission gate on a 4 pF cap_cmim holds ain from the sampling instant until the
@@ -165,7 +167,7 @@ The macro has the pins below.
 The clock's falling edge sets the sampling instant, and its rising edge starts the sense
 amplifiers' decision. The sequence in each 10 ns cycle is given below, with the range of the
 extracted clock generator's figures, under its extracted loads, over the three sign-off corners (CI
-run of commit d28e0af) and the crossings of ``make crossings`` on commit 8e42620 (section 10.1).
+run of commit 23fdc1d) and the crossings of ``make crossings`` on the same commit (section 10.1).
 
 .. list-table::
    :header-rows: 1
@@ -175,16 +177,16 @@ run of commit d28e0af) and the crossings of ``make crossings`` on commit 8e42620
      - Time
      - Note
    * - trk falls, E_k opens (sample)
-     - 0.61 to 1.44 ns after the clk fall
+     - 0.60 to 1.40 ns after the clk fall
      - the sample instant; the delay moves with the corner and is seen as a fixed input delay
    * - quantizers and gain inverters resolve
      - until sae
      - E_k open, held input on every quantizer
    * - sae rises, latches decide
-     - 0.25 to 0.74 ns after the clk rise
+     - 0.25 to 0.73 ns after the clk rise
      - decision within 0.87 ns at 313 mV, the least pair difference in use, at ss_cold
    * - trk rises, E_k closes (track)
-     - 1.33 to 2.33 ns after sae
+     - 1.32 to 2.32 ns after sae
      - sae falls as trk rises, so the latches' reset charge lands while E_k is closed
    * - dout registered
      - next clk fall
@@ -238,7 +240,7 @@ and the clocked average. The table below compares the design with and without it
 Both columns come from extracted T/H, array, SAFF bank and clock generator. The figures without
 the load are from runs of ``benches/clock_start.py`` outside CI on the netlists of commit cecb908
 with the load's instance removed, 32 samples after each start and ngspice's own step ceiling;
-those with it are from the CI run of commit d28e0af. The excursion is the largest distance of vreg
+those with it are from the CI run of commit 23fdc1d. The excursion is the largest distance of vreg
 from its idle value over the first 14 samples (20 without the load), and the ripple is vreg's
 peak-to-peak swing within a cycle in steady running.
 
@@ -259,16 +261,16 @@ peak-to-peak swing within a cycle in steady running.
      - 2 / 0
    * - vreg excursion after an idle-high start, without / with the load (mV)
      - 47.9 / 7.6
-     - 41.6 / 12.7
-     - 47.0 / 16.5
+     - 41.6 / 12.8
+     - 47.0 / 16.3
    * - vreg excursion after an idle-low start, without / with the load (mV)
-     - 45.1 / 21.3
-     - 29.5 / 13.7
+     - 45.1 / 21.2
+     - 29.5 / 13.6
      - 49.9 / 19.1
    * - vreg ripple per cycle, without / with the load (mV)
-     - 21.3 / 11.1
-     - 12.6 / 6.7
-     - 27.5 / 12.1
+     - 21.3 / 11.0
+     - 12.6 / 6.6
+     - 27.5 / 11.8
 
 3.2 Power-down and wake-up
 ..........................
@@ -292,7 +294,7 @@ while clk was low, half a cycle before the first capture, so dout reads 0 while 
 When en rises, the soft start begins from zero every time, also after an en-low pulse of 20 ns,
 and vreg settles from it. The wake-up time that the datasheet gives is the rail's settling time
 plus the clock-start count of section 3.1. The figures below are from the CI run of commit
-4947711, on the five extracted analog blocks. The rail figures come from the ``wake_up`` bench
+23fdc1d, on the five extracted analog blocks. The rail figures come from the ``wake_up`` bench
 (regulator, clock generator, T/H and array, with en rising while clk idles high, then en-low pulses
 of 20 and 200 ns with clk running). Its settling is measured into 4 mV of the rail's regulated
 value, which an operating point with en high in the same deck gives, and a rail whose last
@@ -324,7 +326,7 @@ ramp and each en edge, and en edges in both clk phases).
    * - Draw from dvdd, en low, clk running, transistors (uA)
      - -0.009
      - -0.022
-     - 1.186
+     - 1.181
      - 
    * - Encoder's clocked-off draw, flow's power report (uA)
      - 0.057
@@ -334,7 +336,7 @@ ramp and each en edge, and en edges in both clk phases).
    * - Draw from dvdd with the encoder (uA)
      - 0.048
      - 0.035
-     - 1.243
+     - 1.238
      - at most 1, at tt (own row)
    * - Samples with a dout bit raised while en is low
      - 0
@@ -403,33 +405,36 @@ ramp and each en edge, and en edges in both clk phases).
      - at most 1.32 (own row)
    * - Largest voltage across a thin-oxide MOS (V)
      - 1.410
-     - 1.352
+     - 1.353
      - 1.525
      - at most 1.32 (own row, open)
    * - Largest voltage across a thick-oxide MOS (V)
-     - 3.709
-     - 2.898
-     - 3.788
+     - 3.511
+     - 2.680
+     - 3.647
      - at most 3.45 (own row, open)
 
 The draws are means over 40 clock cycles. Figures within a few nA of zero, some of them negative,
 are at the run's resolution. At ff_hot the leakage of the dvdd blocks reaches about 1.2 uA, which
 the datasheet reports and no row binds. The encoder's clocked-off draw is the leakage column of
 the flow's power report at its slow corner (125 C), the larger of its two, as a current at 1.08 V.
-At tt the rail creeps on after it has settled, from 1.2021 V at 2 us to 1.2039 V at 4.5 us, and
-ends 2.6 mV above its operating point. The largest thin-oxide voltage lies across a sense-amplifier latch's
-input device at tt and ff_hot, where the gain inverter's output g08 falls about 0.2 V below vss as
-en rises, and across quantizer 9's output at ss_cold, which reaches 1.35 V just after a clk rise
-at the end of the VIN ramp. The largest thick-oxide voltage lies across the clock generator's
-level-shifter node at tt, 0.41 V below vss as en rises, and across the enable level shifter's
-node x at ff_hot, 0.34 V below vss as en falls. Both device-voltage rows stand open in
-``signoff/pending``.
+At tt the rail creeps on after it has settled and ends at 1.2038 V, 2.6 mV above its operating
+point of 1.2013 V. The largest thin-oxide voltage lies across a sense-amplifier
+latch's input device at tt and ff_hot, at the first edges after en rises, while the rail is still
+down: the gain inverter's output g08 falls 0.14 to 0.2 V below vss, with the latch's node xl at or
+above dvdd. At ss_cold it lies across quantizer 9's output, which the sense amplifier's reset lifts
+to 1.35 V in steady conversion. The largest thick-oxide voltage lies across the array's dummy node
+dga and eq_b at tt, dga 0.21 V below vss at the first edges after en rises, and across the enable
+level shifter's node x at ff_hot, 0.20 V below vss as en falls. At ff_hot dvdd and VIN sit at the
+ratings themselves, so any node that an edge carries past its rail exceeds them. Both
+device-voltage rows stand open in ``signoff/pending`` after three design attempts (failure notes
+11.11 to 11.14).
 
 One whole-circuit run from en rising with clk running, made with ``make wake-whole`` at tt on
-commit 8e42620 with all five blocks extracted, read its first right code on sample 78, 0.785 us
+commit 23fdc1d with all five blocks extracted, read its first right code on sample 78, 0.785 us
 after en rose, with ain alternating every sample between the code 1 and code 14 centres. The
-settling-based wake-up time at tt was 0.90 us on that circuit, so the two agreed. Codes before that sample are not valid. vreg peaked at 1.211 V in that run. The run
-has not been repeated since the enable gained its dvdd device and the clock generator its latches.
+settling-based wake-up time at tt is 0.86 us in the CI run of the same commit, so the two agree.
+Codes before that sample are not valid. vreg peaked at 1.211 V in that run.
 
 4. Operating range
 ------------------
@@ -456,14 +461,11 @@ crossings in section 9 break those combinations.
 5. Electrical characteristics
 -----------------------------
 
-Every figure in this section comes from the ``.ci/run`` of commit d28e0af on a clean clone, whose
+Every figure in this section comes from the ``.ci/run`` of commit 23fdc1d on a clean clone, whose
 ``signoff run signoff/fogtiq.toml`` simulated the whole circuit with all five analog blocks (the
 regulator, the TIQ array, the track-and-hold, the SAFF bank and the clock generator) extracted from
 their layouts (capacitance only). The plots are drawn by ``python/fogtiq/plots.py`` from the
-records of that run. The ``.ci/run`` of commit 4947711, after the enable gained its dvdd device and
-the clock generator its gating latches, gave the same linearity, mid-scale, mismatch and model
-agreement figures at every corner, a draw of 3.510 mW from VIN at tt against 3.514 mW, and a phase
-margin of 63.7 degrees at worst against 63.5. Its full table is the README's results table. The
+records of that run. Its full table is the README's results table. The
 corners are tt (27 C, VIN 3.3 V, dvdd 1.2 V), ss_cold (-40 C, VIN 2.5 V, dvdd 1.08 V, worst-case
 passives) and ff_hot (125 C, VIN 3.45 V, dvdd 1.32 V, best-case passives).
 
@@ -484,12 +486,12 @@ endpoint code width as the LSB. The table gives the largest magnitudes.
      - Limit
    * - DNL (LSB)
      - 0.129
-     - 0.077
+     - 0.125
      - 0.124
      - within 0.5
    * - Endpoint INL (LSB)
      - 0.172
-     - 0.112
+     - 0.111
      - 0.197
      - within 0.75
    * - Missing codes
@@ -500,7 +502,7 @@ endpoint code width as the LSB. The table gives the largest magnitudes.
 
 .. figure:: plots/fogtiq_linearity.png
 
-   DNL and INL of the whole circuit at the three corners, CI run of d28e0af, five blocks extracted.
+   DNL and INL of the whole circuit at the three corners, CI run of 23fdc1d, five blocks extracted.
 
 5.2 Transitions
 ...............
@@ -520,73 +522,73 @@ The table gives each transition in mV at the rail that the LDO gives at that cor
      - ss_cold (mV)
      - ff_hot (mV)
    * - 1
-     - 420.6
-     - 447.2
-     - 396.8
+     - 421.7
+     - 448.5
+     - 397.5
    * - 2
-     - 443.4
-     - 465.3
-     - 426.5
+     - 444.2
+     - 466.4
+     - 427.2
    * - 3
-     - 469.7
-     - 486.3
-     - 463.2
+     - 470.6
+     - 487.4
+     - 464.2
    * - 4
-     - 495.0
-     - 506.0
-     - 498.0
+     - 495.2
+     - 506.8
+     - 498.4
    * - 5
-     - 520.8
-     - 524.7
-     - 535.3
+     - 521.5
+     - 524.8
+     - 535.8
    * - 6
-     - 544.3
-     - 543.5
-     - 565.5
+     - 544.5
+     - 543.8
+     - 566.1
    * - 7
-     - 567.4
-     - 562.3
-     - 594.9
+     - 567.5
+     - 562.8
+     - 595.7
    * - 8
-     - 591.5
-     - 581.4
-     - 626.0
+     - 592.2
+     - 582.1
+     - 626.7
    * - 9
      - 617.0
-     - 600.5
-     - 660.4
+     - 601.3
+     - 661.4
    * - 10
-     - 642.9
-     - 619.7
-     - 694.9
+     - 643.2
+     - 620.4
+     - 695.6
    * - 11
-     - 668.5
+     - 668.0
      - 638.8
-     - 729.0
+     - 729.1
    * - 12
-     - 695.4
-     - 658.3
-     - 765.4
+     - 695.1
+     - 658.0
+     - 765.9
    * - 13
      - 720.8
-     - 677.3
-     - 799.5
+     - 676.6
+     - 799.3
    * - 14
-     - 745.9
-     - 695.5
-     - 833.0
+     - 745.3
+     - 695.1
+     - 834.1
    * - 15
-     - 771.7
+     - 772.2
      - 714.7
-     - 867.0
+     - 866.8
    * - LSB (mV)
-     - 25.08
-     - 19.11
-     - 33.59
+     - 25.03
+     - 19.01
+     - 33.52
    * - Full scale (mV)
-     - 396 to 797
-     - 428 to 734
-     - 363 to 901
+     - 397 to 797
+     - 430 to 734
+     - 364 to 900
    * - Largest distance from the front end (mV)
      - 1.9
      - 1.9
@@ -597,7 +599,7 @@ The array's DC transfer on an ideal 1.2 V rail with E_k open is shown below. Its
 
 .. figure:: plots/fogtiq_tiq_transfer.png
 
-   q01 to q15 of the extracted array against the hold node, tt, CI run of d28e0af.
+   q01 to q15 of the extracted array against the hold node, tt, CI run of 23fdc1d.
 
 5.3 Transition shifts and matching
 ..................................
@@ -649,23 +651,23 @@ The regulator's figures are below. The draw from VIN and dvdd is the mean over t
      - Limit
    * - Power from VIN over the ramp (mW)
      - 3.51
-     - 1.73
-     - 5.08
+     - 1.72
+     - 5.07
      - at most 4, at tt
    * - Power from dvdd over the ramp (mW)
-     - 0.145
-     - 0.115
-     - 0.190
+     - 0.147
+     - 0.117
+     - 0.193
      -
    * - Phase margin, least and greatest draw (degrees)
-     - 66.0, 81.9
-     - 68.0, 86.1
-     - 63.5, 76.0
+     - 66.3, 82.2
+     - 68.3, 86.5
+     - 63.7, 76.1
      - at least 45
    * - Unity-gain frequency, least and greatest draw (MHz)
-     - 6.28, 5.91
-     - 5.85, 5.82
-     - 6.80, 6.11
+     - 6.27, 5.90
+     - 5.84, 5.80
+     - 6.80, 6.10
      -
    * - Array draw with E_k closed, largest (uA)
      - 449
@@ -673,7 +675,7 @@ The regulator's figures are below. The draw from VIN and dvdd is the mean over t
      - 479
      -
    * - Start-up settling into 1.17 to 1.23 V (us)
-     - 5.29
+     - 5.30
      - 6.91
      - 4.68
      - at most 20
@@ -693,11 +695,11 @@ quiescent currents grow with the supply and the array's draw grows with the fast
 
 .. figure:: plots/fogtiq_ldo_loop.png
 
-   Loop gain of the extracted regulator at least and greatest array draw, three corners, CI run of d28e0af.
+   Loop gain of the extracted regulator at least and greatest array draw, three corners, CI run of 23fdc1d.
 
 .. figure:: plots/fogtiq_ldo_startup.png
 
-   vreg of the extracted regulator during a 10 us VIN ramp from 0 V, three corners, CI run of d28e0af.
+   vreg of the extracted regulator during a 10 us VIN ramp from 0 V, three corners, CI run of 23fdc1d.
 
 5.5 Dynamic performance
 .......................
@@ -718,14 +720,14 @@ full scale and by one LSB about mid-scale, in both directions.
      - ff_hot
      - Source
    * - SNDR, 1 MHz sine (dB)
-     - 25.68
-     - 25.83
-     - 25.63
+     - 25.64
+     - 25.85
+     - 25.64
      - model
    * - ENOB, 1 MHz sine (bit)
-     - 3.974
-     - 3.999
-     - 3.965
+     - 3.967
+     - 4.002
+     - 3.967
      - model
    * - Wrong codes of the steps run, 88 scored samples
      - 0
@@ -734,8 +736,8 @@ full scale and by one LSB about mid-scale, in both directions.
      - whole circuit, extracted T/H, array, SAFF bank and clock generator
 
 An ideal 4-bit quantizer gives 25.9 dB for the same sine. At 200 MS/s, a stretch goal judged at
-ss_cold only, the whole circuit gave no missing code on the ramp but a DNL of 0.82 LSB, and the
-steps run read 31 of 88 codes wrong, because the equalizing switches have less than half of the
+ss_cold only, the whole circuit gave no missing code on the ramp but a DNL of 0.76 LSB, and the
+steps run read 36 of 88 codes wrong, because the equalizing switches have less than half of the
 time to balance the pairs that they have at 100 MS/s.
 
 
@@ -747,7 +749,7 @@ small-signal bench of the LDO, the track-and-hold while tracking and the extract
 ain at the balance point of slot 8. It refers a ripple on VIN to the input of the mid-scale
 transition, as the ratio of the pair's response to VIN and to ain, with E_k closed as at the
 sampling instant. The table gives that rejection and the LDO's own PSRR, from
-``make datasheet-benches`` on commit 4cb9862, extracted array and schematic LDO.
+``make datasheet-benches`` on commit 23fdc1d, all five blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -766,26 +768,26 @@ sampling instant. The table gives that rejection and the LDO's own PSRR, from
      - -40.4
      - -39.7
      - -41.1
-     - -35.7
+     - -35.8
    * - 1 MHz
-     - -21.4
-     - -20.6
-     - -22.0
-     - -16.8
+     - -21.0
+     - -20.3
+     - -21.6
+     - -16.4
    * - 3 MHz
-     - -13.5
      - -13.2
-     - -13.8
-     - -8.9
-   * - 10 MHz
+     - -13.1
+     - -13.5
      - -8.7
-     - -9.3
-     - -7.6
-     - -4.2
+   * - 10 MHz
+     - -8.5
+     - -9.2
+     - -7.4
+     - -4.0
 
 The rejection falls by about 20 dB a decade above 100 kHz, where the LDO's loop gain runs out, and
 the 40 pF decoupling alone holds the rail at 10 MHz. A 10 mV ripple at 10 MHz on VIN moves the
-mid-scale transition by about 4 mV (0.17 LSB) at ff_hot, and a 10 mV ripple at 1 MHz by less than 1 mV. With
+mid-scale transition by about 4.3 mV (0.18 of a 24 mV LSB) at ff_hot, and a 10 mV ripple at 1 MHz by less than 1 mV. With
 E_k open, as in hold, the figures are within 1.5 dB of these.
 
 7. Noise
@@ -834,13 +836,13 @@ code edge is as sharp as the ramp benches can resolve.
 holds ain at the clk fall, compares it against the transition table T_k + s_k (vreg - 1.2 V), gives
 the thermometer code one array delay later, and registers the code on the next clk fall, as the
 circuit does. The model bench writes its parameters at each corner from block runs: T_k from a clocked run
-of the track-and-hold, the extracted array and the sense amplifiers on an ideal 1.2 V rail (150
-samples), s_k from DC sweeps of the extracted array at 1.17 V against 1.2 V (0.5 mV steps), the
+of the track-and-hold, the extracted array and the sense amplifiers on an ideal 1.2 V rail (61
+samples, 10 mV apart), s_k from DC sweeps of the extracted array at 1.17 V against 1.2 V (0.5 mV steps), the
 rail from 30 cycles of the whole front end under the clocked array (its mean while the pairs
 resolve, over the last 20), and the delay from the sampling edge to the latest t_k edge. The model's agreement comes from a
 clocked run of the whole front end that the table is not taken from, on the grid points of a
 320-point ramp from 0.30 to 0.90 V within two points of each model transition. The parameters at
-each corner, from the CI run of commit 4947711, are given below.
+each corner, from the CI run of commit 23fdc1d, are given below.
 
 .. list-table::
    :header-rows: 1
@@ -853,121 +855,122 @@ each corner, from the CI run of commit 4947711, are given below.
      - T_k, ff_hot (mV)
      - s_k, ff_hot
    * - 1
-     - 420.4
+     - 421.9
      - 0.34
-     - 447.4
+     - 448.8
      - 0.34
-     - 397.3
+     - 397.5
      - 0.35
    * - 2
-     - 443.1
+     - 444.4
      - 0.37
-     - 465.4
+     - 466.7
      - 0.37
-     - 426.9
+     - 427.2
      - 0.38
    * - 3
-     - 469.6
+     - 470.8
      - 0.41
-     - 486.5
+     - 487.7
      - 0.40
-     - 463.6
+     - 464.2
      - 0.42
    * - 4
-     - 494.9
+     - 495.4
      - 0.44
-     - 506.1
+     - 507.1
      - 0.43
      - 498.4
      - 0.46
    * - 5
-     - 520.6
+     - 521.7
      - 0.47
-     - 524.5
+     - 525.2
      - 0.46
-     - 535.6
+     - 535.9
      - 0.50
    * - 6
-     - 544.2
+     - 544.7
      - 0.51
-     - 543.7
+     - 544.2
      - 0.50
-     - 565.9
+     - 566.2
      - 0.53
    * - 7
-     - 567.2
+     - 567.7
      - 0.55
-     - 562.5
+     - 563.2
      - 0.53
-     - 595.3
+     - 595.8
      - 0.57
    * - 8
-     - 591.4
+     - 592.5
      - 0.58
-     - 581.5
+     - 582.6
      - 0.58
-     - 626.4
+     - 626.8
      - 0.61
    * - 9
-     - 616.9
+     - 617.2
      - 0.62
-     - 600.7
+     - 601.8
      - 0.61
-     - 660.8
+     - 661.5
      - 0.65
    * - 10
-     - 642.9
+     - 643.5
      - 0.65
-     - 620.0
+     - 620.9
      - 0.65
-     - 695.2
+     - 695.7
      - 0.68
    * - 11
-     - 668.5
+     - 668.3
      - 0.68
-     - 639.1
+     - 639.4
      - 0.68
      - 729.2
      - 0.71
    * - 12
      - 695.5
      - 0.72
-     - 658.7
+     - 658.5
      - 0.70
-     - 765.6
+     - 766.0
      - 0.74
    * - 13
-     - 720.9
+     - 721.1
      - 0.75
-     - 677.5
+     - 677.1
      - 0.75
-     - 799.7
+     - 799.4
      - 0.77
    * - 14
-     - 746.0
+     - 745.6
      - 0.78
-     - 695.8
+     - 695.7
      - 0.78
-     - 833.1
+     - 834.3
      - 0.80
    * - 15
-     - 771.7
+     - 772.6
      - 0.82
-     - 715.0
+     - 715.4
      - 0.80
-     - 867.2
+     - 866.9
      - 0.83
 
 s_k grows from about 0.34 at the first transition to 0.83 at the last, as the switching-point
 equation of section 1.1 predicts for a ratio r that falls with k. The rail is the mean of vreg while
-the pairs resolve. The LDO's ripple under the clocked array is 8 mV peak to peak at tt, 5 mV at
-ss_cold and 9 mV at ff_hot with the hold-phase load of section 3.1, and vreg at the
+the pairs resolve. The LDO's ripple under the clocked array is 8.2 mV peak to peak at tt, 4.4 mV at
+ss_cold and 8.3 mV at ff_hot with the hold-phase load of section 3.1, and vreg at the
 sampling instants lies 2 to 5 mV higher than that mean (failure note 8.1). The model's SNDR and ENOB are given in section 5.5.
 
 The quantizer-width planted fault (section 10) also moves the model. With it applied, a run of the
 model bench outside CI (``signoff sim signoff/fogtiq.toml model --corner tt`` on commit d44c653 with
 ``tests/faults/quantizer_width_slip.patch`` applied and the array rebuilt) gave the table and
-figures below at tt, beside those of the clean design from the CI run.
+figures below at tt, beside those of the clean design from the CI run current when it was made;
+neither column has been rerun on commit 23fdc1d.
 
 .. list-table::
    :header-rows: 1
@@ -1076,7 +1079,7 @@ labelled on metal at the cell's edge.
        by the strap ldo_fb in the front end.
 
 Each block has its own configuration in ``signoff/``, whose run gave the figures below in the
-CI run of commit 4947711.
+CI run of commit 23fdc1d.
 
 .. list-table::
    :header-rows: 1
@@ -1118,13 +1121,13 @@ CI run of commit 4947711.
      - 143.6 by 23.3, 3,345 um2
      - 216
      - sae rise to trk rise, with the extracted T/H, array and SAFF bank (ns)
-     - 1.619
-     - 2.332
-     - 1.329
+     - 1.613
+     - 2.324
+     - 1.324
      - at least 1.2
    * - fogtiq_ldo
-     - 407.3 by 132.6, 54,004 um2
-     - 821
+     - 406.4 by 132.6, 53,887 um2
+     - 820
      - Phase margin at the array's least and greatest draw, with the extracted array (degrees)
      - 66.3, 82.2
      - 68.3, 86.5
@@ -1168,7 +1171,7 @@ TopMetal2 is wide enough for the wide-line rules.
 Each block's shortest bench also ran once, outside CI, at the crossings of the specification's
 ranges: fast and hot at VIN 2.5 V and dvdd 1.08 V, and slow devices with best-case passives and
 fast devices with worst-case passives. The slow and cold crossing is the ss_cold corner itself.
-The run of commit 8e42620, with all five blocks extracted, met every row that those benches carry
+The run of commit 23fdc1d, with all five blocks extracted, met every row that those benches carry
 except the 10 mV cases of the sense-amplifier bench, which the drawn bank did not resolve (an
 offset above 10 mV, against the 313 mV that the converter gives it, failure note 9.6). The steps
 bench read no wrong code at the fast and hot crossing with low supply. The track-and-hold's
@@ -1219,7 +1222,7 @@ project by the sign-off run, which must then fail the check named below.
        and layout
      - the sae-to-trk row of ``signoff/fogtiq_clk.toml``
 
-In the CI run of commit 4947711 the sign-off run of each of the six configurations planted its
+In the CI run of commit 23fdc1d the sign-off run of each of the six configurations planted its
 faults and caught each of them (the faults check of every configuration passed).
 
 10.3 Logic
@@ -1243,14 +1246,14 @@ The logic figures of the same run are below.
    * - Failed checks of the encoder testbench (of 5759)
      - 0
      - 0
-   * - Unknown outputs in the reset test (94 probes)
+   * - Unknown outputs in the reset test (166 probes)
      - 0
      - 0
    * - Setup and hold slack, slow corner (ns)
-     - 1.79, 0.83
+     - 1.75, 0.83
      - at least 0
    * - Setup and hold slack, fast corner (ns)
-     - 2.44, 0.15
+     - 2.38, 0.15
      - at least 0
    * - Routing violations
      - 0
@@ -1265,19 +1268,19 @@ within two gate delays while en is high.
 10.4 Rows not met
 .................
 
-Every binding row of the specification was met at every corner in the CI run of commit 4947711,
+Every binding row of the specification was met at every corner in the CI run of commit 23fdc1d,
 with all five analog blocks extracted. ``signoff/pending`` lists the items that are not met, each
 with its figure. The two device-voltage rows are missed on the bench that reads every node at the
 simulator's own time points with clk running around each edge: 1.525 V across a thin-oxide device
-and 3.788 V across a thick-oxide one at ff_hot, and 1.410 and 3.709 V at tt (section 3.2). No
-design change has been tried on that bench yet. The CI time budget is missed (297 CPU minutes
-against 200, failure note 11.9); no figure of the macro depends on it. Two stretch rows, which
-gate nothing, were missed at 200 MS/s and ss_cold: the ramp's DNL (0.74 LSB against 0.5) and the
-steps run (37 wrong codes against 0, failure note 9.7). The sense-amplifier bench's 10 mV cases
-were not resolved by the drawn bank at the crossings (failure note 9.6). Two budgets of the design
-plan are missed: the track-and-hold's pedestal span over full scale (14.7 mV at tt against 3 mV)
-and the sample delay after the clk fall (up to 1.4 ns against 0.2 ns, a fixed input delay to the
-user). The linearity with 100 mV of 3.1 MHz ripple on VIN (DNL 0.867 and INL 0.678 LSB at tt, a
-whole-circuit run on commit 8a925bc) misses the specification's limits, since the regulator does
-not yet hold its rail against ripple above its loop's bandwidth. None of the others moves a row of
-the specification out of its limit.
+and 3.647 V across a thick-oxide one at ff_hot, where dvdd and VIN sit at the ratings themselves,
+and 1.410 and 3.511 V at tt (section 3.2), after three design attempts on that bench (failure notes
+11.11 to 11.14). The CI time budget is missed (269 CPU minutes against 200, failure note 11.15);
+no figure of the macro depends on it. Two stretch rows, which gate nothing, were missed at 200 MS/s
+and ss_cold: the ramp's DNL (0.76 LSB against 0.5) and the steps run (36 wrong codes against 0,
+failure note 9.7). The sense-amplifier bench's 10 mV cases were not resolved by the drawn bank at
+the crossings (failure note 9.6). Two budgets of the design plan are missed: the track-and-hold's
+pedestal span over full scale (14.6 mV at tt against 3 mV) and the sample delay after the clk fall
+(up to 1.4 ns against 0.2 ns, a fixed input delay to the user). The linearity with 100 mV of
+3.1 MHz ripple on VIN (DNL 0.867 and INL 0.678 LSB at tt, a whole-circuit run on commit 8a925bc)
+misses the specification's limits, since the regulator does not yet hold its rail against ripple
+above its loop's bandwidth. None of the others moves a row of the specification out of its limit.

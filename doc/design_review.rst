@@ -191,7 +191,7 @@ test or run that covers it. The status column says what the runs named in it hav
      - own rows ``power_down_vin`` at tt and ``wake_peak`` at every corner (en-low pulses of 20
        and 200 ns with clk running), and the planted fault ``ldo_kick_gate``
      - met, 0.0006 uA from VIN with en low at tt, vreg peak 1.225 V at most (ss_cold) after
-       wake-up and both pulses, and the planted fault caught at 74.0 uA, CI run of 4947711
+       wake-up and both pulses, and the planted fault caught at 74.0 uA, CI run of 23fdc1d
    * - M2
      - The encoder keeps clocking in power-down, which the co-simulation does not show.
      - serious
@@ -199,7 +199,7 @@ test or run that covers it. The status column says what the runs named in it hav
        output, en low clears dout, and the row adds the flow's clocked-off draw.
      - own rows ``power_down_dvdd`` at tt and ``power_down_dout`` at every corner
      - met, 0.048 uA from dvdd at tt with the encoder's 0.057 uA from the flow's power report,
-       and no dout bit raised while en is low at any corner, CI run of 4947711
+       and no dout bit raised while en is low at any corner, CI run of 23fdc1d
    * - M3
      - The drawn regulator's phase margin would still run on its schematic leaves.
      - serious
@@ -207,8 +207,8 @@ test or run that covers it. The status column says what the runs named in it hav
        ``ldo_loop`` instantiates the block; the Miller fault rebuilds the LDO's GDS.
      - row ``ldo_pm`` on the extracted regulator, ``ldo_pm_block`` of ``signoff/fogtiq_ldo.toml``,
        and the Miller fault caught on both
-     - met, 63.5 to 86.1 degrees on the extracted regulator at the three corners, and the Miller
-       fault caught at 6.6 degrees on both configurations, CI run of d28e0af
+     - met, 63.7 to 86.5 degrees on the extracted regulator at the three corners, and the Miller
+       fault caught at 6.4 degrees on both configurations, CI run of 23fdc1d
    * - M5
      - A clocked whole-circuit wake-up row would break the CI budget.
      - serious
@@ -217,9 +217,10 @@ test or run that covers it. The status column says what the runs named in it hav
        CI.
      - own row ``wake_settle`` at every corner, ``make wake-whole`` at tt, the CPU table of the
        README
-     - wake-up met, 2.61 us at most (ff_hot), CI run of 4947711; the whole-circuit run at tt read
-       its first right code 0.785 us after en rose (commit 8e42620); the CI time budget is missed,
-       297 CPU minutes in the CI run of 4947711, and stands in ``signoff/pending``
+     - wake-up met, 2.61 us at most (ff_hot), CI run of 23fdc1d; the whole-circuit run at tt read
+       its first right code 0.785 us after en rose (``make wake-whole`` on 23fdc1d); the CI time
+       budget is missed, 269 CPU minutes in the CI run of 23fdc1d, and stands in
+       ``signoff/pending``
    * - P1
      - The device-voltage bench wrote every node on a 5 ns grid with output interpolation and held
        clk high, so the clock generator's inner nodes, which move only at 100 ps edges, were never
@@ -233,7 +234,7 @@ test or run that covers it. The status column says what the runs named in it hav
        200 MS/s track phase at ss_cold, and a slower sense-amplifier precharge were not.
      - own rows ``device_lv`` and ``device_hv`` at every corner, and the unit tests of the
        worst-pair search
-     - missed at every corner but device_hv at ss_cold, 1.410, 1.353 and 1.525 V across a thin-oxide device and 3.511, 2.680 and 3.647 V across a thick-oxide one at tt, ss_cold and ff_hot (failure note 11.14); both rows stand in
+     - missed at every corner but device_hv at ss_cold, 1.410, 1.353 and 1.525 V across a thin-oxide device and 3.511, 2.680 and 3.647 V across a thick-oxide one at tt, ss_cold and ff_hot, clean-clone CI run of 23fdc1d (failure note 11.14); both rows stand in
        ``signoff/pending`` with what sets them: at ff_hot the rails sit at the ratings, at tt the
        first edges after en rises reach the array and sense amplifiers before the rail is up, and
        the sense amplifier's reset lifts the array's outputs in steady conversion
@@ -246,7 +247,7 @@ test or run that covers it. The status column says what the runs named in it hav
      - own rows ``undriven_vin`` at tt and ``undriven_vreg`` at every corner (dvdd at 0 V, en at
        0.6 V through 1 MOhm), and the power-down rows
      - met, 0.002 uA from VIN at tt (0.001 and 0.031 uA at ss_cold and ff_hot) and vreg at most
-       17 uV (ff_hot), with the power-down rows met, CI run of 4947711; before the change the bench read 1.7 uA at tt, and at ff_hot the
+       17 uV (ff_hot), with the power-down rows met, CI run of 23fdc1d; before the change the bench read 1.7 uA at tt, and at ff_hot the
        regulator started and drew 1.2 mA (failure note 11.6)
    * - P3
      - en was not timed to clk, so an en edge could cut a clock phase short or release the
@@ -259,7 +260,7 @@ test or run that covers it. The status column says what the runs named in it hav
        loads), and the row ``encoder_release`` of the Icarus reset test (en released at 24 phases
        of clk)
      - met, no pulse cut short at any corner, en_enc rising 4.36 to 4.79 ns before the first
-       capture, and no failed release, CI run of 4947711; before the change the bench read 7 runts at every corner and the
+       capture, and no failed release, CI run of 23fdc1d; before the change the bench read 7 runts at every corner and the
        reset test 35 failed releases (failure note 11.8)
    * - P4
      - The wake-up settling was measured against the rail's own last value, so a rail that never
@@ -271,7 +272,7 @@ test or run that covers it. The status column says what the runs named in it hav
        ``settling`` (a flat rail at 0 V, a known settling time, a wrong final value and a rail
        still moving, each of which but the second must fail)
      - met, settling 0.86, 1.24 and 2.61 us and the settled rail 2.59, 1.10 and 0.02 mV from its
-       regulated value at tt, ss_cold and ff_hot, CI run of 4947711
+       regulated value at tt, ss_cold and ff_hot, CI run of 23fdc1d
    * - P5
      - Figures in the documents came from other runs than the ones they named, and unmet
        figures were missing from ``signoff/pending``.
@@ -280,9 +281,11 @@ test or run that covers it. The status column says what the runs named in it hav
        voltages come from the CI run they name; the plan's missed budgets and the crossings'
        SAFF cases stand in ``signoff/pending``.
      - the figures read against that run's ``spec/table.md``
-     - partly met: the README's results table and datasheet sections 3.2, 8 and 10 are from the CI
-       run of 4947711; the datasheet's other sections, and the figures of make targets outside CI
-       (VIN rejection, PSRR, noise, crossings), still name the older runs they came from
+     - met: the README's results, block and CPU tables and the datasheet's figures come from the
+       clean-clone CI run of 23fdc1d or from ``make datasheet-benches``, ``make crossings`` and
+       ``make wake-whole`` on that commit, each naming it; the datasheet's comparisons with
+       earlier designs (the clock start without the hold-phase load, the model with the width
+       slip) and the VIN-ripple run name the older commits they were made on
    * - P6
      - The power-down fault's text named another slip than the one it made, a unit test applied
        the planted encoder patch, the SAFF bank's dvdd ran on one Metal1 line, the regulator's
@@ -293,7 +296,7 @@ test or run that covers it. The status column says what the runs named in it hav
        encoder patch is removed. The three layout and bench items go with the assembled front
        end.
      - the planted fault ``ldo_kick_gate`` on the VIN power-down row
-     - the fault caught, 74.0 uA from VIN at tt, CI run of 4947711; the layout items and the T/H bench's drive are
+     - the fault caught, 74.0 uA from VIN at tt, CI run of 23fdc1d; the layout items and the T/H bench's drive are
        not done
    * - P7
      - The buck converter's ripple on VIN, 100 mV at 3.1 MHz, moved the 320-cycle ramp's DNL to

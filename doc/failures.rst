@@ -690,3 +690,21 @@ section 10), and its extracted layout from then on.
      shift_b's -0.19 V needs a dummy like M68 that does not slow the track edge.
 
    Both rows stay open in ``signoff/pending`` with the figures of the CI run.
+
+11.15 CI time: shorter runs that no row fixes
+   The model bench's clocked block run took 150 samples 4 mV apart, and the code-centre run of the
+   steps benches 94 samples 6 mV apart, although the clock-start bench's centres come from 10 mV
+   steps and every crossing is interpolated between two samples. Both now take 10 mV steps (61 and
+   57 samples). In the clean-clone CI run of commit 23fdc1d the model bench took 19.4 CPU minutes
+   against 28.3 in that of 4947711, the steps bench 20.4 against 27.7 and the 200 MS/s steps bench
+   5.3 against 6.9. The model's agreement stayed at 1.881 mV at every corner and its SNDR moved
+   from 25.674, 25.835 and 25.626 dB to 25.644, 25.849 and 25.641 dB at tt, ss_cold and ff_hot; the
+   steps benches read no wrong code at 100 MS/s and 36 against 37 at 200 MS/s (a stretch row).
+   Trapezoidal integration, tried on every bench that counts codes or pulses (``signoff sim`` at
+   the three corners on commit 0383287), kept the en-phase bench's counts and moved its widths by
+   under 1 ps, and it took 3.8 minutes in CI against 5.2. It was not kept elsewhere: the
+   clock-start bench's start run at ss_cold and the steps run at tt stopped with "timestep too
+   small" at node vref, the 200 MS/s steps bench read 39 wrong codes against 37, and the power-down
+   bench's VIN draw at tt read 0.0019 against 0.0006 uA, with a negative dvdd draw at ss_cold. The
+   whole ``.ci/run`` took 269 CPU minutes against 297, beside two datasheet runs outside its
+   process tree, and stays over the budget of 200.

@@ -55,7 +55,7 @@ The macro has the pins below.
 ## 2 Results
 
 The table below is `spec/table.md` of the `signoff run signoff/fogtiq.toml` that `.ci/run` made on a
-clean clone of commit 4947711 with an empty HOME. Every bench simulates the five analog blocks
+clean clone of commit 23fdc1d with an empty HOME. Every bench simulates the five analog blocks
 (the regulator, the TIQ array, the track-and-hold, the SAFF bank and the clock generator) from the
 netlists that signoff extracted from their layouts, capacitance only. The mismatch rows simulate
 the extracted array alone. The model rows come from the real-number model, whose parameters the
@@ -72,14 +72,14 @@ none of which this run judges.
 | Largest DNL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.5 | 0.129 | LSB | tt | 0.129 | 0.129 | met |
 | Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0.75 | 0.172 | LSB | tt | 0.172 | 0.172 | met |
 | Missing codes of the whole circuit on the 100 MS/s ramp at the typical corner | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.5 | 0.129 | LSB | tt | 0.0769 | 0.129 | met |
-| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.75 | 0.1968 | LSB | ff_hot | 0.1119 | 0.1968 | met |
+| Largest DNL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.5 | 0.129 | LSB | tt | 0.1245 | 0.129 | met |
+| Largest endpoint INL magnitude of the whole circuit on the 100 MS/s ramp | at most 0.75 | 0.1968 | LSB | ff_hot | 0.1111 | 0.1968 | met |
 | Missing codes of the whole circuit on the 100 MS/s ramp | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Draw from VIN over the ramp at 100 MS/s | at most 4 | 3.5098 | mW | tt | 3.5098 | 3.5098 | met |
+| Draw from VIN over the ramp at 100 MS/s | at most 4 | 3.5053 | mW | tt | 3.5053 | 3.5053 | met |
 | Mid-scale transition shift as VIN sweeps from 2.5 to 3.45 V | at most 8 | 4.04 | mV | ss_cold | 0 | 4.04 | met |
 | Mid-scale transition shift from -40 to 125 C | at most 64 | 28.31 | mV | tt | 28.31 | 28.31 | met |
 | LDO phase margin at the array's least and greatest draw and capacitance | at least 45 | 63.67 | deg | ff_hot | 63.67 | 86.478 | met |
-| Time from the start of a 10 us VIN ramp until the rail stays within 1.17 to 1.23 V | at most 20 | 6.9085 | us | ss_cold | 4.6832 | 6.9085 | met |
+| Time from the start of a 10 us VIN ramp until the rail stays within 1.17 to 1.23 V | at most 20 | 6.9096 | us | ss_cold | 4.6844 | 6.9096 | met |
 | Highest rail voltage during start-up from the VIN ramp | at most 1.32 | 1.2097 | V | tt | 1.2077 | 1.2097 | met |
 | Transition 1 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 2.1291 | mV | tt, sigma of 30 samples | 2.1291 | 2.1291 | met |
 | Transition 2 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 3.166 | mV | tt, sigma of 30 samples | 3.166 | 3.166 | met |
@@ -97,10 +97,10 @@ none of which this run judges.
 | Transition 14 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.454 | mV | tt, sigma of 30 samples | 1.454 | 1.454 | met |
 | Transition 15 of the extracted array, sigma over fixed-seed mismatch samples | at most 6 | 1.7103 | mV | tt, sigma of 30 samples | 1.7103 | 1.7103 | met |
 | Largest distance between a model transition and the extracted array's at the same corner | at most 6 | 1.881 | mV | tt | 1.881 | 1.881 | met |
-| ENOB of the model for a 1 MHz sine | at least 3.5 | 3.965 | bit | ff_hot | 3.965 | 3.999 | met (stretch) |
-| SNDR of the model for a 1 MHz sine | no limit | 25.674 | dB | tt | 25.626 | 25.835 | measured (stretch) |
+| ENOB of the model for a 1 MHz sine | at least 3.5 | 3.967 | bit | tt | 3.967 | 4.002 | met (stretch) |
+| SNDR of the model for a 1 MHz sine | no limit | 25.644 | dB | tt | 25.641 | 25.849 | measured (stretch) |
 | Missing codes of the whole circuit on the ramp at 200 MS/s | at most 0 | 0 |  | ss_cold | 0 | 0 | met (stretch) |
-| Largest DNL magnitude of the whole circuit on the ramp at 200 MS/s | at most 0.5 | 0.7401 | LSB | ss_cold | 0.7401 | 0.7401 | missed (stretch) |
+| Largest DNL magnitude of the whole circuit on the ramp at 200 MS/s | at most 0.5 | 0.76 | LSB | ss_cold | 0.76 | 0.76 | missed (stretch) |
 | Failed checks of the self-checking encoder bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs still unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Clock period that the encoder is timed at | at most 10 | 10 | ns | tt | 10 | 10 | met |
@@ -113,19 +113,19 @@ none of which this run judges.
 | Samples from the first clk fall up to the last wrong code, after clk idled high | at most 4 | 0 |  | tt | 0 | 0 | met |
 | Samples from the first clk fall up to the last wrong code, after clk stood low for 1 us | at most 4 | 0 |  | tt | 0 | 0 | met |
 | Draw from VIN with en low and clk running | at most 1 | 0.0006 | uA | tt | 0.0006 | 0.0006 | met |
-| Draw from dvdd with en low and clk running, plus the encoder's clocked-off draw from the flow's power report | at most 1 | 0.0483 | uA | tt | 0.0483 | 0.0483 | met |
+| Draw from dvdd with en low and clk running, plus the encoder's clocked-off draw from the flow's power report | at most 1 | 0.0482 | uA | tt | 0.0482 | 0.0482 | met |
 | Samples in which any dout bit rises while en is low | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Draw from VIN with dvdd at 0 V and en undriven (0.6 V through 1 MOhm) | at most 1 | 0.0015937 | uA | tt | 0.0015937 | 0.0015937 | met |
-| Highest rail voltage with dvdd at 0 V and en undriven | at most 0.05 | 1.7472e-05 | V | ff_hot | 1.4514e-09 | 1.7472e-05 | met |
+| Highest rail voltage with dvdd at 0 V and en undriven | at most 0.05 | 1.7472e-05 | V | ff_hot | 1.4511e-09 | 1.7472e-05 | met |
 | Pulses on sae, trk, eq or clk_enc shorter than 90% of their steady width, en edges at eight phases of clk | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Time from en rising until vreg stays within 4 mV of its regulated value, front end tracking | at most 10 | 2.607 | us | ff_hot | 0.858 | 2.607 | met |
+| Time from en rising until vreg stays within 4 mV of its regulated value, front end tracking | at most 10 | 2.608 | us | ff_hot | 0.858 | 2.608 | met |
 | Settled rail after en rises against its regulated value from an operating point with en high | at most 4 | 2.585 | mV | tt | 0.023 | 2.585 | met |
 | Highest rail voltage during wake-up and after en-low pulses of 20 ns and 200 ns with clk running | at most 1.32 | 1.225 | V | ss_cold | 1.2147 | 1.225 | met |
-| Largest voltage across two terminals of any thin-oxide MOS over start-up, power-down and wake-up | at most 1.32 | 1.525 | V | ff_hot | 1.3524 | 1.525 | missed |
-| Largest voltage across two terminals of any thick-oxide MOS over start-up, power-down and wake-up | at most 3.45 | 3.7878 | V | ff_hot | 2.8977 | 3.7878 | missed |
+| Largest voltage across two terminals of any thin-oxide MOS over start-up, power-down and wake-up | at most 1.32 | 1.525 | V | ff_hot | 1.3528 | 1.525 | missed |
+| Largest voltage across two terminals of any thick-oxide MOS over start-up, power-down and wake-up | at most 3.45 | 3.647 | V | ff_hot | 2.6796 | 3.647 | missed |
 | Releases of en, at every phase of clk, after which dout leaves 0 early or misses the first captured code in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Samples of the 100 MS/s steps whose code differs from the code of the same level held | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Samples of the 200 MS/s steps whose code differs from the code of the same level held | at most 0 | 37 |  | ss_cold | 37 | 37 | missed (stretch) |
+| Samples of the 200 MS/s steps whose code differs from the code of the same level held | at most 0 | 36 |  | ss_cold | 36 | 36 | missed (stretch) |
 
 The steps, clock-start, power-down, undriven, en-phase, wake-up, device-voltage and
 encoder-release rows are the project's own. The steps rows count the samples whose code differs
@@ -158,10 +158,10 @@ encoder is the flow's block and is not in it.
 |---|---|---|---|---|---|
 | fogtiq_tiq | 2,798 | 188 | DC DNL on an ideal 1.2 V rail, E_k open (LSB) | at most 0.5 | 0.153 (ss_cold) |
 | fogtiq_th | 3,007 | 47 | Held-value error after a 0.36 V step, with the extracted array (mV) | at most 6 | 0.29 (ss_cold) |
-| fogtiq_saff | 3,370 | 296 | Decision time at 313 mV, the least pair difference of an input 0.5 mV from a transition (ns) | at most 1 | 0.871 (ss_cold) |
-| fogtiq_clk | 3,345 | 216 | sae rise to trk rise, with the extracted T/H, array and SAFF bank (ns) | at least 1.2 | 1.33 (ff_hot) |
-| fogtiq_ldo | 54,004 | 821 | Phase margin at the array's least and greatest draw, on the extracted regulator (degrees) | at least 45 | 63.7 (ff_hot) |
-| Sum of the drawn blocks | 66,524 | | | | |
+| fogtiq_saff | 3,370 | 297 | Decision time at 313 mV, the least pair difference of an input 0.5 mV from a transition (ns) | at most 1 | 0.871 (ss_cold) |
+| fogtiq_clk | 3,345 | 216 | sae rise to trk rise, with the extracted T/H, array and SAFF bank (ns) | at least 1.2 | 1.32 (ff_hot) |
+| fogtiq_ldo | 53,887 | 820 | Phase margin at the array's least and greatest draw, on the extracted regulator (degrees) | at least 45 | 63.7 (ff_hot) |
+| Sum of the drawn blocks | 66,407 | | | | |
 
 The array's two kit rules, measured on its GDS by `layout/kit_rules.py`, are 4.7 um from N+ to a
 substrate tie (LU.b: 20 um) and 0.85 um beside a wide Metal1 line (0.22 um). The layouts are below,
@@ -218,56 +218,58 @@ they were added (`signoff sim`, one corner at a time, CPU by `time` with the fiv
 extraction included), `undriven` took about 0.4 CPU minutes a corner, `en_phase` about 1.5 and the
 clocked `device_voltage` about 2 at tt.
 
-The whole `.ci/run` of commit 4947711, from a clean clone with an empty HOME, took 47 min 13 s of
-wall time on the 8-core machine and 295 min 23 s of user plus 2 min 4 s of system CPU time by
-`time`, nothing else running. That is over the budget of 200 minutes that would let a 2-core
-machine finish within CI's 120 minutes, so the budget stands unmet in `signoff/pending`. The runs
-of commits d28e0af and e92b686 took 273 and 282 minutes. The steps, clock-start and power-down
-benches now replay the encoder's RTL after the run instead of co-simulating it, the runs that no
-row fixes take a 200 ps step ceiling, and the model's rail sensitivity comes from DC sweeps, which
-saved about 25 minutes. The new benches and the devices that the safe modes added to every
-whole-circuit run cost more than that (failure note 11.9). No log of the run printed a
-time-reversal error. The table below gives the CPU minutes of each configuration's benches
-(configuration and bench) and of its checks (configuration alone), read from `/proc` every 2 s
-during that run by `python3 -m fogtiq.cputime build/signoff` (in `python/`). A process's last
-reading can miss up to 2 s, and the build, the unit tests and the kit-rule script are not in the
-table. Its total is 290 minutes.
+The whole `.ci/run` of commit 23fdc1d, from a clean clone with an empty HOME, took 44 min 56 s of
+wall time on the 8-core machine and 266 min 57 s of user plus 1 min 56 s of system CPU time by
+`time`: 269 CPU minutes. Beside it ran two datasheet runs of `make` outside CI, one or two
+simulations at a time, whose CPU is not in that figure. The clean-clone runs of commits d28e0af,
+e92b686 and 4947711 took 273, 282 and 297 minutes; 282 was the figure when the safe modes began.
+The 269 minutes are still over the budget of 200 minutes that would let a 2-core machine finish
+within CI's 120 minutes, so the budget stands unmet in `signoff/pending`. Against 4947711, the
+model bench's block run and the steps benches' code-centre runs now take 10 mV steps, and the
+en-phase bench trapezoidal integration, which saved about 20 minutes (failure note 11.15). No log
+of the run printed a time-reversal error. The table below gives the CPU minutes of each
+configuration's benches (configuration and bench) and of its checks (configuration alone), read
+from `/proc` every 2 s during that run by `python3 -m fogtiq.cputime build/signoff` (in
+`python/`). A process's last reading can miss up to 2 s, and the build, the unit tests and the
+kit-rule script are not in the table. Its total is 262 minutes.
 
 | Configuration and bench | CPU minutes |
 |---|---|
-| fogtiq ramp | 90.2 |
-| fogtiq midscale_vin | 30.5 |
-| fogtiq model | 28.3 |
-| fogtiq steps | 27.7 |
-| fogtiq wake_up | 23.8 |
-| fogtiq ramp200 | 22.0 |
-| fogtiq clock_start | 11.6 |
-| fogtiq midscale_temp | 10.1 |
-| fogtiq power_down | 8.1 |
-| fogtiq device_voltage | 7.8 |
-| fogtiq steps200 | 6.9 |
-| fogtiq en_phase | 5.2 |
+| fogtiq ramp | 86.6 |
+| fogtiq midscale_vin | 29.2 |
+| fogtiq wake_up | 22.7 |
+| fogtiq ramp200 | 21.7 |
+| fogtiq steps | 20.4 |
+| fogtiq model | 19.4 |
+| fogtiq clock_start | 11.8 |
+| fogtiq midscale_temp | 9.8 |
+| fogtiq power_down | 7.8 |
+| fogtiq device_voltage | 7.4 |
+| fogtiq steps200 | 5.3 |
+| fogtiq en_phase | 3.8 |
 | fogtiq | 3.2 |
-| fogtiq_th | 2.3 |
-| fogtiq_th th | 1.9 |
-| fogtiq_clk clk | 1.6 |
-| fogtiq_clk | 1.5 |
-| fogtiq encoder_flow | 1.0 |
-| fogtiq_saff | 1.0 |
+| fogtiq_th | 1.8 |
+| fogtiq_th th | 1.8 |
+| fogtiq_clk | 1.4 |
+| fogtiq_clk clk | 1.2 |
 | fogtiq undriven | 0.9 |
+| fogtiq_saff | 0.8 |
 | fogtiq tiq_mismatch | 0.8 |
 | fogtiq_ldo | 0.8 |
 | fogtiq_saff saff_decision | 0.7 |
-| fogtiq_ldo ldo_loop | 0.7 |
-| fogtiq ldo_loop | 0.5 |
-| fogtiq ldo_startup | 0.3 |
+| fogtiq encoder_flow | 0.6 |
+| fogtiq ldo_loop | 0.6 |
+| fogtiq_ldo ldo_loop | 0.6 |
+| fogtiq ldo_startup | 0.4 |
 | fogtiq_tiq | 0.2 |
 | fogtiq_tiq tiq_dc | 0.1 |
+| fogtiq encoder | 0.0 |
 
 The model bench's front-end agreement run takes only the grid points of the ramp within two points
-of each model transition, and its rail run takes 30 cycles. What remains lies mostly in runs whose
-rows fix their stimulus: the 100 MS/s ramp with its co-simulated encoder, the mid-scale sweeps,
-the 200 MS/s ramp and the wake-up bench's clocked recovery after each en-low pulse.
+of each model transition, its block run 61 samples 10 mV apart, and its rail run 30 cycles. What
+remains lies mostly in runs whose rows fix their stimulus: the 100 MS/s ramp with its co-simulated
+encoder, the mid-scale sweeps, the 200 MS/s ramp and the wake-up bench's clocked recovery after
+each en-low pulse.
 
 ## 4 Files
 
