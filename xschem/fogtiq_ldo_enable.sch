@@ -20,8 +20,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=x}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=series}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {M1: 2/0.5, still far stronger than M2 with a 1.08 V gate at ss_cold, and a small channel, whose charge pulls x below vss as en falls} -40 60 0 0 0.2 0.2 {}
-T {(0.2 V below vss with 8/0.5); en switches at 0.60 to 0.77 V over the corners in a DC sweep of this stage} -40 80 0 0 0.2 0.2 {}
+T {M1: 2/0.5, still far stronger than M2 with a 1.08 V gate at ss_cold; its small channel leaves less charge on x as en falls} -40 60 0 0 0.2 0.2 {}
+T {(x 0.17 V below vss at tt, 0.29 V with 8/0.5); en switches at 0.60 to 0.77 V over the corners in a DC sweep of this stage} -40 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=M7 l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l25 lab=series}
 C {lab_pin.sym} -20 160 0 0 {name=l26 lab=dvdd}
