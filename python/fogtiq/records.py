@@ -57,12 +57,11 @@ def crossings(time, values, level):
 
 def rising_instants(time, strobe, threshold):
     """Interpolated instants at which a strobe rises through threshold."""
-    above = strobe >= threshold
-    edges = np.flatnonzero(~above[:-1] & above[1:]) + 1
-    if edges.size == 0:
+    instants, directions = crossings(time, strobe, threshold)
+    rises = instants[directions > 0]
+    if rises.size == 0:
         raise MeasurementError(f"the strobe never rises through {threshold} V")
-    fraction = (threshold - strobe[edges - 1]) / (strobe[edges] - strobe[edges - 1])
-    return time[edges - 1] + fraction * (time[edges] - time[edges - 1])
+    return rises
 
 
 def at_rising_edges(path, threshold):
