@@ -223,7 +223,11 @@ wall time on the 8-core machine and 266 min 57 s of user plus 1 min 56 s of syst
 `time`: 269 CPU minutes. Beside it ran two datasheet runs of `make` outside CI, one or two
 simulations at a time, whose CPU is not in that figure. The clean-clone runs of commits d28e0af,
 e92b686 and 4947711 took 273, 282 and 297 minutes; 282 was the figure when the safe modes began.
-The 269 minutes are still over the budget of 200 minutes that would let a 2-core machine finish
+Two later clean-clone runs, nothing else running, read 266 CPU minutes on commit d7ad560
+(documents only) and 232 (230 min 17 s user plus 1 min 42 s system, 35 min 35 s wall) on commit
+f1aa23a, whose changes since 23fdc1d are a schematic comment and a measurement refactor that gives
+the same instants; their results tables match that of 23fdc1d line for line, so the spread between
+runs of the same circuit is about 35 minutes. The 269 minutes are still over the budget of 200 minutes that would let a 2-core machine finish
 within CI's 120 minutes, so the budget stands unmet in `signoff/pending`. Against 4947711, the
 model bench's block run and the steps benches' code-centre runs now take 10 mV steps, and the
 en-phase bench trapezoidal integration, which saved about 20 minutes (failure note 11.15). No log
