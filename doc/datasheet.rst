@@ -29,7 +29,7 @@ so the switching point is set by the ratio Wn/Wp. Fifteen inverters, sized first
 and then corrected in ngspice, place the transitions from 0.432 to 0.768 V in 24 mV steps about
 half the rail. Each quantizer is followed by a gain inverter, and a StrongARM sense amplifier
 compares the two outputs q_k and g_k on the sense-enable edge. The quantizers use long channels
-(Ln = 2 um, Lp = 1 um), which keep the transition sigma near 3 mV without trimming.
+(Ln = 2 um, Lp = 1 um), which keep the array's own transition sigma near 3 mV without trimming.
 
 1.2 Adaptation to a regulated rail
 ..................................
@@ -61,10 +61,11 @@ without help the array remembers the last sample. Each slot therefore has an equ
 a thick-oxide NMOS (0.6/3.25 um) between q_k and g_k. While the track-and-hold tracks, E_k closes
 the loop of the gain inverter around the quantizer's output, and the pair settles near its own
 balance point whatever the last sample was. When E_k opens with the sample, the pair only has to
-grow q_k - g_k from near zero. The switch's gate rises with trk through a PMOS bypass, so E_k
-closes as the track phase starts, and falls through 5 kohm of rppd, so the pair's loop takes back
-the channel charge as E_k opens. Two dummies of 0.3/2.25 um on eq_b take the rest. The sense
-amplifiers' reset charge lands while E_k is closed, because sae is a pulse that ends as trk rises.
+grow q_k - g_k from near zero. A transition still moves by a fraction of an LSB with the previous
+samples. The switch's gate rises with trk through a PMOS bypass, so E_k closes as the track phase
+starts, and falls through 5 kohm of rppd, so the pair's loop takes back the channel charge as E_k
+opens. Two dummies of 0.3/2.25 um on eq_b take the rest. The sense amplifiers' reset charge lands
+while E_k is closed, because sae is a pulse that ends as trk rises.
 
 1.4 Blocks
 ..........
@@ -474,7 +475,8 @@ passives) and ff_hot (125 C, VIN 3.45 V, dvdd 1.32 V, best-case passives).
 
 The whole circuit converts a 320-cycle ramp from 0.30 to 0.90 V, driven through 50 ohm at
 100 MS/s with 100 ps clock edges, with the encoder co-simulated. DNL and endpoint INL use the
-endpoint code width as the LSB. The table gives the largest magnitudes.
+endpoint code width as the LSB. The table gives the largest magnitudes. The figures are without
+device mismatch, which moves each code edge by the transition sigma of section 5.3.
 
 .. list-table::
    :header-rows: 1
@@ -606,7 +608,8 @@ The array's DC transfer on an ideal 1.2 V rail with E_k open is shown below. Its
 
 The mid-scale transition is measured on the clocked front end on a slow ramp of 2 LSB either side
 of mid-scale. Its sigma comes from a fixed-seed DC mismatch run of the extracted array, 30 samples
-at tt.
+at tt. The regulator's own mismatch is not in this figure. It moves every transition with the rail,
+by s_k of section 8 times the rail's error.
 
 .. list-table::
    :header-rows: 1

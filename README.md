@@ -11,8 +11,8 @@ gain error that the code widths do not see.
 A quantizer carries about 1 uA and cannot slew back from the far rail within one 10 ns cycle, so
 each slot of the array also has an equalizing switch E_k. While the track-and-hold tracks, E_k ties
 the quantizer's output q_k to its gain inverter's output g_k, and the pair settles at its own
-transition point. When E_k opens with the sample, the pair only has to grow q_k - g_k from zero, and
-nothing is carried over from the last sample.
+transition point. When E_k opens with the sample, the pair only has to grow q_k - g_k from near
+zero.
 
 The datasheet, `doc/datasheet.rst`, describes the design, pins, timing and operating range, and
 gives the electrical characteristics at every corner, the model, the layout and what verifies each
